@@ -1,0 +1,46 @@
+# towlna: build, design runs and checks
+
+PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3) python3)
+BUILD := build
+VENV := $(BUILD)/venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+CONFIGS := $(wildcard signoff/*.toml)
+LOCKED := $(wildcard signoff/*.limits.toml)
+SIM_BENCHES := sparam noise stability tran power buffer
+
+.PHONY: all venv test sim tables gainplane check clean
+
+all: venv
+
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+test: $(STAMP)
+	$(PY) -m pytest -q
+
+# whole circuit at the typical corner
+sim: $(STAMP)
+	@for bench in $(SIM_BENCHES); do \
+		signoff sim signoff/towlna.toml $$bench --corner tt || exit 1; \
+	done
+
+tables: $(STAMP)
+	$(PY) -m towlna.design.tables
+
+gainplane: $(STAMP)
+	$(PY) -m towlna.design.gainplane
+
+check: test
+	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

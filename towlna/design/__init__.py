@@ -1,0 +1,1 @@
+"""Design runs: kit tables and the gain-plane embedding."""
