@@ -24,17 +24,6 @@ def corner_temperature_k():
     return float(temp) + 273.15
 
 
-def s_matrix(plot, ports):
-    """Stack s_i_j vectors of an ngspice .sp plot into (frequency, n, n) for the given ports."""
-    count = len(ports)
-    first = plot.get(f"s_{ports[0]}_{ports[0]}")
-    s = np.zeros((len(first), count, count), dtype=complex)
-    for row, i in enumerate(ports):
-        for col, j in enumerate(ports):
-            s[:, row, col] = plot.get(f"s_{i}_{j}")
-    return s
-
-
 def index_of(frequency, target, tolerance=1e-6):
     """Index of the grid point at target; the bench must put a point there."""
     index = int(np.argmin(np.abs(frequency - target)))

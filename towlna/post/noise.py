@@ -1,7 +1,7 @@
 """noise bench: noise figure at 122.5 GHz, estimated from .noise."""
 
-from towlna.noise import noise_figure_db
-from towlna.post import corner_temperature_k, figure, run_dir
+from towlna.noise import noise_figure_from_plot
+from towlna.post import BenchError, corner_temperature_k, figure, run_dir
 from towlna.spice import read_raw
 
 SOURCE_RESISTANCE = 100.0
@@ -9,9 +9,10 @@ SOURCE_RESISTANCE = 100.0
 
 def main():
     plot = read_raw(run_dir() / "noise.raw")[0]
-    inoise = plot.get("inoise_spectrum").real[0]
-    figure("nf_db", noise_figure_db(inoise**2, SOURCE_RESISTANCE, corner_temperature_k()))
-    figure("inoise_nv", inoise * 1e9)
+    if plot.points != 1:
+        raise BenchError(f"noise run has {plot.points} points, expected one at 122.5 GHz")
+    nf = noise_figure_from_plot(plot, SOURCE_RESISTANCE, corner_temperature_k())
+    figure("nf_db", float(nf[0]))
 
 
 if __name__ == "__main__":

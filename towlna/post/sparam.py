@@ -3,8 +3,8 @@
 import numpy as np
 
 from towlna.network import mixed_mode
-from towlna.post import figure, index_of, run_dir, s_matrix
-from towlna.spice import read_raw
+from towlna.post import figure, index_of, run_dir
+from towlna.spice import port_matrix, read_raw
 
 CARRIER = 122.5e9
 BAND = (121.5e9, 123.5e9)
@@ -17,7 +17,7 @@ def db(x):
 def main():
     plot = read_raw(run_dir() / "sparam.raw")[0]
     frequency = plot.get("frequency").real
-    modes = mixed_mode(s_matrix(plot, [1, 2, 3, 4]))
+    modes = mixed_mode(port_matrix(plot, ports=[1, 2, 3, 4]))
     sdd, scc = modes["dd"], modes["cc"]
 
     carrier = index_of(frequency, CARRIER)

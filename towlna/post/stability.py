@@ -2,10 +2,10 @@
 
 import numpy as np
 
-from towlna.gain import mu_min
+from towlna.gain import least_mu
 from towlna.network import mixed_mode
-from towlna.post import figure, run_dir, s_matrix
-from towlna.spice import read_raw
+from towlna.post import figure, run_dir
+from towlna.spice import port_matrix, read_raw
 
 NETWORKS = {"amp": [1, 2, 3, 4], "stage1": [5, 6, 7, 8], "stage2": [9, 10, 11, 12]}
 
@@ -16,13 +16,12 @@ def main():
 
     worst = np.inf
     for network, ports in NETWORKS.items():
-        modes = mixed_mode(s_matrix(plot, ports))
+        modes = mixed_mode(port_matrix(plot, ports=ports))
         for mode in ("dd", "cc"):
-            mu = mu_min(modes[mode])
-            at = int(np.argmin(mu))
-            figure(f"mu_{mode}_{network}", mu[at])
-            figure(f"mu_{mode}_{network}_ghz", frequency[at] / 1e9, 1)
-            worst = min(worst, mu[at])
+            mu, at = least_mu(modes[mode], frequency)
+            figure(f"mu_{mode}_{network}", mu)
+            figure(f"mu_{mode}_{network}_ghz", at / 1e9, 1)
+            worst = min(worst, mu)
         # a perfectly symmetric netlist converts nothing, so floor the log at -300 dB
         conversion = max(np.max(np.abs(modes["dc"][:, 1, 0])), 1e-15)
         figure(f"conversion_dc_{network}_db", 20 * np.log10(conversion))
