@@ -19,58 +19,74 @@ V3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
 V4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 xamp rfin_p rfin_n rfout_p rfout_n vdd 0 iref0 test_en test_sel1 test_sel0 test_out towlna_analog
 
-* Each stage is measured in place: a second and a third copy of the RF chain, with 50 ohm at the
-* pads and ports tapped through DC blocks onto the stage's bases and collectors. The shunt
-* inductors, their damping and the bias stay as in the amplifier.
-
-* stage 1 in place, ports 5 to 8
-Iref1 refsup iref1 100u
-xbias1 iref1 s1_ib1 s1_ib2 s1_ibdet s1_ibbuf s1_ibmux vdd 0 lna_bias
-Rs1_inp s1_rfin_p 0 50
-Rs1_inn s1_rfin_n 0 50
-xs1_min s1_rfin_p s1_rfin_n s1_b1p s1_b1n vdd 0 match_in
-xs1_st1 s1_b1p s1_b1n s1_c1p s1_c1n s1_ib1 s1_sense1 vdd 0 lna_stage1
-xs1_mid s1_c1p s1_c1n s1_b2p s1_b2n vdd 0 match_inter
-xs1_st2 s1_b2p s1_b2n s1_c2p s1_c2n s1_ib2 s1_sense2 vdd 0 lna_stage2
-xs1_mout s1_c2p s1_c2n s1_rfout_p s1_rfout_n vdd 0 match_out
-xs1_det s1_rfout_p s1_rfout_n s1_det s1_ibdet vdd 0 det
-Rs1_outp s1_rfout_p 0 50
-Rs1_outn s1_rfout_n 0 50
-Cs1_5 s1_b1p p5 10n
-Cs1_6 s1_b1n p6 10n
-Cs1_7 s1_c1p p7 10n
-Cs1_8 s1_c1n p8 10n
-V5 p5 0 dc 0 ac 1 portnum 5 z0 50
-V6 p6 0 dc 0 ac 1 portnum 6 z0 50
-V7 p7 0 dc 0 ac 1 portnum 7 z0 50
-V8 p8 0 dc 0 ac 1 portnum 8 z0 50
-
-* stage 2 in place, ports 9 to 12
-Iref2 refsup iref2 100u
-xbias2 iref2 s2_ib1 s2_ib2 s2_ibdet s2_ibbuf s2_ibmux vdd 0 lna_bias
-Rs2_inp s2_rfin_p 0 50
-Rs2_inn s2_rfin_n 0 50
-xs2_min s2_rfin_p s2_rfin_n s2_b1p s2_b1n vdd 0 match_in
-xs2_st1 s2_b1p s2_b1n s2_c1p s2_c1n s2_ib1 s2_sense1 vdd 0 lna_stage1
-xs2_mid s2_c1p s2_c1n s2_b2p s2_b2n vdd 0 match_inter
-xs2_st2 s2_b2p s2_b2n s2_c2p s2_c2n s2_ib2 s2_sense2 vdd 0 lna_stage2
-xs2_mout s2_c2p s2_c2n s2_rfout_p s2_rfout_n vdd 0 match_out
-xs2_det s2_rfout_p s2_rfout_n s2_det s2_ibdet vdd 0 det
-Rs2_outp s2_rfout_p 0 50
-Rs2_outn s2_rfout_n 0 50
-Cs2_9 s2_b2p p9 10n
-Cs2_10 s2_b2n p10 10n
-Cs2_11 s2_c2p p11 10n
-Cs2_12 s2_c2n p12 10n
-V9 p9 0 dc 0 ac 1 portnum 9 z0 50
-V10 p10 0 dc 0 ac 1 portnum 10 z0 50
-V11 p11 0 dc 0 ac 1 portnum 11 z0 50
-V12 p12 0 dc 0 ac 1 portnum 12 z0 50
+* Each stage is measured in place, in a second copy of the circuit with 50 ohm at its pads. A
+* unit AC current is driven into one base or collector node at a time, which gives the impedance
+* matrix of each stage with its shunt inductors, damping and bias as they are in the amplifier.
+Iref1 refsup ref1 100u
+Rcopy_inp copy_rfin_p 0 50
+Rcopy_inn copy_rfin_n 0 50
+Rcopy_outp copy_rfout_p 0 50
+Rcopy_outn copy_rfout_n 0 50
+xbias1 ref1 copy_ib1 copy_ib2 copy_ibdet copy_ibbuf copy_ibmux vdd 0 lna_bias
+xmatch_in1 copy_rfin_p copy_rfin_n copy_b1p copy_b1n vdd 0 match_in
+xstage1 copy_b1p copy_b1n copy_c1p copy_c1n copy_ib1 copy_sense1 vdd 0 lna_stage1
+xmatch_inter1 copy_c1p copy_c1n copy_b2p copy_b2n vdd 0 match_inter
+xstage2 copy_b2p copy_b2n copy_c2p copy_c2n copy_ib2 copy_sense2 vdd 0 lna_stage2
+xmatch_out1 copy_c2p copy_c2n copy_rfout_p copy_rfout_n vdd 0 match_out
+xdet1 copy_rfout_p copy_rfout_n copy_det copy_ibdet vdd 0 det
+xmux1 copy_det copy_sense1 copy_sense2 low low low copy_mux copy_ibmux vdd 0 testmux
+xbuf1 copy_mux copy_test_out low copy_ibbuf vdd 0 testbuf
+Rcopy_pin copy_test_out 0 1Meg
+Idrive1 0 copy_b1p dc 0 ac 0
+Idrive2 0 copy_b1n dc 0 ac 0
+Idrive3 0 copy_c1p dc 0 ac 0
+Idrive4 0 copy_c1n dc 0 ac 0
+Idrive5 0 copy_b2p dc 0 ac 0
+Idrive6 0 copy_b2n dc 0 ac 0
+Idrive7 0 copy_c2p dc 0 ac 0
+Idrive8 0 copy_c2n dc 0 ac 0
 
 .control
 set num_threads=1
 set filetype=binary
+
+* whole amplifier
 sp dec 60 1e9 300e9
-write stability.raw frequency s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4 s_5_5 s_5_6 s_5_7 s_5_8 s_6_5 s_6_6 s_6_7 s_6_8 s_7_5 s_7_6 s_7_7 s_7_8 s_8_5 s_8_6 s_8_7 s_8_8 s_9_9 s_9_10 s_9_11 s_9_12 s_10_9 s_10_10 s_10_11 s_10_12 s_11_9 s_11_10 s_11_11 s_11_12 s_12_9 s_12_10 s_12_11 s_12_12
+write stability.raw frequency s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+
+* stages in place, one node driven at a time
+set appendwrite
+alter @idrive1[acmag] = 1
+ac dec 60 1e9 300e9
+write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
+alter @idrive1[acmag] = 0
+alter @idrive2[acmag] = 1
+ac dec 60 1e9 300e9
+write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
+alter @idrive2[acmag] = 0
+alter @idrive3[acmag] = 1
+ac dec 60 1e9 300e9
+write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
+alter @idrive3[acmag] = 0
+alter @idrive4[acmag] = 1
+ac dec 60 1e9 300e9
+write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
+alter @idrive4[acmag] = 0
+alter @idrive5[acmag] = 1
+ac dec 60 1e9 300e9
+write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
+alter @idrive5[acmag] = 0
+alter @idrive6[acmag] = 1
+ac dec 60 1e9 300e9
+write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
+alter @idrive6[acmag] = 0
+alter @idrive7[acmag] = 1
+ac dec 60 1e9 300e9
+write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
+alter @idrive7[acmag] = 0
+alter @idrive8[acmag] = 1
+ac dec 60 1e9 300e9
+write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
+alter @idrive8[acmag] = 0
 .endc
 .end

@@ -7,7 +7,7 @@ Vref refsup 0 {vdd}
 Iref refsup iref 100u
 
 * select sequence, one state for each segment: DET, REF, SENSE1, SENSE2
-.param segment=40n edge=1n
+.param segment=120n edge=1n
 Ven en_drv 0 {vdd}
 Vsel1 sel1_drv 0 pwl(0 0 {segment} 0 {segment+edge} {vdd} {2*segment} {vdd} {2*segment+edge} 0 {3*segment} 0 {3*segment+edge} {vdd})
 Vsel0 sel0_drv 0 pwl(0 0 {segment} 0 {segment+edge} {vdd} {3*segment} {vdd} {3*segment+edge} 0)
@@ -38,13 +38,13 @@ set num_threads=1
 
 * levels with no tone, one segment a state
 save v(test_out) v(xdut.mux_out)
-tran 20p 160n 0 20p
-meas tran det_off avg v(test_out) from=30n to=40n
-meas tran ref avg v(test_out) from=70n to=80n
-meas tran sense1 avg v(test_out) from=110n to=120n
-meas tran sense2 avg v(test_out) from=150n to=160n
-meas tran error_det avg v(test_out)-v(xdut.mux_out) from=30n to=40n
-meas tran error_ref avg v(test_out)-v(xdut.mux_out) from=70n to=80n
+tran 100p 480n 0 100p
+meas tran det_off avg v(test_out) from=110n to=120n
+meas tran ref avg v(test_out) from=230n to=240n
+meas tran sense1 avg v(test_out) from=350n to=360n
+meas tran sense2 avg v(test_out) from=470n to=480n
+meas tran error_det avg v(test_out)-v(xdut.mux_out) from=110n to=120n
+meas tran error_ref avg v(test_out)-v(xdut.mux_out) from=230n to=240n
 let det_off_mv = det_off * 1e3
 let ref_mv = ref * 1e3
 let sense1_mv = (sense1 - ref) * 1e3
