@@ -7,9 +7,9 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
-SIM_BENCHES := sparam noise stability tran power buffer
+SIM_BENCHES := sparam noise stability tran power buffer sense testmode
 
-.PHONY: all venv test sim tables gainplane check clean
+.PHONY: all venv test sim tables gainplane crossed check clean
 
 all: venv
 
@@ -27,7 +27,7 @@ test: $(STAMP)
 # whole circuit at the typical corner
 sim: $(STAMP)
 	@for bench in $(SIM_BENCHES); do \
-		signoff sim signoff/towlna.toml $$bench --corner tt || exit 1; \
+		signoff sim signoff/towlna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 tables: $(STAMP)
@@ -35,6 +35,13 @@ tables: $(STAMP)
 
 gainplane: $(STAMP)
 	$(PY) -m towlna.design.gainplane
+
+# stability at the crossed corners, MIM capacitors against HBTs
+CROSSED := cap_wcs_hbt_bcs cap_bcs_hbt_wcs
+crossed: $(STAMP)
+	@for corner in $(CROSSED); do \
+		signoff sim design/crossed.toml stability --corner $$corner --samples 0 || exit 1; \
+	done
 
 check: test
 	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \

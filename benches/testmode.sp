@@ -43,16 +43,17 @@ meas tran det_off avg v(test_out) from=110n to=120n
 meas tran ref avg v(test_out) from=230n to=240n
 meas tran sense1 avg v(test_out) from=350n to=360n
 meas tran sense2 avg v(test_out) from=470n to=480n
-meas tran error_det avg v(test_out)-v(xdut.mux_out) from=110n to=120n
-meas tran error_ref avg v(test_out)-v(xdut.mux_out) from=230n to=240n
+meas tran mux_det avg v(xdut.mux_out) from=110n to=120n
+meas tran mux_ref avg v(xdut.mux_out) from=230n to=240n
 let det_off_mv = det_off * 1e3
 let ref_mv = ref * 1e3
 let sense1_mv = (sense1 - ref) * 1e3
 let sense2_mv = (sense2 - ref) * 1e3
-let buffer_error_mv = max(abs(error_det), abs(error_ref)) * 1e3
+let buffer_error_mv = max(abs(det_off - mux_det), abs(ref - mux_ref)) * 1e3
 print det_off_mv ref_mv sense1_mv sense2_mv buffer_error_mv
 
 * detector step: DET from the operating point, tone on after 0.5 ns, 40 points a carrier period
+* The levels above stay in the plot tran1, which the step below reads back.
 alterparam tone_delay=0.5n
 reset
 save v(test_out) v(xdut.det_out)
@@ -60,7 +61,7 @@ tran 0.2041p 30n 0 0.2041p
 meas tran det_on avg v(test_out) from=28n to=30n
 meas tran raw_off find v(xdut.det_out) at=0.4n
 meas tran raw_on avg v(xdut.det_out) from=28n to=30n
-let det_delta_mv = (det_on - det_off) * 1e3
+let det_delta_mv = (det_on - tran1.det_off) * 1e3
 let det_raw_delta_mv = (raw_on - raw_off) * 1e3
 print det_delta_mv det_raw_delta_mv
 .endc

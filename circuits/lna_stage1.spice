@@ -1,0 +1,49 @@
+* lna_stage1: npn13G2 pair sized for noise, neutralized and capacitively degenerated
+
+.subckt lna_stage1 bp bn cp cn ib isense vdd vss
+
+* pair, two Nx 1 instances a half, 1.5 mA a half (0.75 mA per Nx unit, NFmin within 0.2 dB of its least)
+XQP1 cp bp ep vss npn13G2 Nx=1
+XQP2 cp bp ep vss npn13G2 Nx=1
+XQN1 cn bn en vss npn13G2 Nx=1
+XQN2 cn bn en vss npn13G2 Nx=1
+
+* neutralization, cross-coupled, 3.61 fF against a pair Cbc of 3.45 fF at 122.5 GHz (make gainplane)
+XCNP bp cn cap_cmim w=1.5u l=1.5u
+XCNN bn cp cap_cmim w=1.5u l=1.5u
+
+* emitter embedding, 44 fF (make gainplane)
+XCE ep en cap_cmim w=5.36u l=5.36u
+
+* tail sinks, 20 fingers of 2.4 um, 30 times the mirror
+* At slow_cold the tails see 0.16 V against a PSP vdss near 0.2 V, so they run slightly
+* linear and the stage current drops by about 9% there. A saturated sink would need
+* several times the width and drain capacitance on the emitters.
+XMTP ep ib sp vss sg13_lv_nmos w=48u l=0.13u ng=20 ad=9.12p as=9.84p pd=55.6u ps=61u
+XMTN en ib sn vss sg13_lv_nmos w=48u l=0.13u ng=20 ad=9.12p as=9.84p pd=55.6u ps=61u
+* 16.7 ohm, 25 mV at 1.5 mA
+XRTP sp vss vss rppd w=12u l=0.5u
+XRTN sn vss vss rppd w=12u l=0.5u
+
+* mirror device, drain is the pin; 50 uA sets its Vgs, so the pin sits near 0.76 V at slow_cold
+XMM ib ib sm vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u
+* 500 ohm, 25 mV at 50 uA like the tails
+XRM sm vss vss rppd w=0.5u l=0.7u
+
+* current sense, mean of the two degeneration drops
+XRSP sp isense vss rppd w=0.5u l=19.2u
+XRSN sn isense vss rppd w=0.5u l=19.2u
+
+* wire estimates
+* base and collector straps, about 15 um of upper metal to the Cn plates
+cw_bp bp vss 2f
+cw_bn bn vss 2f
+cw_cp cp vss 2f
+cw_cn cn vss 2f
+* emitter bus to the tail drains and Ce, about 25 um
+cw_ep ep vss 3f
+cw_en en vss 3f
+* gate line shared by both tails and the mirror, about 50 um
+cw_ib ib vss 5f
+
+.ends lna_stage1

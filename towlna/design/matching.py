@@ -1,0 +1,212 @@
+"""Mode half-circuit model of the matching networks around the two stages.
+
+The stages enter as their simulated differential or common-mode Y. The networks
+are the lumped elements of match_in, match_inter and match_out, seen in one
+mode: a per-side shunt admittance y becomes y/2 across the differential port
+and 2y on the common-mode port, and a per-side series impedance z becomes 2z
+and z/2. Coupled inductor halves of inductance Lh and coupling k give Lh(1+k)
+per side in differential mode and Lh(1-k) in common mode, where the centre-tap
+resistor adds twice its value per side.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import minimize
+
+from towlna.design import embedding, gainplane, kit
+
+F_DESIGN = 122.5e9
+INDUCTOR_Q = 15
+COUPLING = 0.5
+REFERENCE = {"dd": 100.0, "cc": 25.0}
+
+
+@dataclass
+class Networks:
+    """Per-side element values. Inductances are differential-mode values per side, Lh(1+k)."""
+
+    c_in: float
+    l_base1: float
+    l_collector1: float
+    c_inter: float
+    l_base2: float
+    l_collector2: float
+    c_out: float
+    r_base_tap: float = 20.0
+    r_collector_tap: float = 3.0
+    c_pad: float = 5e-15
+    c_node: float = 3e-15
+    c_detector: float = 5e-15
+
+
+def series(z):
+    one, zero = np.ones_like(z), np.zeros_like(z)
+    return np.stack([np.stack([one, z], -1), np.stack([zero, one], -1)], -2)
+
+
+def shunt(y):
+    one, zero = np.ones_like(y), np.zeros_like(y)
+    return np.stack([np.stack([one, zero], -1), np.stack([y, one], -1)], -2)
+
+
+def y_to_abcd(y):
+    y11, y12, y21, y22 = y[..., 0, 0], y[..., 0, 1], y[..., 1, 0], y[..., 1, 1]
+    delta = y11 * y22 - y12 * y21
+    return np.stack([np.stack([-y22 / y21, -1 / y21], -1),
+                     np.stack([-delta / y21, -y11 / y21], -1)], -2)
+
+
+def abcd_to_s(abcd, z0):
+    a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
+    den = a + b / z0 + c * z0 + d
+    s = np.empty(abcd.shape, dtype=complex)
+    s[..., 0, 0] = (a + b / z0 - c * z0 - d) / den
+    s[..., 0, 1] = 2 * (a * d - b * c) / den
+    s[..., 1, 0] = 2 / den
+    s[..., 1, 1] = (-a + b / z0 - c * z0 + d) / den
+    return s
+
+
+def inductor_series_r(l_dm):
+    """Series resistance of one half, for a differential Q of 15 at 122.5 GHz."""
+    return 2 * np.pi * F_DESIGN * l_dm / INDUCTOR_Q
+
+
+def shunt_inductor(omega, l_dm, r_tap, mode):
+    """Port admittance of a centre-tapped shunt inductor in one mode."""
+    resistance = inductor_series_r(l_dm)
+    if mode == "dd":
+        return 1 / (2 * (resistance + 1j * omega * l_dm))
+    l_cm = l_dm * (1 - COUPLING) / (1 + COUPLING)
+    return 2 / (resistance + 1j * omega * l_cm + 2 * r_tap)
+
+
+def side_shunt(y_side, mode):
+    return y_side / 2 if mode == "dd" else 2 * y_side
+
+
+def side_series(z_side, mode):
+    return 2 * z_side if mode == "dd" else z_side / 2
+
+
+def blocks(net, omega, mode):
+    """ABCD of each network in one mode: input, interstage, output."""
+    def cap(c):
+        return side_shunt(1j * omega * c, mode)
+
+    def coupling(c):
+        return series(side_series(1 / (1j * omega * c), mode))
+
+    net_in = (shunt(cap(net.c_pad)) @ coupling(net.c_in)
+              @ shunt(shunt_inductor(omega, net.l_base1, net.r_base_tap, mode) + cap(net.c_node)))
+    net_inter = (shunt(shunt_inductor(omega, net.l_collector1, net.r_collector_tap, mode) + cap(net.c_node))
+                 @ coupling(net.c_inter)
+                 @ shunt(shunt_inductor(omega, net.l_base2, net.r_base_tap, mode) + cap(net.c_node)))
+    net_out = (shunt(shunt_inductor(omega, net.l_collector2, net.r_collector_tap, mode) + cap(net.c_node))
+               @ coupling(net.c_out) @ shunt(cap(net.c_pad + net.c_detector)))
+    return net_in, net_inter, net_out
+
+
+def looking_back(abcd, z_source):
+    """Impedance at the output of a two-port whose input is terminated by z_source."""
+    a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
+    return (d * z_source + b) / (c * z_source + a)
+
+
+def looking_in(abcd, z_load):
+    """Impedance at the input of a two-port whose output is terminated by z_load."""
+    a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
+    return (a * z_load + b) / (c * z_load + d)
+
+
+def in_place(stage_y, z_base, z_collector, z0):
+    """S of a stage between its base and collector nodes with everything else attached."""
+    y = np.array(stage_y, dtype=complex, copy=True)
+    y[..., 0, 0] += 1 / z_base
+    y[..., 1, 1] += 1 / z_collector
+    unit = np.broadcast_to(np.eye(2), y.shape)
+    return np.linalg.solve(unit + z0 * y, unit - z0 * y)
+
+
+def chain(net, omega, stage1_y, stage2_y, mode):
+    """S of the whole amplifier, and of each stage in place, in one mode.
+
+    In place means between the stage's base and collector nodes, with the
+    networks, the other stage and the port terminations attached, as the
+    stability testbench taps them.
+    """
+    net_in, net_inter, net_out = blocks(net, omega, mode)
+    first, second = y_to_abcd(stage1_y), y_to_abcd(stage2_y)
+    z0 = REFERENCE[mode]
+    return {
+        "amp": abcd_to_s(net_in @ first @ net_inter @ second @ net_out, z0),
+        "stage1": in_place(stage1_y, looking_back(net_in, z0),
+                           looking_in(net_inter @ second @ net_out, z0), z0),
+        "stage2": in_place(stage2_y, looking_back(net_in @ first @ net_inter, z0),
+                           looking_in(net_out, z0), z0),
+    }
+
+
+def design(stage_modes, corners=("tt", "slow_hot", "fast_cold"), trials=8, seed=1):
+    """Element values that give the most slow_hot gain with Sdd11 under -10 dB at each corner.
+
+    stage_modes maps a corner to (omega, stage 1 Ydd, stage 2 Ydd) over the band.
+    Nelder-Mead from a fixed start and seeded restarts; values are per side.
+    """
+    def decibels(value):
+        return 20 * np.log10(np.abs(value))
+
+    def cost(log_values):
+        net = Networks(*np.exp(log_values))
+        total = 0.0
+        for corner in corners:
+            omega, first, second = stage_modes[corner]
+            s = chain(net, omega, first, second, "dd")["amp"]
+            if corner == "slow_hot":
+                total -= decibels(s[:, 1, 0]).min()
+            if corner == "tt":
+                total -= 0.3 * decibels(s[:, 1, 0]).min()
+            total += 3 * np.sum(np.maximum(decibels(s[:, 0, 0]) + 10, 0))
+        return total
+
+    start = np.log([27e-15, 41e-12, 68e-12, 20e-15, 100e-12, 62e-12, 17e-15])
+    generator = np.random.default_rng(seed)
+    best = None
+    for trial in range(trials):
+        guess = start + (generator.normal(0, 0.4, start.size) if trial else 0)
+        result = minimize(cost, guess, method="Nelder-Mead", options={"maxiter": 3000})
+        if best is None or result.fun < best.fun:
+            best = result
+    return Networks(*np.exp(best.x))
+
+
+def main():
+    all_cases = gainplane.cases()
+    cores, _ = gainplane.simulate(all_cases)
+    sides = {stage: embedding.capacitor_sides(stage) for stage in gainplane.STAGES}
+    stage_modes = {}
+    for corner in ("tt", "slow_hot", "fast_cold"):
+        ydd = []
+        for stage in gainplane.STAGES:
+            frequency, modes = gainplane.pair_modes(cores[stage, corner], *sides[stage], all_cases[corner]["cap"])
+            band = (frequency >= gainplane.BAND[0]) & (frequency <= gainplane.BAND[1])
+            ydd.append(modes["ydd"][band])
+        stage_modes[corner] = (2 * np.pi * frequency[band], *ydd)
+
+    net = design(stage_modes)
+    for name in ("c_in", "c_inter", "c_out"):
+        value = getattr(net, name)
+        print(f"{name}: {value * 1e15:.2f} fF, cap_cmim side {kit.mim_side(value):.2f} um")
+    for name in ("l_base1", "l_collector1", "l_base2", "l_collector2"):
+        value = getattr(net, name)
+        print(f"{name}: {value * 1e12:.1f} pH a side, halves of {value / (1 + COUPLING) * 1e12:.1f} pH "
+              f"with {inductor_series_r(value):.2f} ohm")
+    for corner, (omega, first, second) in stage_modes.items():
+        s = chain(net, omega, first, second, "dd")["amp"]
+        print(f"{corner}: Sdd21 {20 * np.log10(np.abs(s[:, 1, 0])).min():.2f} dB, "
+              f"Sdd11 {20 * np.log10(np.abs(s[:, 0, 0])).max():.2f} dB (model, band edges)")
+
+
+if __name__ == "__main__":
+    main()
