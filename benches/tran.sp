@@ -31,6 +31,15 @@ xdut rfin_p rfin_n rfout_p rfout_n vdd 0 iref test_en test_sel1 test_sel0 test_o
 set num_threads=1
 set filetype=binary
 
+* stage currents and least tail Vds at the operating point
+op
+let stage1_ma = (@q.xdut.xstage1.xqp1.qnpn13g2[ic] + @q.xdut.xstage1.xqp2.qnpn13g2[ic] + @q.xdut.xstage1.xqn1.qnpn13g2[ic] + @q.xdut.xstage1.xqn2.qnpn13g2[ic]) * 1e3
+let stage2_ma = (@q.xdut.xstage2.xqp1.qnpn13g2[ic] + @q.xdut.xstage2.xqp2.qnpn13g2[ic] + @q.xdut.xstage2.xqp3.qnpn13g2[ic] + @q.xdut.xstage2.xqn1.qnpn13g2[ic] + @q.xdut.xstage2.xqn2.qnpn13g2[ic] + @q.xdut.xstage2.xqn3.qnpn13g2[ic]) * 1e3
+let tail1_mv = min(v(xdut.xstage1.ep) - v(xdut.xstage1.sp), v(xdut.xstage1.en) - v(xdut.xstage1.sn)) * 1e3
+let tail2_mv = min(v(xdut.xstage2.ep) - v(xdut.xstage2.sp), v(xdut.xstage2.en) - v(xdut.xstage2.sn)) * 1e3
+let tail_vds_mv = min(tail1_mv, tail2_mv)
+print stage1_ma stage2_ma tail_vds_mv
+
 * AC gain at the tone, 1 V differential EMF
 ac lin 1 122.5e9 122.5e9
 let vd = v(rfout_p) - v(rfout_n)

@@ -33,8 +33,9 @@ XMM ib ib sm vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u p
 XRM sm vss vss rppd w=0.5u l=0.7u
 
 * current sense, mean of the two degeneration drops
-XRSP sp isense vss rppd w=0.5u l=19.2u
-XRSN sn isense vss rppd w=0.5u l=19.2u
+* Drawn wide like the reference in testmux, because their mismatch shows in the sense reading.
+XRSP sp isense vss rppd w=2u l=77u
+XRSN sn isense vss rppd w=2u l=77u
 
 * wire estimates
 * base and collector straps, about 15 um of upper metal to the Cn plates

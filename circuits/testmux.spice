@@ -63,6 +63,6 @@ Xst3 steer rest shift vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u p
 * shift reference, drawn like the two 10 kohm averaging resistors of a stage
 * Code 11 reads this node. The tester subtracts it from each sense reading, which
 * cancels the 0.2 V shift, its corner spread and the buffer offset.
-Xrsh1 shift vss vss rppd w=0.5u l=19.2u
-Xrsh2 shift vss vss rppd w=0.5u l=19.2u
+Xrsh1 shift vss vss rppd w=2u l=77u
+Xrsh2 shift vss vss rppd w=2u l=77u
 .ends testmux
