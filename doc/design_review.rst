@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading the specification, the plan and the kit's model files and working concrete cases by hand. A second reading of the plan added cases R9 to R11. Each finding below is a fault that was shown with a failing case. The last column names the bench, run or test that covers it in this project.
+The plan was reviewed before any circuit was designed, by reading the specification, the plan and the kit's model files and working concrete cases by hand. A second reading of the plan added cases R9 to R11. The change that answered them (doc/test_mode.md) was read again by a reviewer who saw only the specification and the plan, which added R12 to R17. R18 was found while the stages were sized. Each finding below is a fault that was shown with a failing case. The last column names the bench, run or test that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -66,4 +66,39 @@ The plan was reviewed before any circuit was designed, by reading the specificat
      - Cn (MIM) and Cbc (junction) come from unrelated process steps, but every corner moves them together. A die with Cn 10% high and Cbc 10% low raises Cn/Cbc by 22% and lies outside every run.
      - high
      - ``make gainplane`` also runs the crossed corners (cap wcs with hbt bcs, cap bcs with hbt wcs), each with Cbc moved by plus and minus 15%, and Cn and Ce keep mu above 1 there.
-     - ``make gainplane`` crossed cases; ``make crossed`` stability sweep (recorded in doc/notes.md)
+     - ``make gainplane`` crossed cases; ``make crossed`` stability sweep. Still open: at cap wcs with hbt bcs the amplifier's own least mu is below 1 near 141 to 179 GHz (see doc/notes.md), listed in signoff/pending
+   * - R12
+     - The shift cancels only as well as the sense and reference shift paths match. With separate mirrors of ordinary size, 3 sigma of current mismatch is 6.6% of 0.2 V (13 mV), so half and full current overlap. Corner runs carry no mismatch and cannot see it.
+     - high
+     - One shift source, steered by the mux to the node being read, and wide averaging and reference resistors (2 um by 77 um). The zero-current rows also run on 20 fixed-seed mismatch samples.
+     - sense bench, rows sense1_zero_mismatch and sense2_zero_mismatch (20 samples at tt)
+   * - R13
+     - The tail current is mirrored from iref, so the degeneration drop follows the rppd corner. A plain (SENSE - REF) / 25 mV reads a 3 mA stage as 2.7 mA at res bcs and 3.3 mA at res wcs.
+     - medium
+     - The test program computes the current ratiometrically, I = (SENSE - REF) / REF x Ishift x Rref / Rdeg, in which sheet resistance, temperature and iref cancel. Written in doc/test_mode.md.
+     - none yet, the test program is not part of this project; the sense rows carry the corner spread within their limits
+   * - R14
+     - The plan had run gate the outputs while keeping the state, and the change had run low return to OFF. Under the gating reading a die left in SENSE2 stays there, and the reading labelled DET is a sense. Built as tclk AND run, raising run with tclk high makes a clock edge.
+     - medium
+     - run low clears the sequencer asynchronously like rst_n, and run is used in the next-state logic, never to gate the clock. Written in doc/test_mode.md.
+     - sequencer bench (not built yet, listed in signoff/pending)
+   * - R15
+     - REF, DET and both senses all sit near 0.2 V, so a missed or doubled tclk edge cannot be seen, and a slow edge without hysteresis can count twice.
+     - low
+     - A Schmitt-trigger tclk input with a stated edge rate, and the state register holding (test_en, test_sel1, test_sel0) directly. Written in doc/test_mode.md.
+     - sequencer bench (not built yet, listed in signoff/pending)
+   * - R16
+     - tclk had no pull-down, so a floating pin in the product draws shoot-through current in its input stage.
+     - low
+     - tclk is pulled down on chip like rst_n and run. Written in doc/test_mode.md.
+     - sequencer and power benches once towlna_seq exists (listed in signoff/pending)
+   * - R17
+     - R11 understated the crossed shift. The kit moves cjc by 13%, so Cn/Cbc reaches 1.26 at cap wcs with hbt bcs, beyond what the mu 1.05 back-off was sized for, and it did not say at which supply and temperature the crossed cases run.
+     - high
+     - The crossed cases run at the conditions of the corner they stress (cap wcs with hbt bcs at fast_cold, cap bcs with hbt wcs at slow_hot), in design/crossed.toml.
+     - ``make crossed``; still open at cap wcs with hbt bcs, listed in signoff/pending
+   * - R18
+     - The plan's tail line (Vds at least 0.13 V with Vdsat at most 0.10 V) cannot hold for sg13_lv at 1.5 to 2.5 mA: PSP gives a saturation voltage near 0.2 V there, and a saturated sink needs several times the width and drain capacitance on the emitters.
+     - medium
+     - The tails run slightly in the linear region at slow_cold (least Vds 0.16 V), where the stage currents fall by about 12%. The gain row still holds there.
+     - tran bench (stage1_ma, stage2_ma and tail_vds_mv at every corner)

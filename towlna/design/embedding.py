@@ -71,6 +71,8 @@ def core_deck(stage, corner, sweep):
         *[f"Vport{index + 1} port{index + 1} 0 dc 0 ac 1 portnum {index + 1} z0 50"
           for index in range(len(PORTS))],
         f"X1 bp bn cp cn ep en ib isense vdd 0 {stage}_core",
+        # the sense node only meets two resistors here, which ngspice reports as singular
+        "Rsense isense 0 1g",
         ".control",
         "set num_threads=1",
         f"sp {sweep}",
