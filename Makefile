@@ -1,6 +1,6 @@
 # towlna: build, design runs and checks
 
-PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3) python3)
+PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3 /usr/bin/python3) python3)
 BUILD := build
 VENV := $(BUILD)/venv
 PY := $(VENV)/bin/python
@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 SIM_BENCHES := sparam noise stability tran power buffer sense testmode
 
-.PHONY: all venv test sim tables gainplane crossed check clean
+.PHONY: all venv test sim tables gainplane crossed plots check clean
 
 all: venv
 
@@ -35,6 +35,16 @@ tables: $(STAMP)
 
 gainplane: $(STAMP)
 	$(PY) -m towlna.design.gainplane
+
+# datasheet plot of the S-parameters at each corner
+CORNERS := tt slow_hot slow_cold fast_cold
+plots: $(STAMP)
+	@mkdir -p $(BUILD)/plots
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/towlna.toml sparam --corner $$corner --samples 0 || exit 1; \
+		cp $(BUILD)/signoff/towlna.sim.sparam/spec/sparam/$$corner/sparam.raw $(BUILD)/plots/sparam_$$corner.raw || exit 1; \
+	done
+	$(PY) -m towlna.design.plots $(BUILD)/plots
 
 # stability at the crossed corners, MIM capacitors against HBTs
 CROSSED := cap_wcs_hbt_bcs cap_bcs_hbt_wcs

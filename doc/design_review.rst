@@ -102,3 +102,8 @@ The plan was reviewed before any circuit was designed, by reading the specificat
      - medium
      - The tails run slightly in the linear region at slow_cold (least Vds 0.16 V), where the stage currents fall by about 12%. The gain row still holds there.
      - tran bench (stage1_ma, stage2_ma and tail_vds_mv at every corner)
+   * - R19
+     - Found on the testmode bench. The detector was sized for 10 dB of amplifier gain, but the gain is 20.8 dB at tt and 28.3 dB at fast_cold, so at -30 dBm the detector output moves from 0.22 V to 0.48 V at tt, past the 0.40 V top of the test_out range, where the buffer falls 6 mV behind.
+     - low
+     - None yet. The test-mode row holds at every corner. A smaller detector load would keep the output in range at tt, at the cost of step at slow_hot (36 mV there).
+     - testmode bench (det_delta_mv, det_raw_delta_mv); listed in signoff/pending
