@@ -105,5 +105,5 @@ The plan was reviewed before any circuit was designed, by reading the specificat
    * - R19
      - Found on the testmode bench. The detector was sized for 10 dB of amplifier gain, but the gain is 20.8 dB at tt and 28.3 dB at fast_cold, so at -30 dBm the detector output moves from 0.22 V to 0.48 V at tt, past the 0.40 V top of the test_out range, where the buffer falls 6 mV behind.
      - low
-     - None yet. The test-mode row holds at every corner. A smaller detector load would keep the output in range at tt, at the cost of step at slow_hot (36 mV there).
+     - None yet. The test-mode row holds at every corner. Scaling the detector load down keeps tt in range but scales the slow_hot step (36 mV) down with it, and that step is the binding one once extraction takes its share of the gain; fast_cold stays out of range either way. A detector that compresses above the range is the likely fix. This trade was worked by hand, not simulated.
      - testmode bench (det_delta_mv, det_raw_delta_mv); listed in signoff/pending

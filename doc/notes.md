@@ -43,7 +43,7 @@ The Cn/Cbc window is narrower than the crossed shift (up to 26%) plus the 15% al
 
 **The sense zero spread 1.2 mV under mismatch.** With the averaging and reference resistors 0.5 um wide, 12 fixed-seed samples put the zero-current reading between -2.8 and 1.9 mV. At 2 um by 77 um the 20 samples of the sense bench span -0.4 to 0.8 mV.
 
-**The detector leaves the test_out range at typical gain.** With 20.8 dB of gain at tt, a -30 dBm tone gives about 140 mV peak at the detector, whose output then moves from 0.22 V to 0.48 V, above the 0.40 V top of the test_out range (testmode bench, tt). The step still meets the specification's 10 mV by far, and the buffer follows within 6 mV there. A smaller detector load resistor would keep it in range at fast_cold too. This is not changed yet.
+**The detector leaves the test_out range at typical gain.** With 20.8 dB of gain at tt, a -30 dBm tone gives about 140 mV peak at the detector, whose output then moves from 0.22 V to 0.48 V, above the 0.40 V top of the test_out range (testmode bench, tt). At fast_cold the detector runs to 1.2 V and test_out to 0.93 V. The step still meets the specification's 10 mV by far, and the buffer follows within 6 mV there. A smaller detector load resistor would keep it in range at fast_cold too. This is not changed yet.
 
 ## Benches
 
