@@ -1,6 +1,6 @@
 # towlna
 
-towlna is a 122.5 GHz differential low-noise amplifier for the short-range radar receiver of a wearable vital-sign monitor, on IHP SG13G2. Two common-emitter npn13G2 pairs are placed on the gain plane with cross-coupled neutralization capacitors and capacitive emitter degeneration, backed off from the stable-gain bound so that each stage stays inside the stability parabola at every corner. A square-law detector hangs on the output, and a test mode brings the detector or either stage's current sense to one pin, so that a wafer tester can grade each die with one CW tone and a DC meter.
+towlna is a 122.5 GHz differential low-noise amplifier for the short-range radar receiver of a wearable vital-sign monitor, on IHP SG13G2. Two common-emitter npn13G2 pairs are placed on the gain plane with cross-coupled neutralization capacitors and capacitive emitter degeneration, backed off from the stable-gain bound so that each stage, in place with its matching networks, stays unconditionally stable at every locked corner. A square-law detector hangs on the output, and a test mode brings the detector or either stage's current sense to one pin, so that a wafer tester can grade each die with one CW tone and a DC meter.
 
 ```
  rfin_p/n -> match_in -> lna_stage1 -> match_inter -> lna_stage2 -> match_out -> rfout_p/n
