@@ -71,29 +71,30 @@ def rollett_k(s):
         return _defined(numerator / (2 * np.abs(s12 * s21)), "K")
 
 
+def _edwards_sinsky(s, name):
+    s11, s12, s21, s22 = _entries(s)
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mu = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+    return _defined(mu, name)
+
+
 def mu_load(s):
     """Edwards and Sinsky's mu, the distance from the centre of the Smith
     chart to the nearest unstable load.
 
     mu = (1 - |s11|^2) / (|s22 - det(S) conj(s11)| + |s12 s21|)
     """
-    s11, s12, s21, s22 = _entries(_two_ports(s, "S"))
-    delta = s11 * s22 - s12 * s21
-    with np.errstate(divide="ignore", invalid="ignore"):
-        mu = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
-    return _defined(mu, "mu")
+    return _edwards_sinsky(_two_ports(s, "S"), "mu")
 
 
 def mu_source(s):
     """Edwards and Sinsky's mu', the same distance to the nearest unstable source.
 
-    mu' = (1 - |s22|^2) / (|s11 - det(S) conj(s22)| + |s12 s21|)
+    mu' = (1 - |s22|^2) / (|s11 - det(S) conj(s22)| + |s12 s21|), which is mu
+    of the two-port with its ports exchanged.
     """
-    s11, s12, s21, s22 = _entries(_two_ports(s, "S"))
-    delta = s11 * s22 - s12 * s21
-    with np.errstate(divide="ignore", invalid="ignore"):
-        mu = (1 - np.abs(s22) ** 2) / (np.abs(s11 - delta * np.conj(s22)) + np.abs(s12 * s21))
-    return _defined(mu, "mu'")
+    return _edwards_sinsky(_two_ports(s, "S")[..., ::-1, ::-1], "mu'")
 
 
 def mu_min(s):
