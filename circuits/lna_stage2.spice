@@ -37,16 +37,4 @@ XRM sm vss vss rppd w=0.5u l=0.7u
 XRSP sp isense vss rppd w=2u l=77u
 XRSN sn isense vss rppd w=2u l=77u
 
-* wire estimates
-* base and collector straps, about 15 um of upper metal to the Cn plates
-cw_bp bp vss 2f
-cw_bn bn vss 2f
-cw_cp cp vss 2f
-cw_cn cn vss 2f
-* emitter bus to the tail drains and Ce, about 25 um
-cw_ep ep vss 3f
-cw_en en vss 3f
-* gate line shared by both tails and the mirror, about 50 um
-cw_ib ib vss 5f
-
 .ends lna_stage2
