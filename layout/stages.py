@@ -1,0 +1,546 @@
+"""Layout of the drawn stages, lna_stage1 and lna_stage2, with gdstk and the kit's own devices."""
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+try:
+    import gdstk
+except ImportError:
+    # KLayout's Python runs only the --devices and --picture steps
+    gdstk = None
+
+# Capacitor sides in um, as in the schematic. The two Cn sit over the inner base bus, mirrored
+# about the pair's axis. Centre to centre, each top plate reaches its stack on the base bus over
+# 2.6 to 2.7 um of TopMetal1 (1.64 to 1.69 um wide), and each bottom plate the opposite collector
+# bus over 8.4 to 8.6 um of Metal5 (1.2 um wide). The buses cross over within 2.8 um of the axis,
+# one with a 2.6 um jog on Metal2 and the other with 4.8 um and 2.6 um on Metal3.
+CAPS = {
+    "lna_stage1": {"cn": 1.5, "ce": 5.36},
+    "lna_stage2": {"cn": 1.85, "ce": 9.78},
+}
+
+# Every other size is the schematic's
+STAGES = {
+    "lna_stage1": {"order": "PNNP", "tail": (48.0, 20), "tail_res_w": 12.0},
+    "lna_stage2": {"order": "PNNPPN", "tail": (80.0, 32), "tail_res_w": 20.0},
+}
+MIRROR = (1.6, 2)
+MIRROR_RES = (0.5, 0.7)
+TAIL_RES_L = 0.5
+SENSE_RES_W, SENSE_RES_L, SENSE_SEGMENTS = 2.0, 77.0, 4
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_GDS = PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+KIT_PYTHON = PDK / "libs.tech/klayout/python"
+LAYER_PROPERTIES = PDK / "libs.tech/klayout/tech/sg13g2.lyp"
+
+ACTIV, POLY, CONT, PSD, POLY_RES = (1, 0), (5, 0), (6, 0), (14, 0), (128, 0)
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+M1, M2, M3, M4, M5, TM1 = METALS
+PIN, TEXT = 2, 25
+GRID = 0.005
+
+# npn13G2 cells share their substrate rings at this pitch
+NPN_PITCH = 5.8
+RES_GAP = 0.9
+
+# Pair buses, y in um from the row's centre line; the inner bus of each kind is the one nearer the row
+BASE_BUS = {"inner": (-4.8, -4.0), "outer": (-6.6, -5.8)}
+COLLECTOR_BUS = {"inner": (4.0, 4.8), "outer": (5.8, 6.6)}
+EMITTER_LINE = {"P": (-0.75, 0.75), "N": (2.0, 3.0)}
+EMITTER_STUB_TOP = 3.0
+CROSSING = 2.8
+BUSES = (("base", BASE_BUS, 1), ("collector", COLLECTOR_BUS, -1))
+PORTS = {"base": {"P": "bp", "N": "bn"}, "collector": {"P": "cp", "N": "cn"}}
+
+
+def name_of(kind, *sizes):
+    return "_".join([kind] + [f"{size:g}".replace(".", "p") for size in sizes])
+
+
+def device_specs():
+    specs = {}
+    for caps in CAPS.values():
+        for side in caps.values():
+            specs[name_of("cmim", side)] = ("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"})
+    for width, fingers in [stage["tail"] for stage in STAGES.values()] + [MIRROR]:
+        specs[name_of("nmos", width, fingers)] = (
+            "nmos", {"w": f"{width:g}u", "l": "0.13u", "ng": str(fingers)})
+    resistors = [(stage["tail_res_w"], TAIL_RES_L) for stage in STAGES.values()]
+    resistors += [MIRROR_RES, (SENSE_RES_W, SENSE_RES_L / SENSE_SEGMENTS)]
+    for width, length in resistors:
+        specs[name_of("rppd", width, length)] = ("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"})
+    return specs
+
+
+# KLayout side
+
+def klayout_devices(path):
+    import klayout.db as db
+    sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+    import sg13g2_pycell_lib  # noqa: F401
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.clear_cells()
+    for name, (pcell, params) in device_specs().items():
+        variant = layout.create_cell(pcell, "SG13_dev", params)
+        if variant is None or variant.bbox().empty():
+            sys.exit(f"PCell {pcell} {params} drew nothing")
+        cell = layout.create_cell(name)
+        cell.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+        cell.flatten(True)
+        options.add_this_cell(cell.cell_index())
+    layout.write(str(path), options)
+
+
+def klayout_picture(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(LAYER_PROPERTIES))
+    view.set_config("text-visible", "false")
+    view.set_config("background-color", "#ffffff")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 800, 560)
+
+
+# gdstk side
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def place(self, device, x, y):
+        self.cell.add(gdstk.Reference(device, (snap(x), snap(y))))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, inset, array_space=None):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        width, height = x1 - x0 - 2 * inset, y1 - y0 - 2 * inset
+        if width < size - 1e-6 or height < size - 1e-6:
+            raise ValueError(f"no room for a cut of {layer} in ({x0}, {y0}, {x1}, {y1})")
+
+        def count(length):
+            return int((length - size) / (size + space) + 1e-6) + 1
+
+        nx, ny = count(width), count(height)
+        # large arrays need the wider spacing
+        if array_space and nx > 3 and ny > 3:
+            space = array_space
+            nx, ny = count(width), count(height)
+        pitch = size + space
+        left = (x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2
+        bottom = (y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+                self.box(layer, x, y, x + size, y + size)
+
+    def via(self, lower, x0, y0, x1, y1):
+        if lower == 4:
+            self.cuts(VIAS[4], x0, y0, x1, y1, 0.42, 0.42, 0.1)
+        else:
+            self.cuts(VIAS[lower], x0, y0, x1, y1, 0.19, 0.22, 0.05, array_space=0.29)
+
+    def contacts(self, x0, y0, x1, y1):
+        self.cuts(CONT, x0, y0, x1, y1, 0.16, 0.2, 0.07)
+
+    def stack(self, low, high, x0, y0, x1, y1):
+        for level in range(low, high + 1):
+            self.box(METALS[level], x0, y0, x1, y1)
+            if level < high:
+                self.via(level, x0, y0, x1, y1)
+
+    def label(self, metal, text, x0, y0, x1, y1):
+        self.box((metal[0], PIN), x0, y0, x1, y1)
+        self.cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                                  layer=metal[0], texttype=TEXT))
+
+
+def shapes(cell, layer):
+    """Bounding boxes of one layer's polygons, left to right."""
+    boxes = [p.bounding_box() for p in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+    if not boxes:
+        raise ValueError(f"{cell.name} has nothing on {layer}")
+    return sorted(((b[0][0], b[0][1], b[1][0], b[1][1]) for b in boxes), key=lambda b: (b[0], b[1]))
+
+
+def extent(cell, layer):
+    boxes = shapes(cell, layer)
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def inner_half(kind, x):
+    """The half whose bus runs inner on this side of the axis."""
+    if kind == "base":
+        return "P" if x < 0 else "N"
+    return "N" if x < 0 else "P"
+
+
+def bus_y(kind, half, x):
+    table = BASE_BUS if kind == "base" else COLLECTOR_BUS
+    return table["inner" if inner_half(kind, x) == half else "outer"]
+
+
+def draw_pair(d, npn, order, lengths):
+    xs = [(k - (len(order) - 1) / 2) * NPN_PITCH for k in range(len(order))]
+    for x, half in zip(xs, order):
+        d.place(npn, x, 0)
+
+        base = bus_y("base", half, x)
+        d.box(M1, x - 0.9, base[0], x + 0.9, -1.1)
+        d.via(0, x - 0.9, base[0], x + 0.9, base[1])
+
+        # collector legs, clear of the emitter stub
+        collector = bus_y("collector", half, x)
+        for x0, x1 in ((x - 0.925, x - 0.55), (x + 0.55, x + 0.925)):
+            d.box(M1, x0, 1.1, x1, collector[1])
+            d.via(0, x0, collector[0], x1, collector[1])
+
+        # emitter stub, the same on both halves
+        d.box(M2, x - 0.45, 0.6, x + 0.45, EMITTER_STUB_TOP)
+        if half == "P":
+            d.via(1, x - 0.85, -0.7, x + 0.85, 0.7)
+        else:
+            d.via(1, x - 0.45, EMITTER_LINE["N"][0], x + 0.45, EMITTER_STUB_TOP)
+
+    row = (xs[0] - 0.925, xs[-1] + 0.925)
+    for half in "PN":
+        d.box(M3, row[0], EMITTER_LINE[half][0], row[1], EMITTER_LINE[half][1])
+    lengths["row"] = round(row[1] - row[0], 2)
+    return xs, row
+
+
+def draw_buses(d, row_end):
+    """Base and collector buses along the row, inner and outer swapping at the axis.
+
+    One bus of each kind stays on Metal2 and jogs beside the axis, the other climbs to Metal3 to
+    cross it. The collector crossing is the base crossing mirrored, so that each Cn branch has
+    one jog of each kind.
+    """
+    for kind, table, flip in BUSES:
+        inner, outer = table["inner"], table["outer"]
+        span = (min(inner[0], outer[0]), max(inner[1], outer[1]))
+
+        def box(layer, x0, y0, x1, y1):
+            d.box(layer, flip * x0, y0, flip * x1, y1)
+
+        def stack(x0, y0, x1, y1):
+            d.stack(1, 2, flip * x0, y0, flip * x1, y1)
+
+        # west inner to east outer, on Metal2
+        box(M2, -row_end, inner[0], -0.4, inner[1])
+        box(M2, -1.2, span[0], -0.4, span[1])
+        box(M2, -1.2, outer[0], row_end, outer[1])
+
+        # west outer to east inner, over Metal3
+        box(M2, -row_end, outer[0], -2.0, outer[1])
+        stack(-CROSSING, outer[0], -2.0, outer[1])
+        box(M3, -CROSSING, outer[0], 2.0, outer[1])
+        box(M3, 1.2, span[0], 2.0, span[1])
+        stack(1.2, inner[0], 2.0, inner[1])
+        box(M2, 1.2, inner[0], row_end, inner[1])
+
+        # ports at the axis
+        on_metal2 = inner_half(kind, -flip)
+        on_metal3 = "N" if on_metal2 == "P" else "P"
+        gap = (min(inner[1], outer[1]), max(inner[0], outer[0]))
+        d.label(M2, PORTS[kind][on_metal2], flip * -1.2, gap[0], flip * -0.4, gap[1])
+        d.label(M3, PORTS[kind][on_metal3], -0.4, outer[0], 0.4, outer[1])
+
+
+def draw_emitter_cap(d, device, side, cn_plate, xs, order, lengths):
+    """Ce over the middle of the row, and the places left for the Cn branches beside it."""
+    d.place(device, -side / 2, -side / 2)
+    plate = side / 2 + 0.6
+    p_xs = [x for x, half in zip(xs, order) if half == "P"]
+    n_xs = [x for x, half in zip(xs, order) if half == "N"]
+
+    # Each Cn sits on the first ring boundary clear of Ce and of the outer ep stacks, so that its
+    # plate and strip pass over no base stub
+    edge = plate + 1.1
+    cn_x = NPN_PITCH
+    while cn_x < max(edge + 1.4, plate + 0.6 + cn_plate):
+        cn_x += NPN_PITCH
+
+    # Every N emitter gets its own stack, onto the bottom plate or onto a Metal4 strip that
+    # reaches under it, and P emitters clear of the Cn strips get one to a TopMetal1 strap, so
+    # the Ce current does not run along the Metal3 lines.
+    line = EMITTER_LINE["N"]
+    under = [x for x in (-(plate - 1.2), 0.0, plate - 1.2) if all(abs(x - n) >= 1.5 for n in n_xs)]
+    n_stacks = sorted(under + n_xs)
+    for x in n_stacks:
+        d.stack(2, 4 if abs(x) <= plate else 3, x - 0.5, line[0], x + 0.5, line[1])
+    n_reach = max(abs(x) for x in n_stacks) + 0.5
+    d.box(M4, -n_reach, line[0], n_reach, line[1])
+
+    p_stacks = sorted([-edge, edge] + [x for x in p_xs
+                                       if abs(x) >= edge + 1.5 and abs(abs(x) - cn_x) >= 1.7])
+    for x in p_stacks:
+        d.stack(2, 4, x - 0.5, -0.5, x + 0.5, 0.5)
+        d.via(4, x - 0.5, -0.5, x + 0.5, 0.5)
+    p_reach = max(abs(x) for x in p_stacks) + 0.66
+    d.box(TM1, -p_reach, -0.82, p_reach, 0.82)
+
+    def farthest(stacks, emitters):
+        return round(max(min(abs(x - s) for s in stacks) for x in emitters), 2)
+
+    lengths["ce"] = {
+        "ep_strap": round(2 * p_reach, 2), "ep_strap_width": 1.64,
+        "en_strip_metal4": round(2 * n_reach, 2), "en_strip_width": line[1] - line[0],
+        "mim_edge_to_outer_ep_stack": round(max(abs(x) for x in p_stacks) - side / 2, 2),
+        "mim_edge_to_outer_en_stack": round(max(abs(x) for x in n_stacks) - side / 2, 2),
+        "ep_emitter_to_stack_on_metal3": farthest(p_stacks, p_xs),
+        "en_emitter_to_stack_on_metal3": farthest(n_stacks, n_xs),
+    }
+    return cn_x, [abs(x) for x in p_stacks]
+
+
+def draw_neutralization(d, device, side, cn_x, ce_top_plate, lengths):
+    """Cn over the inner base bus, clear of the outer one, with its top plate in to a stack on the base
+    bus and its bottom plate up to the opposite collector bus."""
+    plate = side / 2 + 0.6
+    base, collector = BASE_BUS["inner"], COLLECTOR_BUS["inner"]
+    base_y, collector_y = sum(base) / 2, sum(collector) / 2
+    yc = BASE_BUS["outer"][1] + 0.3 + plate
+    top_plate = extent(device, TM1)
+    low = min(yc - 0.82, base_y - 0.63)
+    high = max(yc - side / 2 + top_plate[3], base_y + 0.63, low + 1.64)
+
+    # The base stack goes on the side of the plate nearer the axis where its TopMetal1 keeps
+    # clear of Ce's top plate, on the far side otherwise.
+    stack_x = cn_x - plate - 1.2
+    clearance = math.hypot(max(0.0, stack_x - 0.63 - ce_top_plate), max(0.0, -ce_top_plate - high))
+    if clearance < 1.64:
+        stack_x = cn_x + plate + 1.2
+    for sign in (-1, 1):
+        xc = sign * cn_x
+        d.place(device, xc - side / 2, yc - side / 2)
+
+        # top plate to a stack on the base bus, on TopMetal1
+        xb = sign * stack_x
+        d.stack(1, 4, xb - 0.6, base[0], xb + 0.6, base[1])
+        d.via(4, xb - 0.6, base[0], xb + 0.6, base[1])
+        d.box(TM1, xc - 0.82, low, xc + 0.82, high)
+        d.box(TM1, min(xc, xb) - 0.63, low, max(xc, xb) + 0.63, high)
+
+        # bottom plate up to the opposite collector bus, on Metal5
+        d.stack(1, 4, xc - 0.6, collector[0], xc + 0.6, collector[1])
+        d.box(M5, xc - 0.6, yc, xc + 0.6, collector[1])
+    lengths["cn"] = {"top_plate_to_base_stack": round(abs(cn_x - stack_x), 2),
+                     "base_branch_width": round(high - low, 2),
+                     "bottom_plate_to_collector_stack": round(collector_y - yc, 2),
+                     "collector_branch_width": 1.2, "crossing_window": 2 * CROSSING}
+    return [cn_x, stack_x]
+
+
+def draw_gate_bar(d, device, dx, top, bar):
+    polys = shapes(device, POLY)
+    for p in polys:
+        d.box(POLY, p[0] + dx, top, p[2] + dx, bar[1])
+    d.box(POLY, polys[0][0] + dx, bar[0], polys[-1][2] + dx, bar[1])
+    d.contacts(polys[0][0] + dx, bar[0], polys[-1][2] + dx, bar[1])
+
+
+def draw_bias(d, devices, stage, row, metal4_pads, lengths):
+    tail = devices[name_of("nmos", *stage["tail"])]
+    mirror = devices[name_of("nmos", *MIRROR)]
+    tail_res = devices[name_of("rppd", stage["tail_res_w"], TAIL_RES_L)]
+    mirror_res = devices[name_of("rppd", *MIRROR_RES)]
+    sense_res = devices[name_of("rppd", SENSE_RES_W, SENSE_RES_L / SENSE_SEGMENTS)]
+
+    tail_activ = extent(tail, ACTIV)
+    tail_width, finger = tail_activ[2] - tail_activ[0], tail_activ[3] - tail_activ[1]
+    res_width = stage["tail_res_w"]
+    tail_x = max(1.35 + tail_width / 2, res_width / 2 + 1.5)
+
+    top = BASE_BUS["outer"][0] - 2.0
+    bottom = top - finger
+    gate_bar = (top + 0.3, top + 0.6)
+    source_bar = (bottom - 0.85, bottom - 0.45)
+    drain_bar = (bottom + finger / 2 - 0.45, bottom + finger / 2 + 0.45)
+    res_y = bottom - 1.45
+    ties = (res_y - 1.61, res_y - 1.11)
+    ground = (ties[0] - 0.05, res_y - 0.13)
+
+    # emitter lines drop to the tails at mirrored places clear of the Metal4 pads they pass
+    candidates = sorted((tail_x + step * 0.1 for step in range(-40, 41)), key=lambda x: abs(x - tail_x))
+    drop_x = next(x for x in candidates
+                  if all(abs(x - s) >= 1.3 for s in metal4_pads) and x + 0.5 < row[1])
+
+    seg_poly = extent(sense_res, POLY_RES)
+    seg_contacts = shapes(sense_res, M1)
+    segment = seg_poly[3] - seg_poly[1]
+    seg_top = ties[0] - 0.1 - 0.31 - 0.2 - 0.61
+    seg_pitch = SENSE_RES_W + RES_GAP
+
+    def seg_contact(left, which):
+        contact = seg_contacts[which]
+        dy = seg_top - segment - seg_poly[1]
+        return left + 0.02, contact[1] + dy, left + SENSE_RES_W - 0.02, contact[3] + dy
+
+    for sign, half in ((-1, "P"), (1, "N")):
+        left = sign * tail_x - tail_width / 2
+        dx = left - tail_activ[0]
+        d.place(tail, dx, bottom - tail_activ[1])
+        draw_gate_bar(d, tail, dx, top, gate_bar)
+
+        # sources down to a bar, drains up to Metal2
+        metal = shapes(tail, M1)
+        for index, m in enumerate(metal):
+            if index % 2 == 0:
+                d.box(M1, m[0] + dx, source_bar[0], m[2] + dx, bottom)
+            else:
+                xc = (m[0] + m[2]) / 2 + dx
+                d.box(M1, xc - 0.145, drain_bar[0], xc + 0.145, drain_bar[1])
+                d.via(0, xc - 0.145, drain_bar[0], xc + 0.145, drain_bar[1])
+        d.box(M1, metal[0][0] + dx, source_bar[0], metal[-1][2] + dx, source_bar[1])
+        d.box(M2, metal[1][0] + dx - 0.2, drain_bar[0], metal[-2][2] + dx + 0.2, drain_bar[1])
+
+        x = sign * drop_x
+        if not metal[1][0] + dx < x - 0.5 < x + 0.5 < metal[-2][2] + dx:
+            raise ValueError("emitter drop misses the drain bar")
+        line = EMITTER_LINE[half]
+        d.via(2, x - 0.5, line[0], x + 0.5, line[1])
+        d.box(M4, x - 0.5, drain_bar[0], x + 0.5, line[1])
+        d.stack(1, 3, x - 0.5, drain_bar[0], x + 0.5, drain_bar[1])
+        lengths[f"e{half.lower()}_drop_to_tail"] = round(line[0] - drain_bar[0], 2)
+
+        res_left = sign * tail_x - res_width / 2
+        res_poly = extent(tail_res, POLY_RES)
+        d.place(tail_res, res_left - res_poly[0], res_y - res_poly[1])
+
+        # sense resistor in series segments under the tail, its isense end innermost
+        lefts = [sign * (0.5 + (SENSE_SEGMENTS - 1 - k) * seg_pitch) - (SENSE_RES_W if sign < 0 else 0)
+                 for k in range(SENSE_SEGMENTS)]
+        for k, seg_left in enumerate(lefts):
+            d.place(sense_res, seg_left - seg_poly[0], seg_top - segment - seg_poly[1])
+            if k + 1 < SENSE_SEGMENTS:
+                which = 0 if k % 2 == 0 else -1
+                a, b = seg_contact(seg_left, which), seg_contact(lefts[k + 1], which)
+                d.box(M1, min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
+        x0, y0, x1, y1 = seg_contact(lefts[0], -1)
+        xc = (x0 + x1) / 2
+        d.via(0, xc - 0.4, y0, xc + 0.4, y1)
+        d.box(M2, xc - 0.4, y0, xc + 0.4, source_bar[1])
+        d.via(0, xc - 0.4, source_bar[0], xc + 0.4, source_bar[1])
+    a, b = seg_contact(lefts[-1], -1), seg_contact(-lefts[-1] - SENSE_RES_W, -1)
+    d.box(M1, min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
+    d.label(M1, "isense", -0.5, a[1], 0.5, a[3])
+
+    # mirror between the tails, its gate bar joined to theirs
+    mirror_activ = extent(mirror, ACTIV)
+    mirror_bottom = top - (mirror_activ[3] - mirror_activ[1])
+    dx = -(mirror_activ[2] - mirror_activ[0]) / 2 - mirror_activ[0]
+    d.place(mirror, dx, mirror_bottom - mirror_activ[1])
+    draw_gate_bar(d, mirror, dx, top, gate_bar)
+    d.box(M1, -tail_x - tail_width / 2 + 0.3, gate_bar[0], tail_x + tail_width / 2 - 0.3, gate_bar[1])
+    metal = shapes(mirror, M1)
+    d.box(M1, metal[1][0] + dx, top, metal[1][2] + dx, gate_bar[0])
+    mirror_source = (mirror_bottom - 0.85, mirror_bottom - 0.45)
+    for m in (metal[0], metal[2]):
+        d.box(M1, m[0] + dx, mirror_source[0], m[2] + dx, mirror_bottom)
+    d.box(M1, metal[0][0] + dx, mirror_source[0], metal[2][2] + dx, mirror_source[1])
+    d.label(M1, "ib", -0.5, gate_bar[0], 0.5, gate_bar[1])
+
+    res_poly = extent(mirror_res, POLY_RES)
+    contacts = shapes(mirror_res, M1)
+    res_bottom = mirror_source[0] - (contacts[-1][1] - res_poly[1])
+    d.place(mirror_res, -MIRROR_RES[0] / 2 - res_poly[0], res_bottom - res_poly[1])
+    d.box(M1, -0.23, ground[0], 0.23, res_bottom + contacts[0][3] - res_poly[1])
+
+    # ground bar over a row of substrate ties
+    reach = tail_x + res_width / 2
+    d.box(M1, -reach, ground[0], reach, ground[1])
+    d.box(ACTIV, -reach, ties[0], reach, ties[1])
+    d.box(PSD, -reach - 0.1, ties[0] - 0.1, reach + 0.1, ties[1] + 0.1)
+    d.contacts(-reach, ties[0], reach, ties[1])
+    d.label(M1, "vss", -0.5, ties[0], 0.5, ties[1])
+
+
+def draw_stage(name, devices, npn):
+    stage, caps = STAGES[name], CAPS[name]
+    d = Drawing(name)
+    lengths = {}
+
+    xs, row = draw_pair(d, npn, stage["order"], lengths)
+    cn_plate = caps["cn"] / 2 + 0.6
+    ce_cell = devices[name_of("cmim", caps["ce"])]
+    cn_x, p_stacks = draw_emitter_cap(d, ce_cell, caps["ce"], cn_plate, xs, stage["order"], lengths)
+    ce_top_plate = extent(ce_cell, TM1)[2] - caps["ce"] / 2
+    cn_stacks = draw_neutralization(d, devices[name_of("cmim", caps["cn"])], caps["cn"], cn_x,
+                                    ce_top_plate, lengths)
+    draw_buses(d, row[1])
+
+    # distance along the buses from each Cn stack to the devices it serves, through the jog
+    for kind, stack in (("base", cn_stacks[1]), ("collector", cn_stacks[0])):
+        for half, text in PORTS[kind].items():
+            x_stack = -stack if inner_half(kind, -1) == half else stack
+            lengths["cn"][f"{text}_bus_to_devices"] = sorted(
+                round(abs(x - x_stack), 2) for x, h in zip(xs, stage["order"]) if h == half)
+
+    draw_bias(d, devices, stage, row, p_stacks + cn_stacks[1:], lengths)
+
+    # vdd has no device here
+    top = COLLECTOR_BUS["outer"][1]
+    d.box(M2, -1.0, top + 1.0, 1.0, top + 1.6)
+    d.label(M2, "vdd", -1.0, top + 1.0, 1.0, top + 1.6)
+    return d.cell, lengths
+
+
+def build(gds_dir, plot_dir):
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    scratch = gds_dir.parent / "layout"
+    scratch.mkdir(parents=True, exist_ok=True)
+    python = os.environ.get("PYTHON_EXE", "python3")
+    devices_gds = scratch / "devices.gds"
+    subprocess.run([python, __file__, "--devices", str(devices_gds)], check=True)
+
+    npn = next(c for c in gdstk.read_gds(str(KIT_GDS)).cells if c.name == "npn13G2")
+    devices = {c.name: c for c in gdstk.read_gds(str(devices_gds)).cells}
+    summary = {}
+    for name in STAGES:
+        cell, lengths = draw_stage(name, devices, npn)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell, *cell.dependencies(True))
+
+        # build/gds must hold a whole file at every moment
+        written = scratch / f"{name}.gds"
+        library.write_gds(str(written))
+        os.replace(written, gds_dir / f"{name}.gds")
+
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        summary[name] = {"size_um": [round(x1 - x0, 2), round(y1 - y0, 2)], "lengths_um": lengths}
+        if plot_dir:
+            subprocess.run([python, __file__, "--picture", str(gds_dir / f"{name}.gds"),
+                            str(Path(plot_dir) / f"{name}.png")], check=True)
+    print(json.dumps(summary, indent=1))
+
+
+if __name__ == "__main__":
+    if sys.argv[1] == "--devices":
+        klayout_devices(Path(sys.argv[2]))
+    elif sys.argv[1] == "--picture":
+        klayout_picture(Path(sys.argv[2]), Path(sys.argv[3]))
+    else:
+        build(Path(sys.argv[1]), sys.argv[2] if len(sys.argv) > 2 else None)
