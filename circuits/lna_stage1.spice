@@ -8,12 +8,17 @@ XQP2 cp bp ep vss npn13G2 Nx=1
 XQN1 cn bn en vss npn13G2 Nx=1
 XQN2 cn bn en vss npn13G2 Nx=1
 
-* neutralization, cross-coupled, 3.61 fF against a pair Cbc of 3.45 fF at 122.5 GHz (make gainplane)
-XCNP bp cn cap_cmim w=1.5u l=1.5u
-XCNN bn cp cap_cmim w=1.5u l=1.5u
+* neutralization, cross-coupled, 3.39 fF against a pair Cbc of 3.53 fF at 122.5 GHz
+* Picked with Ce below on the extracted pair (make gainplane), whose own base-collector coupling
+* adds to it.
+XCNP bp cn cap_cmim w=1.45u l=1.45u
+XCNN bn cp cap_cmim w=1.45u l=1.45u
 
-* emitter embedding, 44 fF (make gainplane)
-XCE ep en cap_cmim w=5.36u l=5.36u
+* emitter embedding, 22 fF in two parts (make gainplane)
+* Each part sits between one adjacent pair of P and N emitters, because series inductance
+* in one long Ce connection turns the degeneration inductive above the band.
+XCE1 ep en cap_cmim w=2.65u l=2.65u
+XCE2 ep en cap_cmim w=2.65u l=2.65u
 
 * tail sinks, 20 fingers of 2.4 um, 30 times the mirror
 * At slow_cold the tails see 0.16 V against a PSP vdss near 0.2 V, so they run slightly

@@ -10,12 +10,20 @@ XQN1 cn bn en vss npn13G2 Nx=1
 XQN2 cn bn en vss npn13G2 Nx=1
 XQN3 cn bn en vss npn13G2 Nx=1
 
-* neutralization, cross-coupled, 5.43 fF against a pair Cbc of 5.16 fF at 122.5 GHz (make gainplane)
-XCNP bp cn cap_cmim w=1.85u l=1.85u
-XCNN bn cp cap_cmim w=1.85u l=1.85u
+* neutralization, cross-coupled, 4.61 fF against a pair Cbc of 5.25 fF at 122.5 GHz
+* Picked with Ce below on the extracted pair (make gainplane), whose own base-collector coupling
+* adds to it, so that the locked corners hold with Cbc 15% off and the crossed corners with Cbc
+* as drawn. The weak emitter degeneration brings back most of the gain of a larger Cn.
+XCNP bp cn cap_cmim w=1.7u l=1.7u
+XCNN bn cp cap_cmim w=1.7u l=1.7u
 
-* emitter embedding, 145 fF (make gainplane)
-XCE ep en cap_cmim w=9.78u l=9.78u
+* emitter embedding, 176 fF in three parts (make gainplane)
+* Each part sits between one adjacent pair of P and N emitters. With 13 pH in series with one
+* Ce of 176 fF, the degeneration turns inductive above 105 GHz and the stage has mu -0.75 near
+* 250 GHz at fast_cold.
+XCE1 ep en cap_cmim w=6.2u l=6.2u
+XCE2 ep en cap_cmim w=6.2u l=6.2u
+XCE3 ep en cap_cmim w=6.2u l=6.2u
 
 * tail sinks, 32 fingers of 2.5 um with shared drains, 50 times the mirror (about 33 fF on each emitter)
 * At slow_cold the tails see 0.16 V against a PSP vdss near 0.2 V, so they run slightly

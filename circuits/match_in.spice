@@ -1,11 +1,11 @@
 * match_in: input match of stage 1, pad coupling and base bias feed
-* element values from python -m towlna.design.matching
+* element values from python -m towlna.design.matching, on the extracted stages
 
 .subckt match_in rfp rfn bp bn vdd vss
 
-* pad coupling, series element of the match (20.6 fF)
-XCP rfp bp cap_cmim w=3.66u l=3.66u
-XCN rfn bn cap_cmim w=3.66u l=3.66u
+* pad coupling, series element of the match (19.7 fF)
+XCP rfp bp cap_cmim w=3.57u l=3.57u
+XCN rfn bn cap_cmim w=3.57u l=3.57u
 
 * pad bleed, 5 kohm to vss
 * It gives the pads a DC path and a little loss at the low end, where the coupling
@@ -13,12 +13,12 @@ XCN rfn bn cap_cmim w=3.66u l=3.66u
 XRLP rfp vss vss rppd w=0.5u l=9.46u
 XRLN rfn vss vss rppd w=0.5u l=9.46u
 
-* base shunt inductor, coupled halves of 35.1 pH (52.6 pH a side in differential mode)
+* base shunt inductor, coupled halves of 29.0 pH (43.5 pH a side in differential mode)
 * The series R gives the pair a differential Q of 15 at 122.5 GHz.
-LBP bp xbp 35.1p
-RBP xbp tap 2.70
-RBN tap xbn 2.70
-LBN xbn bn 35.1p
+LBP bp xbp 29.0p
+RBP xbp tap 2.23
+RBN tap xbn 2.23
+LBN xbn bn 29.0p
 KB LBP LBN 0.5
 
 * base feed and common-mode damping, 20 ohm

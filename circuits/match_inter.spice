@@ -1,27 +1,27 @@
 * match_inter: stage 1 collector load, coupling and stage 2 base feed
-* element values from python -m towlna.design.matching
+* element values from python -m towlna.design.matching, on the extracted stages
 
 .subckt match_inter cp cn bp bn vdd vss
 
-* collector shunt inductor, coupled halves of 50.7 pH (76.0 pH a side in differential mode)
-LCP cp xcp 50.7p
-RCP xcp ctap 3.90
-RCN ctap xcn 3.90
-LCN xcn cn 50.7p
+* collector shunt inductor, coupled halves of 36.8 pH (55.2 pH a side in differential mode)
+LCP cp xcp 36.8p
+RCP xcp ctap 2.83
+RCN ctap xcn 2.83
+LCN xcn cn 36.8p
 KC LCP LCN 0.5
 
 * collector feed and common-mode damping, 3 ohm (9 mV at 3 mA)
 XRCT ctap vdd vss rppd w=66u l=0.5u
 
-* interstage coupling, series element of the match (14.7 fF)
-XCP cp bp cap_cmim w=3.08u l=3.08u
-XCN cn bn cap_cmim w=3.08u l=3.08u
+* interstage coupling, series element of the match (16.7 fF)
+XCP cp bp cap_cmim w=3.28u l=3.28u
+XCN cn bn cap_cmim w=3.28u l=3.28u
 
-* stage 2 base shunt inductor, coupled halves of 59.1 pH (88.6 pH a side)
-LBP bp xbp 59.1p
-RBP xbp btap 4.55
-RBN btap xbn 4.55
-LBN xbn bn 59.1p
+* stage 2 base shunt inductor, coupled halves of 38.2 pH (57.3 pH a side)
+LBP bp xbp 38.2p
+RBP xbp btap 2.94
+RBN btap xbn 2.94
+LBN xbn bn 38.2p
 KB LBP LBN 0.5
 
 * base feed and common-mode damping, 20 ohm

@@ -1,22 +1,22 @@
 * match_out: stage 2 collector load and output match to 100 ohm differential
-* element values from python -m towlna.design.matching
+* element values from python -m towlna.design.matching, on the extracted stages
 
 .subckt match_out cp cn rfp rfn vdd vss
 
-* collector shunt inductor, coupled halves of 36.4 pH (54.6 pH a side in differential mode)
-LCP cp xcp 36.4p
-RCP xcp ctap 2.80
-RCN ctap xcn 2.80
-LCN xcn cn 36.4p
+* collector shunt inductor, coupled halves of 26.4 pH (39.7 pH a side in differential mode)
+LCP cp xcp 26.4p
+RCP xcp ctap 2.04
+RCN ctap xcn 2.04
+LCN xcn cn 26.4p
 KC LCP LCN 0.5
 
 * collector feed and common-mode damping, 2 ohm (10 mV at 5 mA)
 XRCT ctap vdd vss rppd w=100u l=0.5u
 XCD vdd vss cap_cmim w=25.77u l=25.77u
 
-* output coupling, series element of the match (17.6 fF)
-XCP cp rfp cap_cmim w=3.37u l=3.37u
-XCN cn rfn cap_cmim w=3.37u l=3.37u
+* output coupling, series element of the match (21.3 fF)
+XCP cp rfp cap_cmim w=3.72u l=3.72u
+XCN cn rfn cap_cmim w=3.72u l=3.72u
 
 * pad bleed, 5 kohm to vss, for the same reason as at the input
 XRLP rfp vss vss rppd w=0.5u l=9.46u

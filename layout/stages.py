@@ -13,14 +13,18 @@ except ImportError:
     # KLayout's Python runs only the --devices and --picture steps
     gdstk = None
 
-# Capacitor sides in um, as in the schematic. The two Cn sit over the inner base bus, mirrored
-# about the pair's axis. Centre to centre, each top plate reaches its stack on the base bus over
-# 2.6 to 2.7 um of TopMetal1 (1.64 to 1.69 um wide), and each bottom plate the opposite collector
+# Capacitor sides in um, as in the schematic, with Ce split in equal parts, one on each adjacent P
+# and N pair. From stack centre to plate edge, a stage 1 part lies between its stacks and reaches
+# the P one over 1.64 um of TopMetal1 (2.07 um wide) and the N one over 0.98 um of Metal5 (1 um
+# wide). A stage 2 part lies over its N stack and reaches the P one over 1.35 um of TopMetal1
+# (3.72 um wide). The two Cn sit over the inner base bus, mirrored about the pair's axis, and in
+# stage 1 beyond the row's ends. Centre to centre, each top plate reaches its stack on the base
+# bus over 2.5 to 2.7 um of TopMetal1 (1.64 um wide), and each bottom plate the opposite collector
 # bus over 8.4 to 8.6 um of Metal5 (1.2 um wide). The buses cross over within 2.8 um of the axis,
 # one with a 2.6 um jog on Metal2 and the other with 4.8 um and 2.6 um on Metal3.
 CAPS = {
-    "lna_stage1": {"cn": 1.5, "ce": 5.36},
-    "lna_stage2": {"cn": 1.85, "ce": 9.78},
+    "lna_stage1": {"cn": 1.45, "ce": 2.65, "ce_parts": 2},
+    "lna_stage2": {"cn": 1.7, "ce": 6.2, "ce_parts": 3},
 }
 
 # Every other size is the schematic's
@@ -66,7 +70,7 @@ def name_of(kind, *sizes):
 def device_specs():
     specs = {}
     for caps in CAPS.values():
-        for side in caps.values():
+        for side in (caps["cn"], caps["ce"]):
             specs[name_of("cmim", side)] = ("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"})
     for width, fingers in [stage["tail"] for stage in STAGES.values()] + [MIRROR]:
         specs[name_of("nmos", width, fingers)] = (
@@ -231,7 +235,7 @@ def draw_pair(d, npn, order, lengths):
     return xs, row
 
 
-def draw_buses(d, row_end):
+def draw_buses(d, row_end, inner_end):
     """Base and collector buses along the row, inner and outer swapping at the axis.
 
     One bus of each kind stays on Metal2 and jogs beside the axis, the other climbs to Metal3 to
@@ -249,7 +253,7 @@ def draw_buses(d, row_end):
             d.stack(1, 2, flip * x0, y0, flip * x1, y1)
 
         # west inner to east outer, on Metal2
-        box(M2, -row_end, inner[0], -0.4, inner[1])
+        box(M2, -inner_end, inner[0], -0.4, inner[1])
         box(M2, -1.2, span[0], -0.4, span[1])
         box(M2, -1.2, outer[0], row_end, outer[1])
 
@@ -259,7 +263,7 @@ def draw_buses(d, row_end):
         box(M3, -CROSSING, outer[0], 2.0, outer[1])
         box(M3, 1.2, span[0], 2.0, span[1])
         stack(1.2, inner[0], 2.0, inner[1])
-        box(M2, 1.2, inner[0], row_end, inner[1])
+        box(M2, 1.2, inner[0], inner_end, inner[1])
 
         # ports at the axis
         on_metal2 = inner_half(kind, -flip)
@@ -269,54 +273,74 @@ def draw_buses(d, row_end):
         d.label(M3, PORTS[kind][on_metal3], -0.4, outer[0], 0.4, outer[1])
 
 
-def draw_emitter_cap(d, device, side, cn_plate, xs, order, lengths):
-    """Ce over the middle of the row, and the places left for the Cn branches beside it."""
-    d.place(device, -side / 2, -side / 2)
+def plate_distance(x, y, box):
+    """From a stack centre to the nearest point of a plate, zero when the stack is under it."""
+    return math.hypot(max(0.0, box[0] - x, x - box[2]), max(0.0, box[1] - y, y - box[3]))
+
+
+def draw_emitter_caps(d, device, side, parts, xs, order, lengths):
+    """One Ce part on each adjacent P and N pair, its top plate on the P emitter and its bottom
+    plate on the N one."""
+    pairs = []
+    for k in range(0, len(order), 2):
+        if sorted(order[k:k + 2]) != ["N", "P"]:
+            raise ValueError(f"slots {k} and {k + 1} are not a P and N pair")
+        pairs.append((xs[k], xs[k + 1]) if order[k] == "P" else (xs[k + 1], xs[k]))
+    if len(pairs) != parts:
+        raise ValueError(f"{len(pairs)} emitter pairs for {parts} Ce parts")
+
     plate = side / 2 + 0.6
-    p_xs = [x for x, half in zip(xs, order) if half == "P"]
-    n_xs = [x for x, half in zip(xs, order) if half == "N"]
+    pad = 0.5
+    p_y, n_y = (sum(EMITTER_LINE[half]) / 2 for half in "PN")
+    n_line = EMITTER_LINE["N"]
+    top_plate = extent(device, TM1)
 
-    # Each Cn sits on the first ring boundary clear of Ce and of the outer ep stacks, so that its
-    # plate and strip pass over no base stub
-    edge = plate + 1.1
-    cn_x = NPN_PITCH
-    while cn_x < max(edge + 1.4, plate + 0.6 + cn_plate):
-        cn_x += NPN_PITCH
+    # A part narrower than the emitter pitch sits between its two stacks. A wider one sits just
+    # above the P stack, whose Metal5 must keep clear of the bottom plate, and the N stack lands
+    # under it.
+    if plate + 0.3 + pad <= NPN_PITCH / 2:
+        yc = (p_y + n_y) / 2
+    else:
+        yc = p_y + pad + 0.3 + plate
 
-    # Every N emitter gets its own stack, onto the bottom plate or onto a Metal4 strip that
-    # reaches under it, and P emitters clear of the Cn strips get one to a TopMetal1 strap, so
-    # the Ce current does not run along the Metal3 lines.
-    line = EMITTER_LINE["N"]
-    under = [x for x in (-(plate - 1.2), 0.0, plate - 1.2) if all(abs(x - n) >= 1.5 for n in n_xs)]
-    n_stacks = sorted(under + n_xs)
-    for x in n_stacks:
-        d.stack(2, 4 if abs(x) <= plate else 3, x - 0.5, line[0], x + 0.5, line[1])
-    n_reach = max(abs(x) for x in n_stacks) + 0.5
-    d.box(M4, -n_reach, line[0], n_reach, line[1])
+    metal5, topmetal, stacks, connections = [], [], [], []
+    for x_p, x_n in pairs:
+        xm = (x_p + x_n) / 2
+        toward_n = 1 if x_n > x_p else -1
+        x0, y0 = xm - side / 2, yc - side / 2
+        d.place(device, x0, y0)
+        bottom_plate = (xm - plate, yc - plate, xm + plate, yc + plate)
+        metal5.append(bottom_plate)
 
-    p_stacks = sorted([-edge, edge] + [x for x in p_xs
-                                       if abs(x) >= edge + 1.5 and abs(abs(x) - cn_x) >= 1.7])
-    for x in p_stacks:
-        d.stack(2, 4, x - 0.5, -0.5, x + 0.5, 0.5)
-        d.via(4, x - 0.5, -0.5, x + 0.5, 0.5)
-    p_reach = max(abs(x) for x in p_stacks) + 0.66
-    d.box(TM1, -p_reach, -0.82, p_reach, 0.82)
+        # bottom plate to the N emitter
+        d.stack(2, 4, x_n - pad, n_line[0], x_n + pad, n_line[1])
+        d.box(M5, xm, n_line[0], x_n + toward_n * pad, n_line[1])
+        metal5.append((min(xm, x_n) - pad, n_line[0], max(xm, x_n) + pad, n_line[1]))
 
-    def farthest(stacks, emitters):
-        return round(max(min(abs(x - s) for s in stacks) for x in emitters), 2)
+        # top plate to the P emitter
+        d.stack(2, 4, x_p - pad, p_y - pad, x_p + pad, p_y + pad)
+        d.via(4, x_p - pad, p_y - pad, x_p + pad, p_y + pad)
+        strap = (min(x_p - toward_n * 0.82, xm), p_y - 0.82, max(x_p - toward_n * 0.82, xm), yc)
+        d.box(TM1, *strap)
+        metal5.append((x_p - pad, p_y - pad, x_p + pad, p_y + pad))
+        plate_tm1 = (x0 + top_plate[0], y0 + top_plate[1], x0 + top_plate[2], y0 + top_plate[3])
+        topmetal += [strap, plate_tm1]
+        stacks += [x_p, x_n]
 
-    lengths["ce"] = {
-        "ep_strap": round(2 * p_reach, 2), "ep_strap_width": 1.64,
-        "en_strip_metal4": round(2 * n_reach, 2), "en_strip_width": line[1] - line[0],
-        "mim_edge_to_outer_ep_stack": round(max(abs(x) for x in p_stacks) - side / 2, 2),
-        "mim_edge_to_outer_en_stack": round(max(abs(x) for x in n_stacks) - side / 2, 2),
-        "ep_emitter_to_stack_on_metal3": farthest(p_stacks, p_xs),
-        "en_emitter_to_stack_on_metal3": farthest(n_stacks, n_xs),
-    }
-    return cn_x, [abs(x) for x in p_stacks]
+        beside = abs(xm - x_p) - side / 2 > 0
+        connections.append({
+            "ep_to_top_plate": round(plate_distance(x_p, p_y, plate_tm1), 2),
+            "ep_width": round(strap[3] - strap[1] if beside else strap[2] - strap[0], 2),
+            "en_to_bottom_plate": round(plate_distance(x_n, n_y, bottom_plate), 2),
+            "en_width": round(n_line[1] - n_line[0], 2),
+            "ep_to_centre": round(math.hypot(xm - x_p, yc - p_y), 2),
+            "en_to_centre": round(math.hypot(xm - x_n, yc - n_y), 2),
+        })
+    lengths["ce"] = {"parts": connections}
+    return metal5, topmetal, sorted({round(abs(x), 3) for x in stacks})
 
 
-def draw_neutralization(d, device, side, cn_x, ce_top_plate, lengths):
+def draw_neutralization(d, device, side, ce_metal5, ce_topmetal, lengths):
     """Cn over the inner base bus, clear of the outer one, with its top plate in to a stack on the base
     bus and its bottom plate up to the opposite collector bus."""
     plate = side / 2 + 0.6
@@ -327,11 +351,26 @@ def draw_neutralization(d, device, side, cn_x, ce_top_plate, lengths):
     low = min(yc - 0.82, base_y - 0.63)
     high = max(yc - side / 2 + top_plate[3], base_y + 0.63, low + 1.64)
 
+    # Each Cn sits on the first ring boundary whose plate and strip keep clear of the Ce parts,
+    # so that they pass over no base stub.
+    def clear(x0, x1):
+        spans = [(x0, x1), (-x1, -x0)]
+        return all(s[1] + 0.6 <= b[0] or b[2] + 0.6 <= s[0] for b in ce_metal5 for s in spans)
+
+    cn_x = NPN_PITCH
+    while not clear(cn_x - plate, cn_x + plate):
+        cn_x += NPN_PITCH
+
     # The base stack goes on the side of the plate nearer the axis where its TopMetal1 keeps
-    # clear of Ce's top plate, on the far side otherwise.
+    # clear of the Ce top plates, on the far side otherwise.
+    def gap(branch):
+        mirrored = (-branch[2], branch[1], -branch[0], branch[3])
+        return min(math.hypot(max(0.0, b[0] - a[2], a[0] - b[2]),
+                              max(0.0, b[1] - a[3], a[1] - b[3]))
+                   for b in ce_topmetal for a in (branch, mirrored))
+
     stack_x = cn_x - plate - 1.2
-    clearance = math.hypot(max(0.0, stack_x - 0.63 - ce_top_plate), max(0.0, -ce_top_plate - high))
-    if clearance < 1.64:
+    if gap((min(cn_x, stack_x) - 0.82, low, max(cn_x, stack_x) + 0.82, high)) < 1.64:
         stack_x = cn_x + plate + 1.2
     for sign in (-1, 1):
         xc = sign * cn_x
@@ -484,13 +523,12 @@ def draw_stage(name, devices, npn):
     lengths = {}
 
     xs, row = draw_pair(d, npn, stage["order"], lengths)
-    cn_plate = caps["cn"] / 2 + 0.6
     ce_cell = devices[name_of("cmim", caps["ce"])]
-    cn_x, p_stacks = draw_emitter_cap(d, ce_cell, caps["ce"], cn_plate, xs, stage["order"], lengths)
-    ce_top_plate = extent(ce_cell, TM1)[2] - caps["ce"] / 2
-    cn_stacks = draw_neutralization(d, devices[name_of("cmim", caps["cn"])], caps["cn"], cn_x,
-                                    ce_top_plate, lengths)
-    draw_buses(d, row[1])
+    ce_metal5, ce_topmetal, ce_stacks = draw_emitter_caps(
+        d, ce_cell, caps["ce"], caps["ce_parts"], xs, stage["order"], lengths)
+    cn_stacks = draw_neutralization(d, devices[name_of("cmim", caps["cn"])], caps["cn"], ce_metal5,
+                                    ce_topmetal, lengths)
+    draw_buses(d, row[1], max(row[1], *(x + 0.6 for x in cn_stacks)))
 
     # distance along the buses from each Cn stack to the devices it serves, through the jog
     for kind, stack in (("base", cn_stacks[1]), ("collector", cn_stacks[0])):
@@ -499,7 +537,7 @@ def draw_stage(name, devices, npn):
             lengths["cn"][f"{text}_bus_to_devices"] = sorted(
                 round(abs(x - x_stack), 2) for x, h in zip(xs, stage["order"]) if h == half)
 
-    draw_bias(d, devices, stage, row, p_stacks + cn_stacks[1:], lengths)
+    draw_bias(d, devices, stage, row, ce_stacks + cn_stacks[1:], lengths)
 
     # vdd has no device here
     top = COLLECTOR_BUS["outer"][1]

@@ -99,6 +99,25 @@ def test_unilateral_mu_and_gain_by_hand():
     assert gain.gmax(swapped) == pytest.approx(0.0)
 
 
+def test_nearly_unilateral_gain_by_hand():
+    # s12 = 1e-17 s21, so K = 0.703125 / 8e-17 = 8.8e15 and MAG is the unilateral gain of the
+    # case above, 4 / (0.75 * 0.9375) = 5.688889, and 4e-34 / 0.703125 swapped
+    s = np.array([[0.5, 2e-17], [2, 0.25]])
+    assert gain.rollett_k(s) == pytest.approx(0.703125 / 8e-17)
+    assert gain.gmax(s) == pytest.approx(4 / (0.75 * 0.9375), rel=1e-9)
+    assert gain.gmax(swap_ports(s)) == pytest.approx(4e-34 / (0.75 * 0.9375), rel=1e-9)
+
+    # the same with phases, s12 = 1e-17 j s21: the unilateral figure is unchanged
+    s = np.array([[0.5j, 2e-17j], [-2, -0.25]])
+    assert gain.gmax(s) == pytest.approx(4 / (0.75 * 0.9375), rel=1e-9)
+
+
+def test_gain_at_huge_k_does_not_overflow():
+    # |s12 s21| of 1e-300 puts K near 3.5e299, whose square overflows
+    s = np.array([[0.5, 1e-300], [1, 0.25]])
+    assert gain.gmax(s) == pytest.approx(1 / (0.75 * 0.9375), rel=1e-9)
+
+
 # S = [[0.5, 0.1], [2, 0]]: det = -0.2,
 # mu = 0.75 / (|0 + 0.2 * 0.5| + 0.2) = 2.5, mu' = 1 / (0.5 + 0.2) = 1.428571
 LOAD_BETTER = np.array([[0.5, 0.1], [2, 0]])
@@ -129,6 +148,32 @@ def test_least_mu_over_frequency_at_either_end():
 
     with pytest.raises(ValueError):
         gain.least_mu(last, frequency[:2])
+
+
+def test_least_mu_where_masked():
+    matched = np.array([[0, 0.1], [2, 0]])
+    unstable = np.array([[0.9, 0.2], [3, 0.8]])
+    frequency = np.array([1e9, 2e9, 3e9])
+    stack = np.stack([unstable, matched, LOAD_BETTER])
+
+    # the unstable point is left out, so mu' of LOAD_BETTER (1 / 0.7) at 3 GHz is the least
+    assert gain.least_mu(stack, frequency, np.array([False, True, True])) == (pytest.approx(1 / 0.7), 3e9)
+    assert gain.least_mu(stack, frequency, np.array([False, True, False])) == (pytest.approx(5.0), 2e9)
+    assert gain.least_mu(stack, frequency, np.array([True, True, True])) == gain.least_mu(stack, frequency)
+
+    reversed_stack = stack[::-1]
+    assert gain.least_mu(reversed_stack, frequency, np.array([True, True, False])) == (pytest.approx(1 / 0.7), 1e9)
+
+
+def test_least_mu_bad_mask():
+    stack = np.stack([LOAD_BETTER, LOAD_BETTER])
+    frequency = np.array([1e9, 2e9])
+    with pytest.raises(ValueError, match="no frequency"):
+        gain.least_mu(stack, frequency, np.array([False, False]))
+    with pytest.raises(ValueError):
+        gain.least_mu(stack, frequency, np.array([True, False, True]))
+    with pytest.raises(ValueError):
+        gain.least_mu(stack, frequency, np.array([1, 0]))
 
 
 def test_stack_gives_one_value_a_matrix():

@@ -103,12 +103,23 @@ def mu_min(s):
     return np.minimum(mu_load(s), mu_source(s))
 
 
-def least_mu(s, frequency):
-    """The least of mu and mu' over a sweep, and the frequency where it occurs."""
+def least_mu(s, frequency, where=None):
+    """The least of mu and mu' over a sweep, and the frequency where it occurs.
+
+    With a boolean mask in where, only the selected frequencies count (for
+    example those where the amplifier has gain).
+    """
     frequency = np.asarray(frequency, dtype=float)
     worst = mu_min(s)
     if worst.ndim != 1 or worst.shape != frequency.shape or worst.size == 0:
         raise ValueError(f"need one 2x2 matrix a frequency, got {worst.shape} for {frequency.shape}")
+    if where is not None:
+        where = np.asarray(where)
+        if where.dtype != bool or where.shape != frequency.shape:
+            raise ValueError(f"where must be a boolean mask of shape {frequency.shape}")
+        if not np.any(where):
+            raise ValueError("where selects no frequency")
+        worst = np.where(where, worst, np.inf)
     index = int(np.argmin(worst))
     return float(worst[index]), float(frequency[index])
 
@@ -116,7 +127,9 @@ def least_mu(s, frequency):
 def gmax(s):
     """Maximum available gain where K >= 1, maximum stable gain |s21/s12| elsewhere.
 
-    MAG = |s21/s12| (K - sqrt(K^2 - 1)). Only K is tested here, so where
+    MAG = |s21/s12| / (K + sqrt(K^2 - 1)), the same as |s21/s12| (K -
+    sqrt(K^2 - 1)) but without its cancellation for a nearly unilateral
+    two-port, where K is huge. Only K is tested here, so where
     K >= 1 but |det S| > 1 the value is still the MAG expression although
     the two-port is not unconditionally stable (mu_min tells). A unilateral
     two-port (s12 = 0) gets |s21|^2 / ((1 - |s11|^2)(1 - |s22|^2)).
@@ -129,7 +142,10 @@ def gmax(s):
 
     k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * product)
     stable_gain = np.abs(s21) / np.where(unilateral, 1.0, np.abs(s12))
-    available = stable_gain * (k - np.sqrt(np.maximum(k**2 - 1, 0)))
+    # K (1 + sqrt(1 - 1/K^2)) rather than K + sqrt(K^2 - 1), so that K^2 cannot overflow
+    with np.errstate(all="ignore"):
+        root = np.sqrt(np.maximum(1 - 1 / k**2, 0))
+        available = stable_gain / (k * (1 + root))
     bilateral_gain = np.where(k >= 1, available, stable_gain)
 
     with np.errstate(divide="ignore", invalid="ignore"):

@@ -9,57 +9,129 @@ from towlna.network import mixed_mode, s_to_y, y_to_s
 
 # port order of the core runs
 PORTS = ("bp", "bn", "cp", "cn", "ep", "en")
-EMBEDDING_DEVICES = ("XCNP", "XCNN", "XCE")
 MIM_SERIES_OHM = 55e-3
 BASE_FEED_DROP = 0.005
+EXTRACTED = kit.ROOT / "build" / "extracted"
 
 
 def stage_text(stage):
     return (kit.ROOT / "circuits" / f"{stage}.spice").read_text()
 
 
+def extracted_path(stage):
+    return EXTRACTED / f"{stage}.spice"
+
+
+def embedding_device(name):
+    """True for the neutralization capacitors XCNP and XCNN and the parts XCE1, XCE2 ... of Ce."""
+    return re.fullmatch(r"XCN[PN]|XCE\d+", name.upper()) is not None
+
+
 def capacitor_sides(stage):
-    """Sides (um) of the square Cn and Ce capacitors drawn in a stage file."""
+    """Sides (um) of the square Cn and of each equal part of Ce drawn in a stage file."""
     sides = {}
     for line in stage_text(stage).splitlines():
         words = line.split()
-        if words and words[0].upper() in EMBEDDING_DEVICES:
+        if words and embedding_device(words[0]):
             width = re.search(r"\bw=([\d.]+)u", line)
             length = re.search(r"\bl=([\d.]+)u", line)
             if not width or not length or width.group(1) != length.group(1):
                 raise ValueError(f"{stage}: {words[0]} is not a square cap_cmim in um")
             sides[words[0].upper()] = float(width.group(1))
-    if set(sides) != set(EMBEDDING_DEVICES):
-        raise ValueError(f"{stage}: missing {set(EMBEDDING_DEVICES) - set(sides)}")
+    parts = {side for name, side in sides.items() if name.startswith("XCE")}
+    if "XCNP" not in sides or "XCNN" not in sides or not parts:
+        raise ValueError(f"{stage}: needs XCNP, XCNN and at least one XCE part, found {sorted(sides)}")
     if sides["XCNP"] != sides["XCNN"]:
         raise ValueError(f"{stage}: the two neutralization capacitors differ")
-    return sides["XCNP"], sides["XCE"]
+    if len(parts) != 1:
+        raise ValueError(f"{stage}: the parts of Ce differ in size")
+    return sides["XCNP"], parts.pop()
 
 
-def core_text(stage):
-    """The stage subcircuit without Cn and Ce, with both emitters brought out."""
-    lines = []
-    for line in stage_text(stage).splitlines():
+def emitter_parts(stage):
+    """How many equal cap_cmim parts make up Ce in a stage file."""
+    return sum(1 for line in stage_text(stage).splitlines()
+               if line.split() and re.fullmatch(r"XCE\d+", line.split()[0].upper()))
+
+
+def _instances(text):
+    """(line index, nodes, model) of every subcircuit instance, model lower-cased."""
+    found = []
+    for index, line in enumerate(text.splitlines()):
         words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        found.append((index, plain[:-1], plain[-1].lower()))
+    return found
+
+
+def core_lines(stage, text):
+    """Lines of a stage netlist without Cn and Ce, with both emitters brought out.
+
+    The devices are found by what they connect, so the same code reads the schematic and
+    the flat netlist that extraction writes, whose device and inner net names differ.
+    """
+    instances = _instances(text)
+    emitters = {}
+    for _, nodes, model in instances:
+        if model == "npn13g2" and (nodes[0], nodes[1]) in (("cp", "bp"), ("cn", "bn")):
+            emitters.setdefault(nodes[1], set()).add(nodes[2])
+    if any(len(emitters.get(base, ())) != 1 for base in ("bp", "bn")):
+        raise ValueError(f"{stage}: cannot tell the pair's emitter nets ({emitters})")
+    ep, en = emitters["bp"].pop(), emitters["bn"].pop()
+
+    drop = set()
+    for index, nodes, model in instances:
+        pair = set(nodes[:2])
+        if model == "cap_cmim" and pair in ({"bp", "cn"}, {"bn", "cp"}, {ep, en}):
+            drop.add(index)
+    if len(drop) != 2 + emitter_parts(stage):
+        raise ValueError(f"{stage}: expected Cn on both halves and {emitter_parts(stage)} parts of Ce, "
+                         f"found {len(drop)} capacitors")
+
+    lines = []
+    for index, line in enumerate(text.splitlines()):
+        words = line.split()
+        if index in drop:
+            continue
         if words and words[0].lower() == ".subckt":
             ports = words[2:]
-            ports[4:4] = ["ep", "en"]
+            ports[4:4] = [ep, en]
             line = " ".join([".subckt", f"{stage}_core", *ports])
         elif words and words[0].lower() == ".ends":
             line = f".ends {stage}_core"
-        elif words and words[0].upper() in EMBEDDING_DEVICES:
-            continue
         lines.append(line)
     return "\n".join(lines)
 
 
-def core_deck(stage, corner, sweep):
+def core_text(stage, extracted=None):
+    """The pair core of a stage: from its extracted netlist when there is one, else from the schematic."""
+    if extracted is None:
+        extracted = extracted_path(stage).exists()
+    text = extracted_path(stage).read_text() if extracted else stage_text(stage)
+    return core_lines(stage, text)
+
+
+def rebuilt_stage(stage, extracted=None):
+    """The stage as its core plus Cn and Ce of the schematic, for checking the nodal sums."""
+    lines = [core_text(stage, extracted), f".subckt {stage} bp bn cp cn ib isense vdd vss",
+             f"X1 bp bn cp cn ep en ib isense vdd vss {stage}_core"]
+    for line in stage_text(stage).splitlines():
+        words = line.split()
+        if words and embedding_device(words[0]):
+            lines.append(line)
+    lines.append(f".ends {stage}")
+    return "\n".join(lines)
+
+
+def core_deck(stage, corner, sweep, extracted=None):
     """Six-port .sp run of the core at its bias, with ideal bias tees on the bench."""
     vdd = corner["vdd"]
     return "\n".join([
         f"* {stage} core six-port",
         kit.header(corner),
-        core_text(stage),
+        core_text(stage, extracted),
         f"Vdd vdd 0 dc {vdd}",
         f"Vbias bias_b 0 dc {vdd - BASE_FEED_DROP}",
         "Iref vdd ib dc 50u",
@@ -73,6 +145,9 @@ def core_deck(stage, corner, sweep):
         f"X1 bp bn cp cn ep en ib isense vdd 0 {stage}_core",
         # the sense node only meets two resistors here, which ngspice reports as singular
         "Rsense isense 0 1g",
+        # So do inner nodes of the extracted sense chain at the first operating point. One
+        # Tohm from every node clears that and is invisible at these frequencies.
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         f"sp {sweep}",
@@ -82,42 +157,47 @@ def core_deck(stage, corner, sweep):
     ]) + "\n"
 
 
-def capacitor_admittance(capacitance, omega):
-    return 1 / (MIM_SERIES_OHM + 1 / (1j * omega * capacitance))
+def capacitor_admittance(capacitance, omega, inductance=0.0):
+    return 1 / (MIM_SERIES_OHM + 1j * omega * inductance + 1 / (1j * omega * capacitance))
 
 
-def embed(y6, omega, cn, ce, feedback=0.0):
+def capacitor_two_port(capacitance, omega, inductance=0.0):
+    """Y (base, collector) of one neutralization capacitor with its series inductance."""
+    y = capacitor_admittance(capacitance, omega, inductance)
+    return np.stack([np.stack([y, -y], -1), np.stack([-y, y], -1)], -2)
+
+
+def stamp(y, a, b, admittance):
+    y[..., a, a] += admittance
+    y[..., b, b] += admittance
+    y[..., a, b] -= admittance
+    y[..., b, a] -= admittance
+
+
+def stamp_two_port(y, base, collector, y2):
+    for row, a in enumerate((base, collector)):
+        for column, b in enumerate((base, collector)):
+            y[..., a, b] += y2[..., row, column]
+
+
+def embed(y6, omega, neutral, ce_admittance, feedback=0.0):
     """Four-port Y (bp, bn, cp, cn) of the core with Cn, Ce and an extra base-collector capacitance.
 
-    The extra capacitance (negative to take some away) stands in for a change of
-    the pair's own Cbc, equal on both halves.
+    neutral is the Y (base, collector) of one half's Cn branch, wired bp to cn and bn to cp.
+    The extra capacitance (negative to take some away) stands in for a change of the pair's
+    own Cbc, equal on both halves.
     """
     y = np.array(y6, dtype=complex, copy=True)
     omega = np.asarray(omega, dtype=float)
-
-    def stamp(a, b, admittance):
-        y[..., a, a] += admittance
-        y[..., b, b] += admittance
-        y[..., a, b] -= admittance
-        y[..., b, a] -= admittance
-
-    if cn > 0:
-        stamp(0, 3, capacitor_admittance(cn, omega))
-        stamp(1, 2, capacitor_admittance(cn, omega))
+    stamp_two_port(y, 0, 3, neutral)
+    stamp_two_port(y, 1, 2, neutral)
     if np.any(feedback):
-        stamp(0, 2, 1j * omega * feedback)
-        stamp(1, 3, 1j * omega * feedback)
-    if np.isfinite(ce):
-        stamp(4, 5, capacitor_admittance(ce, omega))
-    else:
-        stamp(4, 5, 1e6)
+        stamp(y, 0, 2, 1j * omega * feedback)
+        stamp(y, 1, 3, 1j * omega * feedback)
+    stamp(y, 4, 5, ce_admittance)
 
     outer, inner = slice(0, 4), slice(4, 6)
-    yaa = y[..., outer, outer]
-    yab = y[..., outer, inner]
-    yba = y[..., inner, outer]
-    ybb = y[..., inner, inner]
-    return yaa - yab @ np.linalg.solve(ybb, yba)
+    return y[..., outer, outer] - y[..., outer, inner] @ np.linalg.solve(y[..., inner, inner], y[..., inner, outer])
 
 
 def modes(y4):

@@ -1,16 +1,20 @@
 """Gain-plane embedding of both stages: U/A loci, the back-off of Cn and Ce, and stability in place.
 
 We run each pair core (the stage without Cn and Ce, emitters brought out) as a
-six-port and each matching network as a four-port, at the locked corners and at
-the two crossed ones, and sum them into the chain's nodal Y. Cn, Ce and a change
-of the pair's own Cbc are then added in Python, so a scan costs no further
-simulation. The chain of the drawn cells is run once at tt to check the sum.
+six-port and each matching network as a four-port, at the locked corners and at the
+two crossed ones, and sum them into the chain's nodal Y. The core comes from the
+extracted netlist when build/extracted holds one (--schematic to skip it), so the
+drawn parasitics are in it. Cn, Ce, their series inductances and a change of the
+pair's own Cbc are then added in Python, so a scan costs no further simulation. The chain of the drawn cells is run once at tt to check
+the sum.
 """
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import sys
+
 import numpy as np
 
 from towlna.design import embedding, kit
@@ -24,6 +28,18 @@ STAGES = ("lna_stage1", "lna_stage2")
 F_DESIGN = 122.5e9
 BAND = (121.5e9, 123.5e9)
 CBC_SHIFTS = (-0.15, 0.0, 0.15)
+
+# Series inductance of each Cn branch and of each Ce part's connection, swept from zero
+# to twice the estimate, because a capacitance-only extraction cannot see it. The estimate is
+# the kit's RF MIM model for a small MIM with its feeds, which the drawn routes stay under.
+INDUCTANCE_ESTIMATE = 13e-12
+INDUCTANCES = (0.0, INDUCTANCE_ESTIMATE, 2 * INDUCTANCE_ESTIMATE)
+SHOWN = 8
+
+# Least Sdd21 at slow_hot that a pick may leave on the assembled chain: the specification's 10 dB
+# and 1 dB for what a new drawing of the capacitors and the mismatch will take.
+GAIN_FLOOR_DB = 11.0
+TIE_DB = 0.3
 AMPLIFIER_MARGIN = 1.02
 SWEEP = "lin 599 1e9 300e9"
 
@@ -72,7 +88,17 @@ def match_deck(cell, corner):
     ]) + "\n"
 
 
-def simulate(all_cases):
+def core_source():
+    """True where both stages have an extracted netlist; a mix of the two is refused."""
+    if "--schematic" in sys.argv[1:]:
+        return False
+    present = [embedding.extracted_path(stage).exists() for stage in STAGES]
+    if any(present) and not all(present):
+        raise RuntimeError("only one stage is extracted; run signoff extract on both")
+    return all(present)
+
+
+def simulate(all_cases, extracted):
     """Y of each pair core and each matching network at every case.
 
     ngspice slows down steeply with the port count (sixteen ports took minutes a
@@ -81,7 +107,8 @@ def simulate(all_cases):
     jobs = []
     for name, corner in all_cases.items():
         for stage in STAGES:
-            jobs.append((OUT / f"core_{stage}_{name}", embedding.core_deck(stage, corner, SWEEP), ["core.raw"]))
+            jobs.append((OUT / f"core_{stage}_{name}", embedding.core_deck(stage, corner, SWEEP, extracted),
+                         ["core.raw"]))
         for cell in MATCH_NODES:
             jobs.append((OUT / f"{cell}_{name}", match_deck(cell, corner), ["match.raw"]))
     kit.run_decks(jobs)
@@ -109,14 +136,20 @@ def simulate(all_cases):
     return cores, chains
 
 
-def verify(all_cases, chains, sides, cbc):
-    """Whole chain of the drawn cells at tt, against the assembled one."""
+def verify(all_cases, chains, design, cbc, extracted):
+    """Whole chain at tt, each stage as its core with the drawn Cn and Ce, against the assembled one."""
     corner = all_cases["tt"]
     cells = ["match_in", "lna_stage1", "match_inter", "lna_stage2", "match_out"]
+
+    def netlist(cell):
+        if cell in STAGES:
+            return embedding.rebuilt_stage(cell, extracted)
+        return (kit.ROOT / "circuits" / f"{cell}.spice").read_text()
+
     deck = "\n".join([
         "* whole chain of the drawn cells, four ports",
         kit.header(corner),
-        *[(kit.ROOT / "circuits" / f"{cell}.spice").read_text() for cell in cells],
+        *[netlist(cell) for cell in cells],
         f"Vdd vdd 0 dc {corner['vdd']}",
         "Iref1 vdd ib1 dc 50u",
         "Iref2 vdd ib2 dc 50u",
@@ -139,7 +172,7 @@ def verify(all_cases, chains, sides, cbc):
     kit.run_deck(OUT / "chain_tt", deck, ["chain.raw"])
     plot = read_raw(OUT / "chain_tt" / "chain.raw")[0]
     drawn = 20 * np.log10(np.abs(mixed_mode(port_matrix(plot, "s"))["dd"][1, 1, 0]))
-    assembled = chain_figures(chains["tt"], corner, sides, cbc["tt"], 0.0)["gain"]
+    assembled = chain_figures(chains["tt"], corner, design, cbc["tt"], 0.0)["gain"]
     print(f"check: Sdd21 at tt of the drawn cells {drawn:.2f} dB, assembled from blocks {assembled:.2f} dB")
     if abs(drawn - assembled) > 0.2:
         raise RuntimeError("the assembled chain does not reproduce the drawn cells")
@@ -147,23 +180,25 @@ def verify(all_cases, chains, sides, cbc):
 
 # embedding of the chain
 
-def stamp(y, a, b, admittance):
-    y[..., a, a] += admittance
-    y[..., b, b] += admittance
-    y[..., a, b] -= admittance
-    y[..., b, a] -= admittance
+stamp = embedding.stamp
 
 
-def embedded_chain(y16, omega, sides, cap_section, cbc, shift):
-    """Twelve-port Y of the chain with Cn and Ce of both stages and Cbc moved by a fraction."""
+def embedded_chain(chain, omega, design, cap_section, cbc, shift, inductance=(0.0, 0.0)):
+    """Twelve-port Y of the chain with Cn and Ce of both stages, and Cbc moved by a fraction.
+
+    design maps each stage to its (Cn side, side of each Ce part) in um, and inductance is the
+    series inductance of each Cn branch and of the connection of each Ce part.
+    """
+    _, y16 = chain
     y = np.array(y16, dtype=complex, copy=True)
     for stage in STAGES:
         bp, bn, cp, cn, ep, en = STAGE_NODES[stage]
-        cn_side, ce_side = sides[stage]
-        neutral = embedding.capacitor_admittance(kit.mim_capacitance(cn_side, cap_section), omega)
-        degeneration = embedding.capacitor_admittance(kit.mim_capacitance(ce_side, cap_section), omega)
-        stamp(y, bp, cn, neutral)
-        stamp(y, bn, cp, neutral)
+        cn_side, ce_side = design[stage]
+        neutral = embedding.capacitor_two_port(kit.mim_capacitance(cn_side, cap_section), omega, inductance[0])
+        degeneration = embedding.emitter_parts(stage) * embedding.capacitor_admittance(
+            kit.mim_capacitance(ce_side, cap_section), omega, inductance[1])
+        embedding.stamp_two_port(y, bp, cn, neutral)
+        embedding.stamp_two_port(y, bn, cp, neutral)
         stamp(y, ep, en, degeneration)
         if shift:
             stamp(y, bp, cp, 1j * omega * shift * cbc[stage])
@@ -191,7 +226,7 @@ def networks(y12):
     }
 
 
-def chain_figures(chain, corner, sides, cbc, shift):
+def chain_figures(chain, corner, design, cbc, shift, inductance=(0.0, 0.0)):
     """Gain, match and stability figures of the assembled chain.
 
     Each mu is kept twice: its least from 1 to 300 GHz, and its least where the
@@ -199,9 +234,9 @@ def chain_figures(chain, corner, sides, cbc, shift):
     the coupling capacitors leave every port nearly open and lossless, so a
     margin above 1 can only be asked where the chain is active.
     """
-    frequency, y16 = chain
+    frequency = chain[0]
     omega = 2 * np.pi * frequency
-    s4 = networks(embedded_chain(y16, omega, sides, corner["cap"], cbc, shift))
+    s4 = networks(embedded_chain(chain, omega, design, corner["cap"], cbc, shift, inductance))
     amp = mixed_mode(s4["amp"])["dd"]
     active = np.abs(amp[:, 1, 0]) > 1
     design = int(np.argmin(np.abs(frequency - F_DESIGN)))
@@ -220,32 +255,45 @@ def chain_figures(chain, corner, sides, cbc, shift):
     return result
 
 
-def margins(chains, all_cases, names, sides, cbc, shifts=CBC_SHIFTS, networks_kept=("amp", "stage1", "stage2")):
+def sweep_figures(chains, all_cases, names, design, cbc, inductances=INDUCTANCES):
+    """chain_figures at each case, Cbc shift and series inductance, keyed by (case, shift, inductance)."""
+    return {(name, shift, inductance): chain_figures(chains[name], all_cases[name], design, cbc[name], shift,
+                                                     (inductance, inductance))
+            for name in names for shift in CBC_SHIFTS for inductance in inductances}
+
+
+def margins(figures, names, networks_kept=("amp", "stage1", "stage2")):
     """Least mu over 1 to 300 GHz and least mu where the chain has gain, with where each occurs."""
     overall, active = (np.inf, ""), (np.inf, "")
-    for name in names:
-        for shift in shifts:
-            figures = chain_figures(chains[name], all_cases[name], sides, cbc[name], shift)
-            for key, value in figures.items():
-                if not isinstance(key, tuple) or key[0] not in networks_kept:
-                    continue
-                where = f"{key[0]} {key[1]} {name} Cbc {shift:+.0%}"
-                if value[0] < overall[0]:
-                    overall = (value[0], f"{where} at {value[1] / 1e9:.1f} GHz")
-                if value[2] < active[0]:
-                    active = (value[2], f"{where} at {value[3] / 1e9:.1f} GHz")
+    for (name, shift, inductance), values in figures.items():
+        if name not in names:
+            continue
+        for key, value in values.items():
+            if not isinstance(key, tuple) or key[0] not in networks_kept:
+                continue
+            where = f"{key[0]} {key[1]} {name} Cbc {shift:+.0%} L {inductance * 1e12:.0f} pH"
+            if value[0] < overall[0]:
+                overall = (value[0], f"{where} at {value[1] / 1e9:.1f} GHz")
+            if value[2] < active[0]:
+                active = (value[2], f"{where} at {value[3] / 1e9:.1f} GHz")
     return overall, active
 
 
 # bare pair on the gain plane
 
-def pair_modes(core, side_n, side_e, cap_section, shift=0.0, cn=None, ce=None):
+def emitter_capacitance(stage, side, cap_section="typ"):
+    return embedding.emitter_parts(stage) * kit.mim_capacitance(side, cap_section)
+
+
+def pair_modes(core, stage, side_n, side_e, cap_section, shift=0.0, cn=None, ce=None):
     frequency, y6 = core
     omega = 2 * np.pi * frequency
     cbc = embedding.pair_cbc(y6, omega)[design_index(frequency)]
     cn = kit.mim_capacitance(side_n, cap_section) if cn is None else cn
-    ce = kit.mim_capacitance(side_e, cap_section) if ce is None else ce
-    return frequency, embedding.modes(embedding.embed(y6, omega, cn, ce, shift * cbc))
+    neutral = embedding.capacitor_two_port(cn, omega)
+    ce = emitter_capacitance(stage, side_e, cap_section) if ce is None else ce
+    y4 = embedding.embed(y6, omega, neutral, embedding.capacitor_admittance(ce, omega), shift * cbc)
+    return frequency, embedding.modes(y4)
 
 
 def design_index(frequency):
@@ -265,77 +313,130 @@ def optimum_load_q(sdd):
     return abs(admittance.imag) / admittance.real
 
 
-def report_pairs(cores, all_cases, sides):
+def report_pairs(cores, all_cases, design):
     print("Bare pair at 122.5 GHz, differential mode (Gmax is MAG where K > 1, else MSG; mu is the least")
     print("from 121.5 to 123.5 GHz; Q load is that of the conjugate load at the collectors)")
     print(f"{'stage':<11}{'case':<19}{'Cbc fF':>7}{'Cn fF':>7}{'Ce fF':>7}{'U dB':>7}{'bound':>7}"
           f"{'Gmax':>7}{'K':>6}{'mu':>6}{'mu-15%':>8}{'mu+15%':>8}{'Q load':>8}")
     for stage in STAGES:
-        side_n, side_e = sides[stage]
+        side_n, side_e = design[stage]
         for name, corner in all_cases.items():
             frequency, y6 = cores[stage, name]
+            omega = 2 * np.pi * frequency
             index = design_index(frequency)
-            cbc = embedding.pair_cbc(y6, 2 * np.pi * frequency)[index]
-            _, modes = pair_modes(cores[stage, name], side_n, side_e, corner["cap"])
+            cbc = embedding.pair_cbc(y6, omega)[index]
+            cn = kit.mim_capacitance(side_n, corner["cap"])
+            _, modes = pair_modes(cores[stage, name], stage, side_n, side_e, corner["cap"])
             sdd = modes["sdd"][index]
             u = mason_u(modes["ydd"][index])
             band = (frequency >= BAND[0]) & (frequency <= BAND[1])
-            shifted = [mu_min(pair_modes(cores[stage, name], side_n, side_e, corner["cap"], shift)[1]["sdd"][band]).min()
+            shifted = [mu_min(pair_modes(cores[stage, name], stage, side_n, side_e, corner["cap"], shift)[1]["sdd"][band]).min()
                        for shift in (-0.15, 0.15)]
-            print(f"{stage:<11}{name:<19}{cbc * 1e15:7.2f}{kit.mim_capacitance(side_n, corner['cap']) * 1e15:7.2f}"
-                  f"{kit.mim_capacitance(side_e, corner['cap']) * 1e15:7.1f}{10 * np.log10(u):7.2f}"
+            print(f"{stage:<11}{name:<19}{cbc * 1e15:7.2f}{cn * 1e15:7.2f}"
+                  f"{emitter_capacitance(stage, side_e, corner['cap']) * 1e15:7.1f}{10 * np.log10(u):7.2f}"
                   f"{10 * np.log10(gain_bound(u)):7.2f}{10 * np.log10(gmax(sdd)):7.2f}{rollett_k(sdd):6.2f}"
                   f"{mu_min(modes['sdd'][band]).min():6.2f}{shifted[0]:8.2f}{shifted[1]:8.2f}{optimum_load_q(sdd):8.1f}")
 
 
 # scans on the drawn networks
 
-def acceptable(chains, all_cases, sides, cbc):
-    """The back-off rule: mu above 1 from 1 to 300 GHz for the amplifier and each stage in place
-    at every locked corner, at least 1.05 for each stage in place at slow_hot and fast_cold,
-    and at least 1.02 at the amplifier's ports where it has gain there, each with Cbc -15%,
-    0 and +15%, in both modes.
+def rule(figures, names):
+    """The back-off rule on a set of sweep figures: mu above 1 from 1 to 300 GHz for the amplifier
+    and each stage in place, at least 1.05 for each stage in place at slow_hot, fast_cold and the
+    crossings, and at least 1.02 at the amplifier's ports where it has gain there, in both modes.
 
     The amplifier gets the smaller margin because its mu tends to 1 wherever it is nearly
     passive and lossless, which is most of the band outside 100 to 140 GHz.
     """
-    overall, _ = margins(chains, all_cases, PRIMARY, sides, cbc)
-    stages, _ = margins(chains, all_cases, MARGIN_CASES, sides, cbc, networks_kept=("stage1", "stage2"))
-    _, amplifier = margins(chains, all_cases, MARGIN_CASES, sides, cbc, networks_kept=("amp",))
+    stressed = [name for name in names if name in MARGIN_CASES + CROSSED]
+    overall, _ = margins(figures, names)
+    stages, _ = margins(figures, stressed, networks_kept=("stage1", "stage2"))
+    _, amplifier = margins(figures, stressed, networks_kept=("amp",))
     passed = overall[0] > 1.0 and stages[0] >= 1.05 and amplifier[0] >= AMPLIFIER_MARGIN
     return passed, overall, stages, amplifier
 
 
-def scan(chains, all_cases, sides, cbc, stage, which, steps):
+def reach(figures, names, shifts=CBC_SHIFTS):
+    """The largest swept series inductance up to which the rule holds, or None if it fails without any."""
+    reached = None
+    for limit in INDUCTANCES:
+        kept = {key: value for key, value in figures.items() if key[2] <= limit and key[1] in shifts}
+        if not rule(kept, names)[0]:
+            break
+        reached = limit
+    return reached
+
+
+def grade(chains, all_cases, design, cbc):
+    """How far a design meets the rule, as the largest series inductance it holds at: on the locked
+    corners and on all six cases with Cbc -15%, 0 and +15%, and on the crossings with Cbc as drawn."""
+    figures = sweep_figures(chains, all_cases, all_cases, design, cbc)
+    plain = {key: value for key, value in figures.items() if key[2] == 0.0}
+    return {
+        "locked": reach(figures, PRIMARY),
+        "six": reach(figures, tuple(all_cases)),
+        "crossed": reach(figures, CROSSED, (0.0,)),
+        "least": margins(plain, tuple(all_cases))[0],
+        "rule": rule(figures, tuple(all_cases)),
+    }
+
+
+def merit(gains, graded):
+    """Order of preference: slow_hot gain at the floor, then held furthest on all six cases, then on
+    the locked corners, then stable at the crossings with Cbc as drawn and no series inductance
+    (as make crossed runs them), then the gain at the worse of slow_hot and its crossing."""
+    def level(limit):
+        return -1.0 if limit is None else limit
+    return (gains["slow_hot"] >= GAIN_FLOOR_DB, level(graded["six"]), level(graded["locked"]),
+            graded["crossed"] is not None, min(gains["slow_hot"], gains["slow_hot_cap_bcs"]))
+
+
+def scan(chains, all_cases, design, cbc, stage, cn_steps, ce_steps):
+    """Grade every pair of Cn and Ce sides of one stage, the other stage as given; pick by merit."""
     rows = []
-    for side in steps:
-        trial = dict(sides)
-        trial[stage] = (side, sides[stage][1]) if which == "Cn" else (sides[stage][0], side)
-        passed, overall, stages, amplifier = acceptable(chains, all_cases, trial, cbc)
-        slow = chain_figures(chains["slow_hot"], all_cases["slow_hot"], trial, cbc["slow_hot"], 0.0)
-        typical = chain_figures(chains["tt"], all_cases["tt"], trial, cbc["tt"], 0.0)
-        rows.append((side, slow["gain"], typical["gain"], passed, overall, stages, amplifier))
-    good = [row for row in rows if row[3]]
-    pick = max(good, key=lambda row: row[1]) if good else None
-    return rows, pick
+    for cn_side in cn_steps:
+        for ce_side in ce_steps:
+            trial = dict(design)
+            trial[stage] = (cn_side, ce_side)
+            gains = {name: chain_figures(chains[name], all_cases[name], trial, cbc[name], 0.0)["gain"]
+                     for name in ("slow_hot", "slow_hot_cap_bcs", "tt")}
+            rows.append(((cn_side, ce_side), gains, grade(chains, all_cases, trial, cbc)))
+    rows.sort(key=lambda row: merit(row[1], row[2]), reverse=True)
+    good = [row for row in rows if row[2]["locked"] is not None]
+    if not good:
+        return rows, None
+
+    # Sides within 0.3 dB of the best that hold as far are as good, because each retune of the
+    # networks moves the gain of neighbouring sides by about that much. Keep the drawn sides if
+    # they are among them, else take the smallest capacitors, since a large Ce costs area and
+    # bottom-plate load on one emitter.
+    best = merit(good[0][1], good[0][2])
+    ties = [row for row in good if merit(row[1], row[2])[:-1] == best[:-1]
+            and merit(row[1], row[2])[-1] >= best[-1] - TIE_DB]
+    drawn = [row for row in ties if np.allclose(row[0], design[stage])]
+    return rows, (drawn or sorted(ties, key=lambda row: row[0][0] ** 2 + row[0][1] ** 2))[0]
 
 
-def draw(cores, all_cases, sides):
+def held(limit):
+    return "no" if limit is None else f"to {limit * 1e12:.0f} pH"
+
+
+def draw(cores, all_cases, design):
     figure, axes = plt.subplots(1, 2, figsize=(10, 4.8), dpi=100)
     height = np.linspace(-0.6, 0.6, 200)
     for axis, stage in zip(axes, STAGES):
-        side_n, side_e = sides[stage]
+        side_n, side_e = design[stage]
         core = cores[stage, "tt"]
         index = design_index(core[0])
         cbc = embedding.pair_cbc(core[1], 2 * np.pi * core[0])[index]
 
         def point(**embedding_values):
-            return u_over_a(pair_modes(core, side_n, side_e, "typ", **embedding_values)[1]["ydd"][index])
+            return u_over_a(pair_modes(core, stage, side_n, side_e, "typ", **embedding_values)[1]["ydd"][index])
 
         axis.fill_betweenx(height, height ** 2 - 0.25, 1.0, color="0.92", label="K > 1, inside the parabola")
         axis.plot(height ** 2 - 0.25, height, color="0.4", lw=0.8)
 
-        locus = np.array([point(cn=cn) for cn in np.linspace(0, 2.2 * cbc, 200)])
+        locus = np.array([point(cn=cn) for cn in np.linspace(1e-18, 2.2 * cbc, 200)])
         axis.plot(locus.real, locus.imag, "C0", label="Y-embedding, Cn 0 to 2.2 Cbc")
         for ratio in (0.5, 1.0, 1.5, 2.0):
             mark = point(cn=ratio * cbc)
@@ -346,10 +447,11 @@ def draw(cores, all_cases, sides):
         locus = np.array([point(ce=ce) for ce in np.geomspace(10e-15, 3e-12, 120)])
         axis.plot(locus.real, locus.imag, "C1", lw=2, label="Z-embedding, Ce 10 fF to 3 pF")
 
-        for name, color in (("tt", "k"), ("slow_hot", "C3"), ("fast_cold", "C2")):
+        for name, color in (("tt", "k"), ("slow_hot", "C3"), ("fast_cold", "C2"),
+                            ("fast_cold_cap_wcs", "C4"), ("slow_hot_cap_bcs", "C5")):
             case = cores[stage, name]
             for shift in CBC_SHIFTS:
-                _, modes = pair_modes(case, side_n, side_e, all_cases[name]["cap"], shift)
+                _, modes = pair_modes(case, stage, side_n, side_e, all_cases[name]["cap"], shift)
                 mark = u_over_a(modes["ydd"][design_index(case[0])])
                 if shift == 0:
                     axis.plot(mark.real, mark.imag, "o", color=color, ms=7, label=f"drawn, {name}")
@@ -360,11 +462,12 @@ def draw(cores, all_cases, sides):
         axis.set_xlabel("Re U/A")
         axis.set_ylabel("Im U/A")
         axis.set_title(f"{stage}, 122.5 GHz, Cn {kit.mim_capacitance(side_n) * 1e15:.2f} fF, "
-                       f"Ce {kit.mim_capacitance(side_e) * 1e15:.0f} fF", fontsize=9)
+                       f"Ce {emitter_capacitance(stage, side_e) * 1e15:.0f} fF", fontsize=9)
         axis.grid(True, alpha=0.3)
     axes[1].legend(fontsize=6, loc="lower right")
-    figure.suptitle("U/A plane of each pair with its tails; open marks are Cbc -15% and +15% (make gainplane)",
-                    fontsize=9)
+    source = "extracted pair" if core_source() else "schematic pair"
+    figure.suptitle(f"U/A plane of each pair with its tails, {source}; open marks are Cbc -15% and +15% "
+                    "(make gainplane)", fontsize=9)
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PLOT)
@@ -372,8 +475,10 @@ def draw(cores, all_cases, sides):
 
 def main():
     all_cases = cases()
-    sides = {stage: embedding.capacitor_sides(stage) for stage in STAGES}
-    cores, chains = simulate(all_cases)
+    design = {stage: embedding.capacitor_sides(stage) for stage in STAGES}
+    extracted = core_source()
+    print(f"pair cores from the {'extracted netlists in build/extracted' if extracted else 'schematics'}")
+    cores, chains = simulate(all_cases, extracted)
 
     cbc = {}
     for name in all_cases:
@@ -382,53 +487,70 @@ def main():
             frequency, y6 = cores[stage, name]
             cbc[name][stage] = embedding.pair_cbc(y6, 2 * np.pi * frequency)[design_index(frequency)]
 
-    report_pairs(cores, all_cases, sides)
+    report_pairs(cores, all_cases, design)
 
     print("\nBack-off scans on the drawn networks. Gain is Sdd21 at 122.5 GHz. The rule asks mu above 1")
-    print("from 1 to 300 GHz for the amplifier and each stage in place at every locked corner, at least")
-    print("1.05 for each stage in place and 1.02 for the amplifier where it has gain, at slow_hot and")
-    print("fast_cold, both modes, Cbc -15%, 0 and +15%. The pick is the step of highest slow_hot gain")
-    print("that meets the rule.")
-    picks = {}
-    for stage in STAGES:
-        side_n, side_e = sides[stage]
-        for which, steps in (("Cn", np.round(side_n + np.arange(-0.25, 0.151, 0.05), 3)),
-                             ("Ce", np.round(side_e * np.array([0.5, 0.7, 0.85, 1.0, 1.2, 1.5]), 2))):
-            rows, pick = scan(chains, all_cases, sides, cbc, stage, which, steps)
-            drawn = side_n if which == "Cn" else side_e
-            for side, slow, typical, passed, overall, stages, amplifier in rows:
-                print(f"  {stage} {which} {kit.mim_capacitance(side) * 1e15:6.1f} fF (side {side:5.2f} um): "
-                      f"slow_hot {slow:5.2f} dB, tt {typical:5.2f} dB, mu {overall[0]:6.3f} ({overall[1]}), "
-                      f"stages {stages[0]:5.3f}, amplifier {amplifier[0]:6.3f}"
-                      f"{'  drawn' if side == drawn else ''}")
-            picks[stage, which] = (pick[0] if pick else None, drawn)
-    for (stage, which), (pick, drawn) in picks.items():
+    print("from 1 to 300 GHz for the amplifier and each stage in place at all six cases, at least 1.05")
+    print("for each stage in place and 1.02 for the amplifier where it has gain, at slow_hot, fast_cold")
+    print("and both crossings, both modes, Cbc -15%, 0 and +15%, with 0, "
+          f"{INDUCTANCE_ESTIMATE * 1e12:.0f} and {2 * INDUCTANCE_ESTIMATE * 1e12:.0f} pH in series with each")
+    print("Cn and with each Ce part. Each pair of sides is held to the rule up to the largest inductance it")
+    print("stands: on the locked corners and all six cases with the Cbc shifts, and on the crossings")
+    print("with Cbc as drawn. Stage 2 is scanned with stage 1 as drawn, then stage 1 with stage 2 as")
+    print(f"picked. The pick keeps {GAIN_FLOOR_DB:g} dB at slow_hot, then holds furthest, then has the most")
+    print("gain at the worse of slow_hot and its crossing.")
+    picks = dict(design)
+    for stage in reversed(STAGES):
+        side_n, side_e = design[stage]
+        cn_steps = np.round(side_n + np.arange(-0.2, 0.101, 0.05), 3)
+        ce_steps = np.round(side_e * np.array([0.7, 1.0, 1.5, 2.0, 2.5]), 2)
+        rows, pick = scan(chains, all_cases, picks, cbc, stage, cn_steps, ce_steps)
+        shown = rows[:SHOWN] + [row for row in rows[SHOWN:] if np.allclose(row[0], design[stage])]
+        print(f"  {stage}, {len(rows)} pairs of sides, the best {SHOWN} and the drawn one:")
+        for (cn_side, ce_side), gains, graded in shown:
+            least = graded["least"]
+            print(f"    Cn {kit.mim_capacitance(cn_side) * 1e15:5.2f} fF ({cn_side:4.2f} um), "
+                  f"Ce {emitter_capacitance(stage, ce_side) * 1e15:6.1f} fF ({ce_side:5.2f} um a part): "
+                  f"slow_hot {gains['slow_hot']:5.2f} dB, crossed {gains['slow_hot_cap_bcs']:5.2f} dB, "
+                  f"tt {gains['tt']:5.2f} dB; locked {held(graded['locked'])}, six cases {held(graded['six'])}, "
+                  f"crossings at drawn Cbc {held(graded['crossed'])}; least mu {least[0]:6.3f} ({least[1]})"
+                  f"{'  drawn' if np.allclose((cn_side, ce_side), design[stage]) else ''}")
         if pick is None:
-            print(f"pick {stage} {which}: no step meets the rule")
+            print(f"pick {stage}: no pair of sides meets the rule on the locked corners; keeping the drawn one")
         else:
-            note = "as drawn" if np.isclose(pick, drawn) else f"drawn side is {drawn} um"
-            print(f"pick {stage} {which}: {kit.mim_capacitance(pick) * 1e15:.2f} fF, side {pick} um ({note})")
+            picks[stage] = pick[0]
+            cn_side, ce_side = pick[0]
+            note = "as drawn" if np.allclose(pick[0], design[stage]) else f"drawn {design[stage][0]} and {design[stage][1]} um"
+            print(f"pick {stage}: Cn {kit.mim_capacitance(cn_side) * 1e15:.2f} fF (side {cn_side} um), "
+                  f"Ce {emitter_capacitance(stage, ce_side) * 1e15:.1f} fF (side {ce_side} um a part) ({note})")
 
-    print("\nDrawn design, whole chain: least mu from 1 to 300 GHz / where the chain has gain")
+    print("\nDrawn design, whole chain, no series inductance: least mu from 1 to 300 GHz / where the chain has gain")
     for name in all_cases:
         for shift in CBC_SHIFTS:
-            figures = chain_figures(chains[name], all_cases[name], sides, cbc[name], shift)
+            figures = chain_figures(chains[name], all_cases[name], design, cbc[name], shift)
             mus = " ".join(f"{network}.{mode} {figures[network, mode][0]:.3f}/{figures[network, mode][2]:.3f}"
                            for network in ("amp", "stage1", "stage2") for mode in ("dd", "cc"))
             print(f"  {name:<18} Cbc {shift:+4.0%}: Sdd21 {figures['gain']:5.2f} dB, "
                   f"Sdd11 {figures['s11']:6.2f} dB, {mus}")
 
-    passed, overall, stages, amplifier = acceptable(chains, all_cases, sides, cbc)
-    print(f"back-off rule on the drawn design: {'met' if passed else 'NOT MET'}")
+    graded = grade(chains, all_cases, design, cbc)
+    passed, overall, stages, amplifier = graded["rule"]
+    print(f"back-off rule on the drawn design, whole sweep: {'met' if passed else 'NOT MET'}; "
+          f"held on the locked corners {held(graded['locked'])}, on all six cases {held(graded['six'])}, "
+          f"on the crossings at drawn Cbc {held(graded['crossed'])}")
     print(f"  least mu {overall[0]:.4f} ({overall[1]})")
     print(f"  stages in place {stages[0]:.3f} ({stages[1]})")
     print(f"  amplifier where it has gain {amplifier[0]:.3f} ({amplifier[1]})")
-    overall, active = margins(chains, all_cases, CROSSED, sides, cbc)
+    figures = sweep_figures(chains, all_cases, all_cases, design, cbc)
+    for network in ("amp", "stage1", "stage2"):
+        _, active = margins(figures, all_cases, networks_kept=(network,))
+        print(f"  least mu where the chain has gain, {network}: {active[0]:.3f} ({active[1]})")
+    overall, active = margins(figures, CROSSED)
     print(f"crossed corners, Cbc -15% to +15%: least mu {overall[0]:.4f} ({overall[1]}), "
           f"above 1: {'yes' if overall[0] > 1 else 'NO'}")
 
-    verify(all_cases, chains, sides, cbc)
-    draw(cores, all_cases, sides)
+    verify(all_cases, chains, design, cbc, extracted)
+    draw(cores, all_cases, design)
     print(f"wrote {PLOT.relative_to(kit.ROOT)}")
 
 

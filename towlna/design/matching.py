@@ -183,13 +183,13 @@ def design(stage_modes, corners=("tt", "slow_hot", "fast_cold"), trials=8, seed=
 
 def main():
     all_cases = gainplane.cases()
-    cores, _ = gainplane.simulate(all_cases)
+    cores, _ = gainplane.simulate(all_cases, gainplane.core_source())
     sides = {stage: embedding.capacitor_sides(stage) for stage in gainplane.STAGES}
     stage_modes = {}
     for corner in ("tt", "slow_hot", "fast_cold"):
         ydd = []
         for stage in gainplane.STAGES:
-            frequency, modes = gainplane.pair_modes(cores[stage, corner], *sides[stage], all_cases[corner]["cap"])
+            frequency, modes = gainplane.pair_modes(cores[stage, corner], stage, *sides[stage], all_cases[corner]["cap"])
             band = (frequency >= gainplane.BAND[0]) & (frequency <= gainplane.BAND[1])
             ydd.append(modes["ydd"][band])
         stage_modes[corner] = (2 * np.pi * frequency[band], *ydd)

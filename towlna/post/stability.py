@@ -1,4 +1,5 @@
-"""stability bench: least mu from 1 to 300 GHz, both modes, amplifier and each stage."""
+"""stability bench: least mu from 1 to 300 GHz, both modes, amplifier and each stage,
+over the whole sweep and where the amplifier has gain."""
 
 import numpy as np
 
@@ -25,13 +26,19 @@ def driven_impedance(plots):
     return frequency, z
 
 
-def report(network, modes, frequency):
+def report(network, modes, frequency, gain):
     worst = np.inf
     for mode in ("dd", "cc"):
         mu, at = least_mu(modes[mode], frequency)
         figure(f"mu_{mode}_{network}", mu, 6)
         figure(f"mu_{mode}_{network}_ghz", at / 1e9, 1)
         worst = min(worst, mu)
+
+        # Below about 40 GHz the pads pin mu near 1 whatever the stages do, so the
+        # margin of the neutralized stages is read where the amplifier has gain.
+        mu, at = least_mu(modes[mode], frequency, where=gain)
+        figure(f"mu_{mode}_{network}_gain", mu, 6)
+        figure(f"mu_{mode}_{network}_gain_ghz", at / 1e9, 1)
     # a perfectly symmetric netlist converts nothing, so floor the log at -300 dB
     conversion = max(np.max(np.abs(modes["dc"][:, 1, 0])), 1e-15)
     figure(f"conversion_dc_{network}_db", 20 * np.log10(conversion))
@@ -42,13 +49,26 @@ def main():
     folder = run_dir()
 
     amplifier = read_raw(folder / "stability.raw")[0]
-    worst = report("amp", mixed_mode(port_matrix(amplifier, ports=[1, 2, 3, 4])),
-                   amplifier.get("frequency").real)
+    frequency = amplifier.get("frequency").real
+    modes = mixed_mode(port_matrix(amplifier, ports=[1, 2, 3, 4]))
 
-    frequency, z = driven_impedance(read_raw(folder / "drive.raw"))
+    # band where Sdd21 of the amplifier is above 0 dB
+    sdd21_db = 20 * np.log10(np.abs(modes["dd"][:, 1, 0]))
+    gain = sdd21_db > 0
+    if not np.any(gain):
+        raise BenchError("Sdd21 of the amplifier is below 0 dB over the whole sweep")
+    figure("gain_low_ghz", frequency[gain][0] / 1e9, 1)
+    figure("gain_high_ghz", frequency[gain][-1] / 1e9, 1)
+
+    worst = report("amp", modes, frequency, gain)
+
+    # The .sp sweep ends one step short of 300 GHz while .ac lands on it, so the two
+    # grids differ. Sdd21 is interpolated onto the stage grid, in log frequency.
+    stage_frequency, z = driven_impedance(read_raw(folder / "drive.raw"))
+    stage_gain = np.interp(np.log(stage_frequency), np.log(frequency), sdd21_db) > 0
     for network, nodes in STAGES.items():
         s = z_to_s(z[:, nodes][:, :, nodes])
-        worst = min(worst, report(network, mixed_mode(s), frequency))
+        worst = min(worst, report(network, mixed_mode(s), stage_frequency, stage_gain))
 
     figure("mu_min", worst, 6)
 
