@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 SIM_BENCHES := sparam noise stability tran power buffer sense testmode
 
-.PHONY: all venv test sim tables gainplane crossed plots check clean
+.PHONY: all venv test sim tables gainplane crossed plots layout check clean
 
 all: venv
 
@@ -36,6 +36,10 @@ tables: $(STAMP)
 gainplane: $(STAMP)
 	$(PY) -m towlna.design.gainplane
 
+# drawn stages, build/gds/CELL.gds and doc/plots/CELL.png
+layout: $(STAMP)
+	$(PY) layout/stages.py $(BUILD)/gds doc/plots
+
 # datasheet plot of the S-parameters at each corner
 CORNERS := tt slow_hot slow_cold fast_cold
 plots: $(STAMP)
@@ -46,14 +50,21 @@ plots: $(STAMP)
 	done
 	$(PY) -m towlna.design.plots $(BUILD)/plots
 
-# stability at the crossed corners, MIM capacitors against HBTs
-CROSSED := cap_wcs_hbt_bcs cap_bcs_hbt_wcs
+# each block's shortest bench at the crossed corners of design/crossed.toml, outside CI
+# Every run goes on after a failure, so that the table shows all of them. CROSSED_FLAGS=--schematic
+# runs the drawn stages from their schematics.
+CROSSED_FLAGS ?=
 crossed: $(STAMP)
-	@for corner in $(CROSSED); do \
-		signoff sim design/crossed.toml stability --corner $$corner --samples 0 || exit 1; \
+	@mkdir -p $(BUILD)/crossed
+	@rm -f $(BUILD)/crossed/*.log $(BUILD)/crossed/table.md
+	@$(PY) -m towlna.design.crossed plan | while read corner bench; do \
+		echo "== $$bench at $$corner"; \
+		signoff sim design/crossed.toml $$bench --corner $$corner --samples 0 $(CROSSED_FLAGS) < /dev/null > $(BUILD)/crossed/$$corner.$$bench.log 2>&1; \
+		head -n 1 $(BUILD)/crossed/$$corner.$$bench.log; \
 	done
+	$(PY) -m towlna.design.crossed table $(BUILD)/crossed $(CROSSED_FLAGS)
 
-check: test
+check: test layout
 	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -32,13 +32,20 @@ set num_threads=1
 set filetype=binary
 
 * stage currents and least tail Vds at the operating point
+* The collector current of each stage is read in the shunt inductors of the network on its
+* collectors, because the devices of an extracted stage are renumbered.
 op
-let stage1_ma = (@q.xdut.xstage1.xqp1.qnpn13g2[ic] + @q.xdut.xstage1.xqp2.qnpn13g2[ic] + @q.xdut.xstage1.xqn1.qnpn13g2[ic] + @q.xdut.xstage1.xqn2.qnpn13g2[ic]) * 1e3
-let stage2_ma = (@q.xdut.xstage2.xqp1.qnpn13g2[ic] + @q.xdut.xstage2.xqp2.qnpn13g2[ic] + @q.xdut.xstage2.xqp3.qnpn13g2[ic] + @q.xdut.xstage2.xqn1.qnpn13g2[ic] + @q.xdut.xstage2.xqn2.qnpn13g2[ic] + @q.xdut.xstage2.xqn3.qnpn13g2[ic]) * 1e3
+let stage1_ma = (abs(i(l.xdut.xmatch_inter.lcp)) + abs(i(l.xdut.xmatch_inter.lcn))) * 1e3
+let stage2_ma = (abs(i(l.xdut.xmatch_out.lcp)) + abs(i(l.xdut.xmatch_out.lcn))) * 1e3
 let tail1_mv = min(v(xdut.xstage1.ep) - v(xdut.xstage1.sp), v(xdut.xstage1.en) - v(xdut.xstage1.sn)) * 1e3
 let tail2_mv = min(v(xdut.xstage2.ep) - v(xdut.xstage2.sp), v(xdut.xstage2.en) - v(xdut.xstage2.sn)) * 1e3
 let tail_vds_mv = min(tail1_mv, tail2_mv)
 print stage1_ma stage2_ma tail_vds_mv
+
+* current error against the nominal 3.0 mA and 5.0 mA
+let stage1_error_pct = (stage1_ma / 3.0 - 1) * 100
+let stage2_error_pct = (stage2_ma / 5.0 - 1) * 100
+print stage1_error_pct stage2_error_pct
 
 * AC gain at the tone, 1 V differential EMF
 ac lin 1 122.5e9 122.5e9

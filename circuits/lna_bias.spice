@@ -20,11 +20,58 @@ Xmfeed sfeed gref vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52
 Xmpd1 pgate pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 Xmpd2 pgate pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
-* stage mirrors, 50 uA each
+* stage mirrors, 25 uA fixed and about 25 uA from each tail loop
 Xmib1a ib1 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-Xmib1b ib1 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+Xmib1b ib1 gloop1 vdd vdd sg13_lv_pmos w=14u l=2u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
 Xmib2a ib2 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-Xmib2b ib2 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+Xmib2b ib2 gloop2 vdd vdd sg13_lv_pmos w=14u l=2u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
+
+* tail loops
+* The tails see 0.15 V to 0.42 V of Vds over the corners, and at l=0.13u their current follows
+* it, so a plain mirror from the stage's diode ran 11% low at slow_cold and 8% high at fast_cold.
+* Each loop holds one finger drawn like its stage's tail, with the drain at the pair's emitter
+* level, at the tail's current a finger, and tops up its ib pin until the finger carries it.
+
+* emitter level of the pairs
+* An npn13G2 at 75 uA runs at a tenth of the pairs' density, and xrhb drops the 60 mV of Vbe
+* that it lacks, plus the 5 mV of the base feeds.
+Xrhb vdd hb vss rppd w=0.5u l=1.7u
+Xqhb hb hb he vss npn13G2 Nx=1
+Xmhb he gref vss vss sg13_lv_nmos w=60u l=2u ng=6 ad=11.4p as=15.9p pd=62.28u ps=93.18u
+
+* stage 1 finger, 75 uA with 25 mV of degeneration like the tail
+Xmt1a rd1 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+Xmt1b rd1 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+Xmt1c rd1 pgate vdd vdd sg13_lv_pmos w=38u l=2u ng=4 ad=7.22p as=10.07p pd=39.52u ps=59.12u
+Xmrep1 rd1 ib1 rs1 vss sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+Xrrep1 rs1 vss vss rppd w=0.75u l=0.7u
+
+* stage 1 error amplifier, 10 uA, PMOS pair for inputs down to 0.15 V
+Xma1t at1 pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+Xma1p ad1 he at1 vdd sg13_lv_pmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+Xma1n gloop1 rd1 at1 vdd sg13_lv_pmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+Xma1d ad1 ad1 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xma1m gloop1 ad1 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* stage 1 dominant pole, about 3 pF
+* With 0.6 pF here the loop oscillated near 43 MHz, against the poles of the finger's drain
+* and the ib pin near 100 MHz.
+Xcl1 gloop1 vdd cap_cmim w=45u l=45u
+
+* stage 2 finger, 78 uA
+Xmt2a rd2 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+Xmt2b rd2 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+Xmt2c rd2 pgate vdd vdd sg13_lv_pmos w=43u l=2u ng=4 ad=8.17p as=11.4p pd=44.52u ps=66.62u
+Xmrep2 rd2 ib2 rs2 vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+Xrrep2 rs2 vss vss rppd w=0.78u l=0.7u
+
+* stage 2 error amplifier and pole
+Xma2t at2 pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+Xma2p ad2 he at2 vdd sg13_lv_pmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+Xma2n gloop2 rd2 at2 vdd sg13_lv_pmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+Xma2d ad2 ad2 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xma2m gloop2 ad2 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xcl2 gloop2 vdd cap_cmim w=45u l=45u
 
 * detector reference, 25 uA
 Xmdet ibdet pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
