@@ -107,3 +107,78 @@ The plan was reviewed before any circuit was designed, by reading the specificat
      - low
      - None yet. The test-mode row holds at every corner. Scaling the detector load down keeps tt in range but scales the slow_hot step (36 mV) down with it, and that step is the binding one once extraction takes its share of the gain; fast_cold stays out of range either way. A detector that compresses above the range is the likely fix. This trade was worked by hand, not simulated.
      - testmode bench (det_delta_mv, det_raw_delta_mv); listed in signoff/pending
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read again on the schematic at the four locked corners, with ``make crossed`` and the sparam bench at the two crossed corners, and the least mu of every network recomputed from the stability raw files. A later reading of the revised plan added C9 to C12. The fixes of C1 to C6 and C9 and C10 are built, and C11 and C12 belong to the model and the test-mode run with the sequencer, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - mu_min is pinned near 1.02 at 1 GHz for every network and every mismatch sample, where the AC-coupled pads make the amplifier nearly lossless, so the judged figure says nothing about the neutralized stages.
+     - medium
+     - The stability bench and the stage benches also print, for each network and mode, the least mu where Sdd21 is above 0 dB and its frequency. The locked row keeps the whole sweep.
+     - stability bench (``mu_dd_amp_gain`` and the like), stage1 and stage2 benches (``mu_dd_gain``); tests of the masked least mu in tests/test_gain.py
+   * - C2
+     - At cap wcs with hbt bcs the amplifier's mu falls to 0.24 near 141 GHz, and at cap bcs with hbt wcs the gain is 11.7 dB before extraction.
+     - high
+     - Third try, a change of structure on the extracted stages: under-neutralized stage 2 with weak emitter degeneration, Ce split into parts beside the emitter pairs, networks designed on the extracted cores. The crossing now holds with Cbc as drawn, not with Cbc 15% low (least mu -0.59). Three tries are recorded in doc/notes.md.
+     - ``make gainplane`` (six cases, Cbc shifts, series inductance); ``make crossed``; still open, listed in signoff/pending
+   * - C3
+     - Gmax of a two-port with s12 about 1e-17 of s21 comes out 0, because K - sqrt(K^2 - 1) cancels.
+     - medium
+     - MAG = abs(s21/s12) / (K + sqrt(K^2 - 1)), written so that K^2 cannot overflow.
+     - tests/test_gain.py, a nearly unilateral two-port whose unilateral gain is known by hand
+   * - C4
+     - The stage currents fall 7 to 12% at slow_hot and slow_cold, where the gain row binds, because the tails run slightly linear.
+     - medium
+     - See the C4 row below the table.
+     - tran bench (``stage1_error_pct``, ``stage2_error_pct`` at every corner)
+   * - C5
+     - The drawn pair adds base-to-collector coupling of its own, of the order of the 0.16 fF between Cn and Cbc in stage 1.
+     - high
+     - Cn and Ce are picked by ``make gainplane`` on the extracted stages, and the layout script takes the capacitor sides from a table. The extraction adds 0.38 fF from each base to the opposite collector, so both stages now sit below Cbc in Cn.
+     - ``make gainplane`` on build/extracted; every whole-circuit bench simulates the extracted stages; towlna_core spec rows
+   * - C6
+     - .ci/run named a kit the design does not use.
+     - low
+     - PDK=ihp-sg13g2 in .ci/run.
+     - .ci/run
+   * - C7
+     - At -30 dBm the detector output passes the 0.40 V top of the test_out range at tt and fast_cold.
+     - low
+     - Follows C2. Not fixed yet.
+     - testmode bench; listed in signoff/pending (det-range)
+   * - C8
+     - The plan was out of date on the test mode and the test-path budget.
+     - low
+     - The plan carries five states and the 0.5 mA buffer.
+     - doc/test_mode.md
+   * - C9
+     - A pick that passes the Cbc -15% case of the gain-plane run can still oscillate at cap wcs with hbt bcs, which moves Cn/Cbc by 21%.
+     - high
+     - Every pick is checked against the four locked corners and both crossings, each with Cbc moved 15% either way.
+     - ``make gainplane`` (back-off rule on all six cases); still open at the crossing with Cbc 15% low
+   * - C10
+     - Series inductance in the Cn branch and the Ce connection is invisible to a capacitance extraction. With 13 pH in series with one 176 fF Ce, stage 2 had mu -0.75 near 250 GHz at fast_cold.
+     - high
+     - ``make gainplane`` sweeps 0, 13 and 26 pH in series with each Cn and each Ce part, 13 pH being the kit's RF MIM model with its feeds. Ce is split into parts each reached over 1 to 2 um, and the Cn cross-over lengths are written beside the capacitor table of the layout script. The locked corners hold the back-off rule to 13 pH on every branch, and mu stays above 1 to 20 pH (0.98 at 26 pH, fast_cold, Cbc 15% low).
+     - ``make gainplane`` series-inductance sweep; listed in signoff/pending (series-inductance)
+   * - C11
+     - A testmode bench stepped by the sequencer cannot run at RF steps within a sign-off run.
+     - high
+     - Two runs, one without a tone on the tester clock and one RF run with a single early edge into DET.
+     - not built yet (the sequencer is listed in signoff/pending)
+   * - C12
+     - The model's gain check compared the transistors with themselves.
+     - medium
+     - Model parameters from block runs, composed in the Verilog-A model, against the whole amplifier's Sdd21.
+     - not built yet (the model is listed in signoff/pending)

@@ -43,6 +43,7 @@ def test_least_mu_overall_and_where_the_stage_has_gain():
     assert result["mu_cc"] == pytest.approx(1.081081, rel=1e-6)
     assert result["mu_cc_gain_ghz"] == pytest.approx(100)
     assert result["mu_min"] == pytest.approx(1.081081, rel=1e-6)
+    assert result["gain_points"] == 2
 
 
 def test_worst_mode_either_way_round():
@@ -57,8 +58,10 @@ def test_gain_mask_follows_sdd21_not_its_inverse():
     # with the outputs reversed the stage has no gain above 0 dB anywhere
     reversed_stage = DIFFERENTIAL[:, ::-1, ::-1].copy()
     reversed_stage[:, 1, 0] = 0.5
-    with pytest.raises(BenchError):
-        stage.stage_figures(FREQUENCY, four_port(reversed_stage, np.array([PASSIVE] * 3)))
+    result = stage.stage_figures(FREQUENCY, four_port(reversed_stage, np.array([PASSIVE] * 3)))
+    assert result["gain_points"] == 0
+    assert "mu_dd_gain" not in result
+    assert result["mu_min"] == pytest.approx(min(result["mu_dd"], result["mu_cc"]))
 
 
 def test_missing_output_fails(tmp_path, monkeypatch):

@@ -38,7 +38,7 @@ def main(folder):
         axis.grid(alpha=0.3)
         axis.axvline(122.5, color="grey", linewidth=0.5)
     gain_axis.legend(fontsize=8)
-    figure.suptitle("towlna schematic, sparam bench at each corner (make plots)", fontsize=10)
+    figure.suptitle("towlna with both stages extracted, sparam bench at each corner (make plots)", fontsize=10)
     figure.tight_layout()
     figure.savefig(PLOT)
     print(f"wrote {PLOT}")

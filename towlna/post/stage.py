@@ -13,13 +13,14 @@ def stage_figures(frequency, s4):
     frequency = np.asarray(frequency, dtype=float)
     modes = mixed_mode(s4)
     active = np.abs(modes["dd"][:, 1, 0]) > 1
-    if not np.any(active):
-        raise BenchError("Sdd21 is below 0 dB over the whole sweep")
 
-    result = {}
+    # A stage between 50 ohm ports can have no gain at all at a slow corner, and then only
+    # the whole sweep is read.
+    result = {"gain_points": int(np.count_nonzero(active))}
     for mode in ("dd", "cc"):
         result[f"mu_{mode}"], result[f"mu_{mode}_ghz"] = least_mu(modes[mode], frequency)
-        result[f"mu_{mode}_gain"], result[f"mu_{mode}_gain_ghz"] = least_mu(modes[mode], frequency, where=active)
+        if np.any(active):
+            result[f"mu_{mode}_gain"], result[f"mu_{mode}_gain_ghz"] = least_mu(modes[mode], frequency, where=active)
     for key in list(result):
         if key.endswith("_ghz"):
             result[key] /= 1e9

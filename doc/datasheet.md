@@ -1,28 +1,36 @@
 # towlna datasheet
 
-towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a square-law detector on its output and a test path to one DC pin. The corner figures of every row are in the README. This page gives the curves and the figures of each block. Every figure here is from the schematic, and each names the run that made it.
+towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a square-law detector on its output and a test path to one DC pin. The corner figures of every row are in the README. This page gives the curves and the figures of each block. Each figure names the run that made it and says whether the stages were extracted.
 
 ## Gain and match
 
 ![Sdd21 and Sdd11 against frequency at each corner](plots/sparam.png)
 
-From `make plots` (the sparam bench at each corner). The gain peaks between 115 and 119 GHz, a little below the carrier. Moving the peak up by scaling every matching inductor by 0.93 lowered the gain at 122.5 GHz (12.68 against 12.96 dB at slow_hot), so the networks stay as drawn.
+From `make plots` (the sparam bench at each corner, both stages from their extracted layout). The gain peaks between 119 and 122 GHz, close to the carrier, because the networks are designed on the extracted stages.
 
 ## Amplifier stages
 
 | | lna_stage1 | lna_stage2 |
 |---|---|---|
 | pair | 2 x npn13G2 Nx 1 a half | 3 x npn13G2 Nx 1 a half |
-| current at tt | 3.02 mA | 5.05 mA |
+| current at tt | 3.03 mA | 5.03 mA |
 | density | 0.75 mA per Nx unit, NFmin within 0.2 dB of its least | 0.83 mA per Nx unit, headroom limited |
-| Cn, cross-coupled cap_cmim | 3.61 fF (pair Cbc 3.45 fF) | 5.43 fF (pair Cbc 5.16 fF) |
-| Ce, cap_cmim between the emitters | 44 fF | 145 fF |
+| pair Cbc at tt, extracted | 3.51 fF | 5.30 fF |
+| Cn, cross-coupled cap_cmim | 3.39 fF (1.45 um) | 4.61 fF (1.70 um) |
+| drawn base to opposite collector coupling, a side | 0.38 fF | 0.38 fF |
+| Ce, cap_cmim between the emitters | 22 fF in 2 parts of 2.65 um | 176 fF in 3 parts of 6.2 um |
 | tail sinks | sg13_lv 48 um / 0.13 um, 16.7 ohm rppd | sg13_lv 80 um / 0.13 um, 10 ohm rppd |
-| optimum-load Q at the collector, slow_hot | 4.1 | 4.2 |
+| optimum-load Q at the collector, slow_hot | 6.3 | 5.4 |
+| drawn size | 27.4 um x 43.3 um | 43.4 um x 43.4 um |
+| extracted wiring capacitance | 106.0 fF | 139.1 fF |
 
-Stage currents from the tran bench at tt. Cn and Ce are the picks of `make gainplane`, which places each pair on the U/A plane and backs it off from the bound 2U-1+2sqrt(U(U-1)) until mu stays above 1 for the amplifier and each stage in place at every corner with the pair's Cbc moved by 15% either way, above 1.05 for each stage in place at slow_hot and fast_cold, and above 1.02 at the amplifier's ports where it has gain.
+Stage currents from the tran bench at tt with the stages extracted. Cn, Ce, the pair Cbc and the load Q are from `make gainplane` on the extracted stages, which strips Cn and Ce from each extraction and puts them back in Python. The drawn pair adds its own coupling from each base to the opposite collector, so both stages sit with Cn below the pair Cbc, and stage 2 runs with weak emitter degeneration. The pick keeps mu above 1 for the amplifier and each stage in place at the four locked corners and both MIM-against-HBT crossings, with the pair Cbc moved by 15% either way (the kit's area mismatch) and with up to 13 pH in series with each Cn and each Ce part. The crossing cap wcs with hbt bcs with Cbc 15% low is not held (signoff/pending).
 
 ![U/A plane of both pairs](plots/gainplane.png)
+
+![lna_stage1 layout](plots/lna_stage1.png) ![lna_stage2 layout](plots/lna_stage2.png)
+
+Each stage is drawn by layout/stages.py with the kit's npn13G2 cells in one row (P N N P and P N N P P N), the two Cn mirrored about the pair's axis with a cross-over of about 5.6 um, each Ce part between one adjacent pair of P and N emitters, and the tails beside their mirror device below the row. `make layout` writes the GDS and these pictures.
 
 The matching networks are centre-tapped pairs of coupled inductor halves (k 0.5, Q 15 at 122.5 GHz) with series cap_cmim. Each centre tap is a differential virtual ground and carries an rppd that damps the common mode only: 20 ohm at the base taps, which also feed the base bias from vdd, and 3 ohm and 2 ohm at the collector taps. A 5 kohm rppd from each RF pad to vss keeps mu clear of 1 at the low end, where the AC-coupled pads are nearly lossless.
 
@@ -43,4 +51,4 @@ From `make tables`, npn13G2 with self-heating at Vcb 0.
 | buffer following error at 20 mV (mV) | 0.22 | 0.36 | 0.35 | 0.12 | buffer bench |
 | buffer 1% settling of a 25 mV step (ns) | 11.3 | 10.8 | 12.0 | 11.0 | testbuf alone, 10 pF and 1 Mohm |
 
-The detector is an npn13G2 squaring pair biased class AB, folded by a PMOS mirror into an rppd and cap_cmim low-pass (envelope corner 204 to 255 MHz). A replica device at the pair's bias subtracts one device's quiescent current, which doubles the relative step. The detector rows and the settling row come from block decks run while those blocks were designed, which are not committed; the other rows come from the buffer bench. The buffer draws about 0.5 mA in test mode and under 50 nA when off, and lna_bias draws 177 uA at tt.
+The detector is an npn13G2 squaring pair biased class AB, folded by a PMOS mirror into an rppd and cap_cmim low-pass (envelope corner 204 to 255 MHz). A replica device at the pair's bias subtracts one device's quiescent current, which doubles the relative step. The detector rows and the settling row come from block decks run while those blocks were designed, which are not committed; the other rows come from the buffer bench. The buffer draws about 0.5 mA in test mode and under 50 nA when off. lna_bias drew 177 uA at tt before its two tail loops were added, which raised the supply power at tt from 10.10 mW to 10.38 mW (power bench).

@@ -17,7 +17,29 @@ Each design failure met while building towlna, with its cause and its fix. Figur
 1. A 500 ohm resistor across each collector pair closed the crossed corner but cost about 3 dB at slow_hot, which takes the gain under the specification's 10 dB after extraction.
 2. Both neutralization capacitors 5% smaller (sides 1.80 um and 1.46 um) made the crossed corner stable with nominal Cbc and cost 0.36 dB at slow_hot, but broke the mismatch allowance at fast_cold with Cbc 15% high (amplifier mu -0.07 near 106 GHz).
 
-The Cn/Cbc window is narrower than the crossed shift (up to 26%) plus the 15% allowance. The case stays open and is listed in signoff/pending.
+The Cn/Cbc window is narrower than the crossed shift (up to 26%) plus the 15% allowance.
+
+3. The third try changed the structure of the embedding and was made on the extracted stages. Stage 2 now runs with weak emitter degeneration (Ce 176 fF, against 145 fF) and Cn 4.61 fF below its pair's Cbc of 5.25 fF, because the drawn pair adds about 0.38 fF from each base to the opposite collector. Stage 1 has Cn 3.39 fF and Ce 22 fF. Both are picked by `make gainplane` on the extraction, over the six process cases with Cbc moved by 15% either way and 0, 13 and 26 pH in series with each Cn and each Ce part. The locked corners and both crossings with Cbc as drawn now hold with no series inductance, at 11.83 dB at slow_hot (sparam bench on the extraction). The crossing with Cbc 15% low still fails (least mu -0.59 near 146 GHz, `make gainplane`), and so does the crossing with Cbc as drawn once 13 pH sits in series with each Cn (0.95 near 140 GHz).
+
+Three other structures were tried on the schematic and dropped. A series RC across one node pair of the networks (50 to 800 ohm, 3 to 50 fF) left the crossed mu negative, and the same RC across all four node pairs closed it for 6 to 7 dB of gain. Series RLC traps at 160 to 250 GHz cost 1.4 to 10 dB and did not close it. A resistor of 25 to 300 ohm in series with each Cn made every case worse, because the cross-coupled conductance acts as a negative conductance from each collector to its own base. Dummy npn13G2 base-collector junctions as the neutralizer held all six cases for 1.05 dB, but the specification asks for cap_cmim neutralization, so they were not kept.
+
+The failure sits at 140 to 250 GHz. There the pair's effective Cbc falls with frequency, since part of it sits behind the base resistance, while a MIM does not, and series inductance makes Cn grow. Q 15 networks cannot put enough loss there without paying for it at 122.5 GHz, and a MIM cannot follow a junction over the HBT corner. The case stays open and is listed in signoff/pending with these figures.
+
+**Extraction detuned every network.** The drawn pair adds base-to-base (1.85 fF in stage 1, 3.05 fF in stage 2), collector-to-collector (1.52 and 2.00 fF) and cross base-to-collector coupling (0.38 fF a side), and the tail drains add about 6 to 10 fF on each emitter. With the first-cut networks the extracted amplifier gave 11.4 dB at tt, 3.7 dB at slow_hot and Sdd11 of -4.6 dB. The networks are now designed on the extracted cores (`python -m towlna.design.matching`), which brought slow_hot back to 11.8 dB.
+
+**One large Ce made stage 2 unstable above the band once its connection had inductance.** With 13 pH in series with the single 176 fF Ce, the degeneration resonates near 105 GHz and turns inductive above it, and stage 2 in place had mu -0.75 near 250 GHz at fast_cold (`make gainplane` series-inductance sweep). Ce is now split into equal parts, one between each adjacent pair of P and N emitters (two of 2.65 um in stage 1, three of 6.2 um in stage 2), each reached over 1 to 2 um of metal, and the long emitter straps to a central Ce are gone. Each part with 13 pH of its own, and each Cn with 13 pH, now hold the back-off rule at the locked corners with Cbc moved 15% either way. With 26 pH on every branch the least mu at the locked corners is 0.98 near 147 GHz (fast_cold, Cbc 15% low).
+
+## Layout
+
+**Neighbouring rppd segments failed spacing rules** (EXTB.b, pSD.b, Sal.b). The PCells extend their blocking layers 0.2 um past the body, so the sense resistor segments are drawn at least 0.9 um apart.
+
+**The tail resistor failed pSD.j and EXTB.c.** Its pSD came within 0.3 um of the tail gate, and the substrate tie's pSD within 0.31 um of its EXTBlock. The resistor and the tie are offset by 1.45 um and 1.61 um.
+
+**A small cap_cmim failed TM1.a.** The PCell always draws a 1.26 um TopMetal1 square, which sticks out past a MIM under 1.26 um, and a strap ending at the MIM edge left a sliver. The strap now covers the whole square, and clearances are taken from the PCell's own top plate, whose inset changes with the capacitor size.
+
+**Cn at the row ends added long bus runs.** The first drawing had 22 to 34 um of bus between a Cn and its far devices. Moving Cn into the middle first put its plate over the outer base bus and raised the own-half base-collector coupling from 0.03 to 0.2 fF. Each Cn now sits on the first gap between transistors that is clear of Ce, raised off the outer base bus (0.07 to 0.09 fF of own-half coupling).
+
+**Stage 2 cannot be exactly common-centroid.** With three instances a half in one row the slot positions add up to an odd number, so the order P N N P P N leaves the two centroids a third of a pitch apart (1.93 um). Leaving the middle slot empty would make it exact but lengthen every bus by 5.8 um.
 
 **A 16-port `.sp` run took minutes a point.** Three copies of the chain with twelve ports in one `.sp` analysis did not finish a three-point sweep in 11 minutes, while one four-port copy takes under a second. The stability bench now measures the amplifier with a four-port `.sp` and each stage in place by driving a unit AC current into one base or collector node at a time, which gives the stage's impedance matrix.
 
