@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
-SIM_BENCHES := sparam noise stability tran power buffer sense testmode
+SIM_BENCHES := sparam noise stability tran power buffer sense bias testmode
 
 .PHONY: all venv test sim tables gainplane crossed plots layout check clean
 

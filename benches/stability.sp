@@ -50,42 +50,42 @@ Idrive8 0 copy_c2n dc 0 ac 0
 set num_threads=1
 set filetype=binary
 
-* whole amplifier
-sp dec 60 1e9 300e9
+* whole amplifier, on a linear grid because .sp on a log grid stops short of 300 GHz
+sp lin 599 1e9 300e9
 write stability.raw frequency s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 
 * stages in place, one node driven at a time
 set appendwrite
 alter @idrive1[acmag] = 1
-ac dec 60 1e9 300e9
+ac lin 599 1e9 300e9
 write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
 alter @idrive1[acmag] = 0
 alter @idrive2[acmag] = 1
-ac dec 60 1e9 300e9
+ac lin 599 1e9 300e9
 write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
 alter @idrive2[acmag] = 0
 alter @idrive3[acmag] = 1
-ac dec 60 1e9 300e9
+ac lin 599 1e9 300e9
 write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
 alter @idrive3[acmag] = 0
 alter @idrive4[acmag] = 1
-ac dec 60 1e9 300e9
+ac lin 599 1e9 300e9
 write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
 alter @idrive4[acmag] = 0
 alter @idrive5[acmag] = 1
-ac dec 60 1e9 300e9
+ac lin 599 1e9 300e9
 write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
 alter @idrive5[acmag] = 0
 alter @idrive6[acmag] = 1
-ac dec 60 1e9 300e9
+ac lin 599 1e9 300e9
 write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
 alter @idrive6[acmag] = 0
 alter @idrive7[acmag] = 1
-ac dec 60 1e9 300e9
+ac lin 599 1e9 300e9
 write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
 alter @idrive7[acmag] = 0
 alter @idrive8[acmag] = 1
-ac dec 60 1e9 300e9
+ac lin 599 1e9 300e9
 write drive.raw frequency v(copy_b1p) v(copy_b1n) v(copy_c1p) v(copy_c1n) v(copy_b2p) v(copy_b2n) v(copy_c2p) v(copy_c2n)
 alter @idrive8[acmag] = 0
 .endc

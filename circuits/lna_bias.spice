@@ -53,10 +53,10 @@ Xma1n gloop1 rd1 at1 vdd sg13_lv_pmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u 
 Xma1d ad1 ad1 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xma1m gloop1 ad1 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* stage 1 dominant pole, about 3 pF
-* With 0.6 pF here the loop oscillated near 43 MHz, against the poles of the finger's drain
-* and the ib pin near 100 MHz.
-Xcl1 gloop1 vdd cap_cmim w=45u l=45u
+* stage 1 dominant pole, about 9 pF
+* The replica saturates at 1.32 V, which raises the loop gain and lowers the pole of its
+* drain, so 3 pF left 29 degrees of margin at 1.32 V and 0 C (0.6 pF oscillated near 43 MHz).
+Xcl1 gloop1 vdd cap_cmim w=78u l=78u
 
 * stage 2 finger, 78 uA
 Xmt2a rd2 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
@@ -71,7 +71,7 @@ Xma2p ad2 he at2 vdd sg13_lv_pmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=4
 Xma2n gloop2 rd2 at2 vdd sg13_lv_pmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 Xma2d ad2 ad2 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xma2m gloop2 ad2 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xcl2 gloop2 vdd cap_cmim w=45u l=45u
+Xcl2 gloop2 vdd cap_cmim w=78u l=78u
 
 * detector reference, 25 uA
 Xmdet ibdet pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u

@@ -140,8 +140,8 @@ The first whole circuit was read again on the schematic at the four locked corne
    * - C4
      - The stage currents fall 7 to 12% at slow_hot and slow_cold, where the gain row binds, because the tails run slightly linear.
      - medium
-     - See the C4 row below the table.
-     - tran bench (``stage1_error_pct``, ``stage2_error_pct`` at every corner)
+     - A current loop a stage in lna_bias: a replica finger drawn like the tail, with its drain held at the pair's emitter level, and an error amplifier that tops up the stage's ib pin. The error is now -3.1% to +3.3% over the locked and crossed corners, against -11.5% to +8% before.
+     - tran bench (``stage1_error_pct``, ``stage2_error_pct`` at every corner); bias bench (rows bias_startup1, bias_startup2, bias_loop1, bias_loop2); ``make crossed``
    * - C5
      - The drawn pair adds base-to-collector coupling of its own, of the order of the 0.16 fF between Cn and Cbc in stage 1.
      - high
@@ -182,3 +182,28 @@ The first whole circuit was read again on the schematic at the four locked corne
      - medium
      - Model parameters from block runs, composed in the Verilog-A model, against the whole amplifier's Sdd21.
      - not built yet (the model is listed in signoff/pending)
+
+Review of the change to the drawn stages and the bias
+-----------------------------------------------------
+
+The change that picks the embedding on the extracted stages, splits Ce, redesigns the networks and adds the tail loops to lna_bias was read by a reviewer who saw only the specification, the plan, a description of the change and the changed circuits. It ran its own decks on the schematics, with the drawn cross coupling added by hand, over 120 to 180 combinations of the kit's corners, supply and temperature, and 80 to 150 mismatch samples. It did not read the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The tail loop had 29 degrees of phase margin (6.9 dB of gain margin) at 1.32 V and 0 C, and 23 degrees with 100 fF of routing on its nodes, from a loop broken at the gate of the top-up PMOS. The replica saturates at 1.32 V, which raises the loop gain and lowers the pole of its drain.
+     - medium
+     - The dominant-pole capacitors grow from 3 pF to 9 pF (cap_cmim 78 um square), which gave 61 degrees at the worst combination in the same deck. The stage current swung 55% past its settled value after a 2% supply step at fast_cold before the fix and 2.3% after it.
+     - bias bench (rows bias_loop1 and bias_loop2 at every corner); the loop-broken deck was run by hand and is not committed
+   * - L2
+     - The replica is one 2.4 um finger, so its mismatch limits the loop's accuracy: 4.2% and 4.7% sigma of stage current over 150 samples at slow_hot, against about 3% over corners. The plain mirror it replaced gave 5.5% and 5.7% with a mean 5 to 9% low.
+     - low
+     - None. The loop is better than the mirror over mismatch too, and the sigma is given beside the corner spread in doc/notes.md. Four fingers at four times the current would halve it.
+     - none yet; no row reads the stage current over mismatch

@@ -1,6 +1,6 @@
 # towlna
 
-towlna is a 122.5 GHz differential low-noise amplifier for the short-range radar receiver of a wearable vital-sign monitor, on IHP SG13G2. Two common-emitter npn13G2 pairs are placed on the gain plane with cross-coupled neutralization capacitors and capacitive emitter degeneration, backed off from the stable-gain bound so that each stage, in place with its matching networks, stays unconditionally stable at every locked corner. A square-law detector hangs on the output, and a test mode brings the detector or either stage's current sense to one pin, so that a wafer tester can grade each die with one CW tone and a DC meter.
+towlna is a 122.5 GHz differential low-noise amplifier for the short-range radar receiver of a wearable vital-sign monitor, on IHP SG13G2. Two common-emitter npn13G2 pairs are placed on the gain plane with cross-coupled neutralization capacitors and capacitive emitter degeneration, backed off from the stable-gain bound so that each stage, in place with its matching networks, stays unconditionally stable at every locked corner. Both stages are drawn, and every figure of the whole circuit is simulated with their extracted layout. A square-law detector hangs on the output, and a test mode brings the detector or either stage's current sense to one pin, so that a wafer tester can grade each die with one CW tone and a DC meter.
 
 ```
  rfin_p/n -> match_in -> lna_stage1 -> match_inter -> lna_stage2 -> match_out -> rfout_p/n
@@ -11,33 +11,62 @@ towlna is a 122.5 GHz differential low-noise amplifier for the short-range radar
                                         testmux <- test_en, test_sel1, test_sel0
                                            |
                                         testbuf -> test_out
- iref -> lna_bias -> tails of both stages, det, testmux, testbuf
+ iref -> lna_bias (with a tail loop a stage) -> tails of both stages, det, testmux, testbuf
 ```
+
+![lna_stage1, 27.4 um x 43.3 um](doc/plots/lna_stage1.png) ![lna_stage2, 43.4 um x 43.4 um](doc/plots/lna_stage2.png)
+
+The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Each pair sits in one row of the kit's npn13G2 cells with the neutralization capacitors mirrored about its axis, one emitter capacitor between each adjacent pair of P and N emitters, and the tails with their mirror device below the row.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with estimated wire capacitances and MOS junction areas, from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the circuits as committed. The mismatch figure is the same bench with its 20 fixed-seed samples. CI repeats every run in `signoff run`.
+Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the circuits as committed. The first figure of a cell simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The second figure, after the slash, simulates the stages from their schematics, without wire estimates. The networks and the neutralization are chosen on the extraction, so the schematic figures miss some rows (doc/notes.md). A dash marks a run that was not repeated on the schematic, because the blocks it reads are not drawn.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Sdd21 at 122.5 GHz (dB) | at least 10 | 20.81 | 12.96 | 16.44 | 28.25 | sparam |
-| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -19.87 | -22.45 | -21.64 | -15.42 | sparam |
-| NF at 122.5 GHz, from .noise (dB) | at most 9, stretch 7 at tt | 5.56 | 7.43 | 6.14 | 4.44 | noise |
-| least mu, 1 to 300 GHz, both modes, amplifier and each stage | above 1 | 1.0204 | 1.0185 | 1.0187 | 1.0227 | stability |
-| least mu over 20 mismatch samples | above 1 | | 1.0183 | | | stability |
-| tone gain in transient, -40 dBm (dB) | at least 10 | 20.76 | 12.91 | 16.39 | 28.16 | tran |
-| AC gain in the same deck (dB) | | 20.81 | 12.96 | 16.44 | 28.25 | tran |
-| stage 1 and stage 2 current (mA) | | 3.02, 5.05 | 2.79, 4.64 | 2.66, 4.42 | 3.22, 5.39 | tran |
-| least tail Vds (mV) | | 306 | 210 | 160 | 415 | tran |
-| buffered detector step, -30 dBm (mV) | at least 10 | 258.5 | 36.0 | 124.0 | 722.6 | testmode |
-| stage 1 and stage 2 sense minus REF (mV) | | 25.3, 25.3 | 24.6, 24.5 | 23.8, 23.6 | 25.4, 25.4 | testmode |
-| buffer error (mV) | | 0.50 | 0.67 | 0.27 | 0.50 | testmode |
-| supply power, normal operation (mW) | at most 24 at tt | 10.10 | | | | power |
+| Sdd21 at 122.5 GHz (dB) | at least 10 | 19.32 / 14.56 | 11.83 / 8.35 | 15.46 / 11.62 | 26.62 / 18.47 | sparam |
+| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -19.76 / -6.50 | -21.59 / -11.12 | -21.75 / -9.81 | -15.26 / -1.00 | sparam |
+| NF at 122.5 GHz, from .noise (dB) | at most 9, stretch 7 at tt | 6.02 / 7.79 | 7.88 / 9.52 | 6.54 / 8.18 | 4.92 / 6.86 | noise |
+| least mu, 1 to 300 GHz, both modes, amplifier and each stage | above 1 | 1.0204 / 1.0204 | 1.0185 / 1.0185 | 1.0187 / 1.0187 | 1.0227 / 1.0227 | stability |
+| least mu where Sdd21 is above 0 dB, amplifier, differential | | 1.071 at 82.5 GHz | 1.179 at 90.5 GHz | 1.128 at 86 GHz | 1.044 at 80.5 GHz | stability |
+| least mu over 20 mismatch samples | above 1 | | 1.0182 to 1.0188 | | | stability, 20 samples |
+| tone gain in transient, -40 dBm (dB) | at least 10 | 19.28 / 14.64 | 11.80 / 8.39 | 15.42 / 11.67 | 26.54 / 18.58 | tran |
+| stage 1 and stage 2 current (mA) | | 3.03, 5.03 | 2.96, 4.90 | 2.98, 4.93 | 3.07, 5.10 | tran |
+| stage current error against 3.0 and 5.0 mA (%) | | +0.9, +0.6 | -1.3, -2.0 | -0.5, -1.4 | +2.2, +2.0 | tran |
+| least tail Vds (mV) | | 306 | 206 | 151 | 418 | tran |
+| buffered detector step, -30 dBm (mV) | at least 10 | 213.9 | 27.8 | 99.5 | did not finish | testmode |
+| stage 1 and stage 2 sense minus REF (mV) | | 27.5, 27.4 | 28.2, 28.0 | 28.9, 28.5 | did not finish | testmode |
+| buffer error (mV) | | 0.50 | 0.67 | 0.27 | did not finish | testmode |
+| supply power, normal operation (mW) | at most 24 at tt | 10.38 | | | | power |
 | buffer phase margin (deg) | at least 45 | 63.7 | 67.7 | 68.3 | 59.4 | buffer |
 | sense at zero, half and full current, stage 1 (mV) | -3 to 3, 10 to 15, 20 to 30 | 0.35, 12.76, 25.17 | 0.36, 13.44, 26.51 | 0.36, 13.61, 26.84 | 0.33, 12.03, 23.73 | sense |
 | the same, stage 2 (mV) | the same | 0.21, 12.62, 25.04 | 0.22, 13.30, 26.37 | 0.22, 13.47, 26.71 | 0.20, 11.90, 23.60 | sense |
+| start-up of the stage currents from the supply ramp, to 90% (ns) | at most 1000 | 646, 644 | 796, 793 | 814, 811 | 522, 520 | bias |
+| swing of the stage currents past their settled value after a 2% supply step, against the first jump (%) | at most 20 | 0.40, 0.37 | 0, 0 | 0, 0 | 2.3, 2.0 | bias |
 
-The sense rows, and their zero-current reading over 20 mismatch samples at tt (-0.39 to 0.77 mV), are the project's own rows. The model, the sequencer with its flow, and the layout are not built yet, so the rows of the model's agreement, the sequencer's benches and its slack, and every extracted figure are open (signoff/pending). At -30 dBm the detector output passes the 0.40 V top of the test_out range at tt (0.47 V) and fast_cold (0.93 V), which doc/notes.md describes. The curves of gain and match against frequency are in doc/datasheet.md.
+The drawn stages are also judged alone in `signoff/towlna_core.toml`, each between its shunt inductors with 50 ohm a side. Both pass DRC and LVS, and the planted layout fault (a neutralization capacitor wired to its own half) fails LVS.
+
+| Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|---|
+| lna_stage1 least mu, 1 to 300 GHz, both modes | above 1 | 1.0924 / 1.0693 | 1.0934 / 1.0887 | 1.0934 / 1.0864 | 1.0733 / 0.9969 | stage1 |
+| lna_stage2 the same | above 1 | 1.0851 / 1.0851 | 1.0851 / 1.0851 | 1.0851 / 1.0851 | 1.0851 / 1.0757 | stage2 |
+
+The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.39 to 0.77 mV), and the bias rows are the project's own rows. The bias rows show that each tail loop starts from a supply ramp and settles without ringing, where a loop near 45 degrees of phase margin swings about 20% past its settled value. The sense and buffer benches simulate blocks that are not drawn. The testmode run at fast_cold did not finish within the 30 minutes that `signoff sim` allowed it here, on a machine running seven other simulations, and the bench now allows 60 minutes. The model and the sequencer with its flow are not built yet, so the rows of the model's agreement, the sequencer's benches and its slack are open (signoff/pending). So are three findings that no locked row sees: the crossed process case cap wcs with hbt bcs holds only with the pair's Cbc as drawn, the back-off rule holds to 13 pH of series inductance in each Cn branch and Ce part but not to 26 pH, and at -30 dBm the detector output passes the 0.40 V top of the test_out range at tt (0.43 V) and fast_cold. doc/notes.md gives each with its figures. The curves of gain and match against frequency are in doc/datasheet.md.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench once at six crossings of design/crossed.toml, outside CI, with both stages extracted. Each crossing moves two device families against each other, or the supply against the temperature, where a block depends on both. The figures below are from the run of `make crossed` on the extracted stages, with the detector step from single `signoff sim design/crossed.toml testmode --corner CORNER` runs.
+
+| Crossing | What it stresses | Sdd21 (dB) | Sdd11 (dB) | least mu | least mu with gain | tone gain (dB) | stage currents (%) | tail Vds (mV) | sense 1, 2 full (mV) | buffer PM (deg) | detector step (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| cap_wcs_hbt_bcs | Cn high against Cbc low, fast_cold conditions | 26.32 | -15.75 | 1.023 | 1.062 | 26.30 | +2.2, +2.0 | 418 | 23.7, 23.6 | 65.7 | not run |
+| cap_bcs_hbt_wcs | Cn low against Cbc high, slow_hot conditions | 11.00 | -13.39 | 1.018 | 1.110 | 10.96 | -1.3, -2.0 | 206 | 26.5, 26.4 | 61.5 | 20.3 |
+| ss_high_cold | slow MOS, 1.32 V, 0 C, fast HBT | 26.59 | -15.29 | 1.019 | 1.045 | 26.52 | +1.7, +1.5 | 415 | 27.0, 26.8 | 61.5 | did not finish |
+| ff_low_hot | fast MOS, 1.08 V, 70 C, slow HBT | 11.02 | -13.43 | 1.022 | 1.108 | 10.99 | -0.6, -1.3 | 209 | 23.2, 23.1 | 60.0 | 17.5 |
+| ss_res_bcs | slow MOS, low rppd, slow_cold conditions | 15.35 | -21.93 | 1.023 | 1.117 | 15.32 | -2.2, -3.1 | 156 | 23.7, 23.6 | 66.9 | not run |
+| ff_res_wcs | fast MOS, high rppd, fast_cold conditions | 26.71 | -15.11 | 1.019 | 1.045 | 26.64 | +3.3, +3.0 | 414 | 27.0, 26.8 | 60.5 | did not finish |
+
+Every limit of the specification holds in every run that finished. The least gain is 11.0 dB at cap_bcs_hbt_wcs and ff_low_hot, only 1 dB above the limit. The crossing cap_wcs_hbt_bcs holds with the pair's Cbc as drawn, and `make gainplane` shows it fails once the pair's Cbc sits 15% low as well (listed in signoff/pending). The testmode bench takes about 30 minutes a corner on the extracted stages, so it runs only at the four crossings where the detector step is least or its swing largest. At ss_high_cold and ff_res_wcs it did not finish within the 30 minutes that `signoff sim` allows it, on a machine running seven other simulations, so their detector steps are missing. On the schematic with the first-cut networks they were 250.6 mV and 253.6 mV, with the detector output at 0.49 V, above the 0.40 V top of the test_out range.
 
 ## Ports
 
@@ -58,23 +87,25 @@ The select codes, the states and the test program are in [doc/test_mode.md](doc/
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the analog top `towlna_analog` |
+| layout/ | the gdstk script that draws lna_stage1 and lna_stage2 |
 | benches/ | plain ngspice decks, one a bench |
 | towlna/ | the measurement code (network conversion, gain plane, noise figure, compression, tone amplitude, ngspice reader), the bench post scripts and the design runs |
-| design/ | the crossed-corner configuration of `make crossed` |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| design/ | the crossings of `make crossed` |
+| signoff/ | the sign-off configurations (the whole circuit, and the drawn stages alone), the locked limits and the list of open items |
 | tests/ | pytest tests, their ngspice inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design review, design notes, test mode and plots |
 
 ## Commands
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.10 or newer and `signoff`, the project's sign-off command. Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 or newer, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen and `signoff`, the project's sign-off command. Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench of the whole circuit at the typical corner and prints its figures |
-| `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/ |
+| `make check` | the test command: pytest, `make layout`, then `signoff run` on every configuration in signoff/ |
+| `make layout` | build/gds/lna_stage1.gds and lna_stage2.gds, with their pictures in doc/plots/ |
 | `make tables` | fT, fmax and NFmin of npn13G2 and gm/ID of sg13_lv against current density, into build/tables/ and doc/plots/tables.png |
-| `make gainplane` | the gain-plane embedding of both pairs, with doc/plots/gainplane.png |
-| `make crossed` | the stability bench at the crossed corners, MIM capacitors against HBTs |
+| `make gainplane` | the gain-plane embedding of both pairs on their extraction (build/extracted, from `signoff extract signoff/towlna_core.toml lna_stage1 lna_stage2`), with doc/plots/gainplane.png |
+| `make crossed` | each block's shortest bench at the crossings of design/crossed.toml, with the table in build/crossed/table.md |
 
-The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib and pytest from the package registry.
+The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry.

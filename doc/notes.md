@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met while building towlna, with its cause and its fix. Figures are from the schematic.
+Each design failure met while building towlna, with its cause and its fix. Figures met before the stages were drawn are from the schematic, and later ones say whether the stages were simulated from their schematic or their extraction.
 
 ## RF chain
 
@@ -44,6 +44,22 @@ The failure sits at 140 to 250 GHz. There the pair's effective Cbc falls with fr
 **A 16-port `.sp` run took minutes a point.** Three copies of the chain with twelve ports in one `.sp` analysis did not finish a three-point sweep in 11 minutes, while one four-port copy takes under a second. The stability bench now measures the amplifier with a four-port `.sp` and each stage in place by driving a unit AC current into one base or collector node at a time, which gives the stage's impedance matrix.
 
 **ngspice reports the sense node as singular when it meets only two resistors.** After the sense resistors were widened, the gain-plane core deck, which leaves the sense node open, stopped on a singular matrix. The deck now ties it to ground through 1 Gohm.
+
+## Bias
+
+**The stage currents followed the supply.** At l=0.13u the tail current follows its Vds, which is about vdd less Vbe less 30 mV, so the stages ran about 9% low at 1.08 V and 7.5% high at 1.32 V whatever the MOS corner (11.5% low at slow_cold). Restoring the currents in a copy of the schematic was worth 0.40 dB at slow_hot and 0.63 dB at slow_cold. A resistor sinking a supply-proportional current from ib only swapped the supply error for a process and rppd error (-19% to -4%). Each stage now has a loop in lna_bias: a replica finger drawn like its tail, with its drain held at the pair's emitter level, tops up the stage's ib pin through a 10 uA error amplifier. The error is now -3.1% to +3.3% over the locked and crossed corners.
+
+**The first loop oscillated near 43 MHz.** With 0.6 pF at the amplifier output against the poles of the replica drain and the ib pin near 100 MHz, the loop rang. 3 pF stopped it but left 29 degrees of margin at 1.32 V and 0 C, where the replica saturates, raises the loop gain and lowers the pole of its drain. A 2% supply step then made the stage current swing 55% past its settled value at fast_cold. 9 pF brings that to 2.3% (bias bench) and the margin to about 61 degrees in a loop-broken deck run by hand, and slows the start-up from 280 to 520 ns at fast_cold and to 814 ns at slow_cold.
+
+**The correction PMOS width set the amplifier's output range.** At 40 um its drain pinned at fast_cold, and at 8 um the output sat near 0.25 V at the slow corners, so the replica drain was 10 to 40 mV off either way. 14 um centres it.
+
+**One loop for both stages raised stage 2's current mismatch** from 6.1% to 6.9% sigma over 20 samples at tt. Each stage now has its own loop, and the sigma is 4.9% and 4.4% at tt, 4.2% and 4.7% at slow_hot, so the loop is about 3% accurate over corners but not over mismatch.
+
+**The tran bench named devices that extraction renumbers.** It read the stage currents from the npn13G2 instances, which an extracted stage does not have under those names. It now reads the currents of the collector inductors in the networks.
+
+## Schematic against extraction
+
+**The schematic of the drawn stages no longer meets every row on its own.** The networks and Cn are chosen on the extracted stages, whose drawn coupling (about 3 fF base to base and 0.38 fF from each base to the opposite collector) the schematic lacks, and LVS refuses the ideal capacitors that could stand in for it. Simulated from their schematics, the stages give 8.35 dB at slow_hot and an Sdd11 of -1.0 dB at fast_cold, and stage 1 alone between its inductors has mu 0.997 at fast_cold (sparam and stage1 benches with --schematic). Every row is judged on the extraction, where they hold.
 
 ## Test path
 
