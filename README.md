@@ -20,7 +20,7 @@ The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Ea
 
 ## Results
 
-Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the circuits as committed. The first figure of a cell simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The second figure, after the slash, simulates the stages from their schematics, without wire estimates. The networks and the neutralization are chosen on the extraction, so the schematic figures miss some rows (doc/notes.md). A dash marks a run that was not repeated on the schematic, because the blocks it reads are not drawn.
+Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the circuits as committed. The first figure of a cell simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The second figure, after the slash, simulates the stages from their schematics, without wire estimates. The networks and the neutralization are chosen on the extraction, so the schematic figures miss some rows (doc/notes.md). A cell with one figure was not repeated on the schematic. The testmode runs took about 25 minutes a corner, and the benches of the test path read blocks that are not drawn.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -34,9 +34,9 @@ Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, 
 | stage 1 and stage 2 current (mA) | | 3.03, 5.03 | 2.96, 4.90 | 2.98, 4.93 | 3.07, 5.10 | tran |
 | stage current error against 3.0 and 5.0 mA (%) | | +0.9, +0.6 | -1.3, -2.0 | -0.5, -1.4 | +2.2, +2.0 | tran |
 | least tail Vds (mV) | | 306 | 206 | 151 | 418 | tran |
-| buffered detector step, -30 dBm (mV) | at least 10 | 213.9 | 27.8 | 99.5 | did not finish | testmode |
-| stage 1 and stage 2 sense minus REF (mV) | | 27.5, 27.4 | 28.2, 28.0 | 28.9, 28.5 | did not finish | testmode |
-| buffer error (mV) | | 0.50 | 0.67 | 0.27 | did not finish | testmode |
+| buffered detector step, -30 dBm (mV) | at least 10 | 213.9 | 27.8 | 99.5 | 721.0 | testmode |
+| stage 1 and stage 2 sense minus REF (mV) | | 27.5, 27.4 | 28.2, 28.0 | 28.9, 28.5 | 26.5, 26.3 | testmode |
+| buffer error (mV) | | 0.50 | 0.67 | 0.27 | 0.50 | testmode |
 | supply power, normal operation (mW) | at most 24 at tt | 10.38 | | | | power |
 | buffer phase margin (deg) | at least 45 | 63.7 | 67.7 | 68.3 | 59.4 | buffer |
 | sense at zero, half and full current, stage 1 (mV) | -3 to 3, 10 to 15, 20 to 30 | 0.35, 12.76, 25.17 | 0.36, 13.44, 26.51 | 0.36, 13.61, 26.84 | 0.33, 12.03, 23.73 | sense |
@@ -51,7 +51,7 @@ The drawn stages are also judged alone in `signoff/towlna_core.toml`, each betwe
 | lna_stage1 least mu, 1 to 300 GHz, both modes | above 1 | 1.0924 / 1.0693 | 1.0934 / 1.0887 | 1.0934 / 1.0864 | 1.0733 / 0.9969 | stage1 |
 | lna_stage2 the same | above 1 | 1.0851 / 1.0851 | 1.0851 / 1.0851 | 1.0851 / 1.0851 | 1.0851 / 1.0757 | stage2 |
 
-The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.39 to 0.77 mV), and the bias rows are the project's own rows. The bias rows show that each tail loop starts from a supply ramp and settles without ringing, where a loop near 45 degrees of phase margin swings about 20% past its settled value. The sense and buffer benches simulate blocks that are not drawn. The testmode run at fast_cold did not finish within the 30 minutes that `signoff sim` allowed it here, on a machine running seven other simulations, and the bench now allows 60 minutes. The model and the sequencer with its flow are not built yet, so the rows of the model's agreement, the sequencer's benches and its slack are open (signoff/pending). So are three findings that no locked row sees: the crossed process case cap wcs with hbt bcs holds only with the pair's Cbc as drawn, the back-off rule holds to 13 pH of series inductance in each Cn branch and Ce part but not to 26 pH, and at -30 dBm the detector output passes the 0.40 V top of the test_out range at tt (0.43 V) and fast_cold. doc/notes.md gives each with its figures. The curves of gain and match against frequency are in doc/datasheet.md.
+The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.30 to 0.86 mV, `signoff run`), and the bias rows are the project's own rows. The bias rows show that each tail loop starts from a supply ramp and settles without ringing, where a loop near 45 degrees of phase margin swings about 20% past its settled value. The sense and buffer benches simulate blocks that are not drawn. The testmode figure at fast_cold comes from the `signoff run` of CI, because its `signoff sim` run did not finish within 30 minutes here on a machine running seven other simulations. The bench now allows 60 minutes. The model and the sequencer with its flow are not built yet, so the rows of the model's agreement, the sequencer's benches and its slack are open (signoff/pending). So are three findings that no locked row sees: the crossed process case cap wcs with hbt bcs holds only with the pair's Cbc as drawn, the back-off rule holds to 13 pH of series inductance in each Cn branch and Ce part but not to 26 pH, and at -30 dBm the detector output passes the 0.40 V top of the test_out range at tt (0.43 V) and fast_cold (0.92 V). doc/notes.md gives each with its figures. The curves of gain and match against frequency are in doc/datasheet.md.
 
 ## Crossed corners
 
@@ -108,4 +108,4 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, P
 | `make gainplane` | the gain-plane embedding of both pairs on their extraction (build/extracted, from `signoff extract signoff/towlna_core.toml lna_stage1 lna_stage2`), with doc/plots/gainplane.png |
 | `make crossed` | each block's shortest bench at the crossings of design/crossed.toml, with the table in build/crossed/table.md |
 
-The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry.
+The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone took 27 minutes on 8 cores, most of it in the four testmode runs (about 25 minutes each, in parallel); the layout, its DRC, LVS and extraction take under a minute.
