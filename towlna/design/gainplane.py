@@ -5,8 +5,8 @@ six-port and each matching network as a four-port, at the locked corners and at 
 two crossed ones, and sum them into the chain's nodal Y. The core comes from the
 extracted netlist when build/extracted holds one (--schematic to skip it), so the
 drawn parasitics are in it. Cn, Ce, their series inductances and a change of the
-pair's own Cbc are then added in Python, so a scan costs no further simulation. The chain of the drawn cells is run once at tt to check
-the sum.
+pair's own Cbc are then added in Python, so a scan costs no further simulation. The
+chain of the drawn cells is run once at tt to check the sum.
 """
 
 import matplotlib
