@@ -55,18 +55,18 @@ The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.30
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench once at six crossings of design/crossed.toml, outside CI, with both stages extracted. Each crossing moves two device families against each other, or the supply against the temperature, where a block depends on both. The figures below are from the run of `make crossed` on the extracted stages, with the detector step from single `signoff sim design/crossed.toml testmode --corner CORNER` runs.
+`make crossed` runs each block's shortest bench once at six crossings of design/crossed.toml, outside CI, with both stages extracted. Each crossing moves two device families against each other, or the supply against the temperature, where a block depends on both. The figures below are from the run of `make crossed` on the extracted stages (before the tail loops got their 9 pF poles, which moves no figure here), with the detector step from single `signoff sim design/crossed.toml testmode --corner CORNER` runs.
 
 | Crossing | What it stresses | Sdd21 (dB) | Sdd11 (dB) | least mu | least mu with gain | tone gain (dB) | stage currents (%) | tail Vds (mV) | sense 1, 2 full (mV) | buffer PM (deg) | detector step (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | cap_wcs_hbt_bcs | Cn high against Cbc low, fast_cold conditions | 26.32 | -15.75 | 1.023 | 1.062 | 26.30 | +2.2, +2.0 | 418 | 23.7, 23.6 | 65.7 | not run |
 | cap_bcs_hbt_wcs | Cn low against Cbc high, slow_hot conditions | 11.00 | -13.39 | 1.018 | 1.110 | 10.96 | -1.3, -2.0 | 206 | 26.5, 26.4 | 61.5 | 20.3 |
-| ss_high_cold | slow MOS, 1.32 V, 0 C, fast HBT | 26.59 | -15.29 | 1.019 | 1.045 | 26.52 | +1.7, +1.5 | 415 | 27.0, 26.8 | 61.5 | did not finish |
+| ss_high_cold | slow MOS, 1.32 V, 0 C, fast HBT | 26.59 | -15.29 | 1.019 | 1.045 | 26.52 | +1.7, +1.5 | 415 | 27.0, 26.8 | 61.5 | 715.9 |
 | ff_low_hot | fast MOS, 1.08 V, 70 C, slow HBT | 11.02 | -13.43 | 1.022 | 1.108 | 10.99 | -0.6, -1.3 | 209 | 23.2, 23.1 | 60.0 | 17.5 |
 | ss_res_bcs | slow MOS, low rppd, slow_cold conditions | 15.35 | -21.93 | 1.023 | 1.117 | 15.32 | -2.2, -3.1 | 156 | 23.7, 23.6 | 66.9 | not run |
-| ff_res_wcs | fast MOS, high rppd, fast_cold conditions | 26.71 | -15.11 | 1.019 | 1.045 | 26.64 | +3.3, +3.0 | 414 | 27.0, 26.8 | 60.5 | did not finish |
+| ff_res_wcs | fast MOS, high rppd, fast_cold conditions | 26.71 | -15.11 | 1.019 | 1.045 | 26.64 | +3.3, +3.0 | 414 | 27.0, 26.8 | 60.5 | 718.1 |
 
-Every limit of the specification holds in every run that finished. The least gain is 11.0 dB at cap_bcs_hbt_wcs and ff_low_hot, only 1 dB above the limit. The crossing cap_wcs_hbt_bcs holds with the pair's Cbc as drawn, and `make gainplane` shows it fails once the pair's Cbc sits 15% low as well (listed in signoff/pending). The testmode bench takes about 30 minutes a corner on the extracted stages, so it runs only at the four crossings where the detector step is least or its swing largest. At ss_high_cold and ff_res_wcs it did not finish within the 30 minutes that `signoff sim` allows it, on a machine running seven other simulations, so their detector steps are missing. On the schematic with the first-cut networks they were 250.6 mV and 253.6 mV, with the detector output at 0.49 V, above the 0.40 V top of the test_out range.
+Every limit of the specification holds in every run that finished. The least gain is 11.0 dB at cap_bcs_hbt_wcs and ff_low_hot, only 1 dB above the limit. The crossing cap_wcs_hbt_bcs holds with the pair's Cbc as drawn, and `make gainplane` shows it fails once the pair's Cbc sits 15% low as well (listed in signoff/pending). The testmode bench takes about 30 minutes a corner on the extracted stages, so it runs only at the four crossings where the detector step is least or its swing largest. At ss_high_cold and ff_res_wcs the detector output reaches 1.19 V and 1.20 V with the tone, and test_out 0.96 V, far above the 0.40 V top of its range, so the buffer no longer follows (listed as det-range in signoff/pending). The step itself still meets the specification.
 
 ## Ports
 
