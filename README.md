@@ -55,7 +55,7 @@ The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.30
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench once at six crossings of design/crossed.toml, outside CI, with both stages extracted. Each crossing moves two device families against each other, or the supply against the temperature, where a block depends on both. The figures below are from the run of `make crossed` on the extracted stages (before the tail loops got their 9 pF poles, which moves no figure here), with the detector step from single `signoff sim design/crossed.toml testmode --corner CORNER` runs.
+`make crossed` runs each block's shortest bench once at six crossings of design/crossed.toml, outside CI, with both stages extracted. Each crossing moves two device families against each other, or the supply against the temperature, where a block depends on both. The figures below are from the run of `make crossed` on the extracted stages, before the tail loops got their 9 pF poles and the stability bench its linear grid (neither moves a DC or 122.5 GHz figure), with the detector step from single `signoff sim design/crossed.toml testmode --corner CORNER` runs.
 
 | Crossing | What it stresses | Sdd21 (dB) | Sdd11 (dB) | least mu | least mu with gain | tone gain (dB) | stage currents (%) | tail Vds (mV) | sense 1, 2 full (mV) | buffer PM (deg) | detector step (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
