@@ -1,5 +1,6 @@
 """Y- and Z-embedding of a stage core: its six-port Y with the neutralization and emitter capacitors added."""
 
+import functools
 import re
 
 import numpy as np
@@ -48,8 +49,12 @@ def capacitor_sides(stage):
     return sides["XCNP"], parts.pop()
 
 
+@functools.lru_cache(maxsize=None)
 def emitter_parts(stage):
-    """How many equal cap_cmim parts make up Ce in a stage file."""
+    """How many equal cap_cmim parts make up Ce in a stage file.
+
+    Cached, because every embedding of a scan asks for it and the file does not change in a run.
+    """
     return sum(1 for line in stage_text(stage).splitlines()
                if line.split() and re.fullmatch(r"XCE\d+", line.split()[0].upper()))
 

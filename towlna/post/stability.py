@@ -62,13 +62,12 @@ def main():
 
     worst = report("amp", modes, frequency, gain)
 
-    # The .sp sweep ends one step short of 300 GHz while .ac lands on it, so the two
-    # grids differ. Sdd21 is interpolated onto the stage grid, in log frequency.
     stage_frequency, z = driven_impedance(read_raw(folder / "drive.raw"))
-    stage_gain = np.interp(np.log(stage_frequency), np.log(frequency), sdd21_db) > 0
+    if not np.array_equal(stage_frequency, frequency):
+        raise BenchError("the AC runs of the stages and the .sp run of the amplifier differ in frequency")
     for network, nodes in STAGES.items():
         s = z_to_s(z[:, nodes][:, :, nodes])
-        worst = min(worst, report(network, mixed_mode(s), stage_frequency, stage_gain))
+        worst = min(worst, report(network, mixed_mode(s), frequency, gain))
 
     figure("mu_min", worst, 6)
 
