@@ -88,3 +88,13 @@ The failure sits at 140 to 250 GHz. There the pair's effective Cbc falls with fr
 **A measure of an expression failed.** ngspice's `meas ... avg` takes a vector, not an expression of two nodes, and `let` after a second transient cannot see the first run's measures by their plain names. The testmode bench measures each node on its own and reads the first run's levels as `tran1.NAME`.
 
 **`signoff sim` runs the mismatch samples too.** With a row that has samples, `signoff sim BENCH` starts the samples (eight at a time) as well. `make sim` passes `--samples 0`.
+
+**The sweeps stopped short of 300 GHz.** A `dec 60` sweep from 1 GHz ends at 292.9 GHz in .sp, while .ac lands on 300 GHz, so the amplifier was not read from 293 to 300 GHz and the two grids of the stability bench differed. The stability and stage benches now sweep `lin 599 1e9 300e9`, which costs the stability bench about 35 s a run instead of 5 s.
+
+**The extracted sense chain was singular at the first operating point.** The four rppd segments of each sense resistor leave inner nets that meet only two resistors. The gain-plane core deck sets `.option rshunt=1e12`, which is invisible at these frequencies.
+
+**The planted circuit fault stopped reaching a simulated netlist.** It miswired stage 2's neutralization in the schematic, but the whole-circuit benches now simulate stage 2 from its layout, so the patch changed nothing they run. The circuit fault is now a reversed inductor coupling in match_inter, which fails the gain row at slow_hot (4.2 dB), and the miswired neutralization is the layout fault, which LVS catches.
+
+**The testmode bench takes about 25 minutes a corner on the extracted stages.** The extraction lists every tail finger as its own PSP device, about 110 of them, and the RF run steps 30 ns at 0.2 ps. One run at fast_cold did not finish in 30 minutes on a loaded machine, so the bench allows 60.
+
+**Several stability figures sit at an edge and say little.** The least mu of every network over the whole sweep sits at 1 GHz, and stage 2 alone reads 1.0851 at 1 GHz at every corner, set by the bench's inductors and ports rather than by the pair. The least mu where the amplifier has gain sits at the low edge of that band (80.5 GHz at fast_cold), where Sdd21 crosses 0 dB. The in-band figures and the gain-plane sweep are the ones to read for the neutralization.
