@@ -108,4 +108,4 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, P
 | `make gainplane` | the gain-plane embedding of both pairs on their extraction (build/extracted, from `signoff extract signoff/towlna_core.toml lna_stage1 lna_stage2`), with doc/plots/gainplane.png |
 | `make crossed` | each block's shortest bench at the crossings of design/crossed.toml, with the table in build/crossed/table.md |
 
-The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone took 27 minutes on 8 cores, most of it in the four testmode runs (about 25 minutes each, in parallel); the layout, its DRC, LVS and extraction take under a minute.
+The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone took 27 and 31 minutes on 8 cores in two runs, most of it in the four testmode runs (about 25 minutes each, in parallel); the layout, its DRC, LVS and extraction take under a minute.
