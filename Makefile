@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 SIM_BENCHES := sparam noise stability tran power buffer sense bias testmode
 
-.PHONY: all venv test sim tables gainplane crossed plots layout check clean
+.PHONY: all venv test sim tables gainplane crossed plots plots-model layout model cosim check clean
 
 all: venv
 
@@ -24,8 +24,16 @@ $(STAMP): pyproject.toml
 test: $(STAMP)
 	$(PY) -m pytest -q
 
+# sequencer image for the d_cosim instance of the testmode bench
+# The wrapper goes first, so that its timescale also holds for towlna_seq.
+cosim: $(BUILD)/towlna_seq.vvp
+
+$(BUILD)/towlna_seq.vvp: rtl/towlna_seq_cosim.sv rtl/towlna_seq.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -s towlna_seq_cosim -o $@ $^
+
 # whole circuit at the typical corner
-sim: $(STAMP)
+sim: $(STAMP) cosim
 	@for bench in $(SIM_BENCHES); do \
 		signoff sim signoff/towlna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -40,15 +48,30 @@ gainplane: $(STAMP)
 layout: $(STAMP)
 	$(PY) layout/stages.py $(BUILD)/gds doc/plots
 
-# datasheet plot of the S-parameters at each corner
+# datasheet plots: S-parameters and noise figure at each corner, and one test-mode reading at tt
+# The testmode run takes about half an hour.
 CORNERS := tt slow_hot slow_cold fast_cold
-plots: $(STAMP)
+RUNS := $(BUILD)/signoff/towlna.sim
+plots: $(STAMP) cosim
 	@mkdir -p $(BUILD)/plots
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/towlna.toml sparam --corner $$corner --samples 0 || exit 1; \
-		cp $(BUILD)/signoff/towlna.sim.sparam/spec/sparam/$$corner/sparam.raw $(BUILD)/plots/sparam_$$corner.raw || exit 1; \
+		cp $(RUNS).sparam/spec/sparam/$$corner/sparam.raw $(BUILD)/plots/sparam_$$corner.raw || exit 1; \
+		signoff sim signoff/towlna.toml noise --corner $$corner --samples 0 || exit 1; \
+		cp $(RUNS).noise/spec/noise/$$corner/noise_sweep.raw $(BUILD)/plots/noise_$$corner.raw || exit 1; \
 	done
+	signoff sim signoff/towlna.toml testmode --corner tt --samples 0
+	cp $(RUNS).testmode/spec/testmode/tt/testmode_levels.raw $(BUILD)/plots/testmode_tt.raw
 	$(PY) -m towlna.design.plots $(BUILD)/plots
+
+# model against transistors at each corner, from the model bench
+plots-model: $(STAMP) model
+	@mkdir -p $(BUILD)/plots
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/towlna.toml model --corner $$corner --samples 0 || exit 1; \
+		cp $(RUNS).model/spec/model/$$corner/model.json $(BUILD)/plots/model_$$corner.json || exit 1; \
+	done
+	$(PY) -m towlna.design.plots model $(BUILD)/plots
 
 # each block's shortest bench at the crossed corners of design/crossed.toml, outside CI
 # Every run goes on after a failure, so that the table shows all of them. CROSSED_FLAGS=--schematic
@@ -64,7 +87,14 @@ crossed: $(STAMP)
 	done
 	$(PY) -m towlna.design.crossed table $(BUILD)/crossed $(CROSSED_FLAGS)
 
-check: test layout
+# behavioural model, compiled for ngspice's OSDI
+model: $(BUILD)/models/towlna.osdi
+
+$(BUILD)/models/towlna.osdi: models/towlna.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+check: test layout model cosim
 	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

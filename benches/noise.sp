@@ -33,5 +33,10 @@ set filetype=binary
 noise v(rfout_p, rfout_n) Vsig lin 1 122.5e9 122.5e9
 setplot noise1
 write noise.raw frequency inoise_spectrum onoise_spectrum
+
+* spectrum for the datasheet, 100 to 150 GHz
+noise v(rfout_p, rfout_n) Vsig lin 101 100e9 150e9
+setplot noise2
+write noise_sweep.raw frequency inoise_spectrum
 .endc
 .end

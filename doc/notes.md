@@ -29,6 +29,8 @@ The failure sits at 140 to 250 GHz. There the pair's effective Cbc falls with fr
 
 **One large Ce made stage 2 unstable above the band once its connection had inductance.** With 13 pH in series with the single 176 fF Ce, the degeneration resonates near 105 GHz and turns inductive above it, and stage 2 in place had mu -0.75 near 250 GHz at fast_cold (`make gainplane` series-inductance sweep). Ce is now split into equal parts, one between each adjacent pair of P and N emitters (two of 2.65 um in stage 1, three of 6.2 um in stage 2), each reached over 1 to 2 um of metal, and the long emitter straps to a central Ce are gone. Each part with 13 pH of its own, and each Cn with 13 pH, now hold the back-off rule at the locked corners with Cbc moved 15% either way. With 26 pH on every branch the least mu at the locked corners is 0.98 near 147 GHz (fast_cold, Cbc 15% low).
 
+**No pair of sides holds the back-off rule with 26 pH.** Three tries aimed at twice the kit's estimate of the series inductance. The split of Ce above was the first, and the choice of Cn and Ce on the extraction with 0, 13 and 26 pH in the sweep (the third try under the crossed corner above) the second. For the third, `make gainplane` (run on the committed design, log in build/gainplane_run.log) graded 35 pairs of Cn and Ce sides a stage around the drawn ones. The eight best of each stage, all keeping 11 dB at slow_hot, hold the rule on the locked corners to 13 pH and no further, and the drawn pairs stay the pick. Pairs below 11 dB at slow_hot were graded but not printed, since they give up the gain margin. The item stays open as series-inductance in signoff/pending, with the best figure of 0.98.
+
 ## Layout
 
 **Neighbouring rppd segments failed spacing rules** (EXTB.b, pSD.b, Sal.b). The PCells extend their blocking layers 0.2 um past the body, so the sense resistor segments are drawn at least 0.9 um apart.
@@ -82,6 +84,34 @@ The failure sits at 140 to 250 GHz. There the pair's effective Cbc falls with fr
 **The sense zero spread 1.2 mV under mismatch.** With the averaging and reference resistors 0.5 um wide, 12 fixed-seed samples put the zero-current reading between -2.8 and 1.9 mV. At 2 um by 77 um the 20 samples of the sense bench span -0.4 to 0.8 mV.
 
 **The detector leaves the test_out range at typical gain.** With 20.8 dB of gain at tt, a -30 dBm tone gives about 140 mV peak at the detector, whose output then moves from 0.22 V to 0.48 V, above the 0.40 V top of the test_out range (testmode bench, tt). At fast_cold the detector runs to 1.2 V and test_out to 0.93 V. The step still meets the specification's 10 mV by far, and the buffer follows within 6 mV there. A smaller detector load resistor would keep it in range at fast_cold too. This is not changed yet.
+
+**The detector cannot keep both ends of the test_out range over the corners.** The square-law detector turns the amplifier's 14.8 dB of gain spread over the locked corners (11.83 dB at slow_hot to 26.62 dB at fast_cold) into a 26-fold spread of its step (27.8 mV to 721 mV in the CI run of the testmode bench, extracted stages). With its idle output near 0.22 V the step has 0.18 V of room under the 0.40 V top, so even an idle output pulled down to 0.05 V leaves room for a 22-fold spread with the 15 mV we want at slow_hot. Three tries, each on a deck of the detector alone (its schematic, driven with the tone amplitude that the extracted amplifier gives at each corner, 27.5 mV a side at slow_hot and 151 mV at fast_cold, 12 ns at 40 points a period, run at those two corners with `signoff sim`; the deck is not committed). It reproduces the whole-circuit step at slow_hot (27.2 mV against 27.8 mV).
+
+1. A smaller load resistor scales the step and the idle level together, so the spread stays 26-fold. By the arithmetic above it cannot fit.
+2. A 520 ohm resistor from the pair's common emitter to ground, with matching resistors under the replica and the reference device, was meant to compress the rectified current at large drive. It cut the step to 13.7 mV at slow_hot and 408 mV at fast_cold, a 30-fold spread.
+3. With 1.56 kohm the steps were 7.2 mV and 202 mV, 28-fold. In this range the degeneration lowers the whole curve and leaves the law square, and a resistor large enough to make the rectifier linear would lift the base bus by about 0.3 V, which the 1.08 V supply cannot carry.
+
+So a squaring detector behind this amplifier reads outside 0.02 to 0.40 V at some locked corner, unless the gain spread shrinks below about 13 dB. The detector is left as it was, the test-mode row holds at every corner, and the finding stays open (det-range in signoff/pending).
+
+## Model
+
+**One S-parameter run of all blocks at once did not finish.** A 22-port run of every block side by side was still going after 5 minutes, where a 4-port run takes 1.6 s. The model bench now runs each block on its own, each with the same bias feeds, so that every run biases the same circuit.
+
+**The detector's coupling node floated at DC.** With its ports behind 1 nF the operating point failed. The pads and the detector inputs now connect straight to the ports at 0 V.
+
+**The first model oscillated in transient.** Negative susceptances, and those of the transadmittances, were realised as integrators, whose gain is very large at low frequency, and the transient stopped with 'timestep too small'. Each block is now a pi of real capacitors and inductors, and its forward source is turned by a first-order all-pass, which has unit gain at every frequency.
+
+**Uncorrelated stage noise read up to 0.65 dB low** (5.75 dB against 6.02 dB at tt, 4.27 dB against 4.92 dB at fast_cold). A second noise run of each stage with 13 fF across both ports now gives the correlation of its two noise currents. A shunt at the input alone leaves the equations singular, and a test covers that.
+
+**ngspice lost a ddt behind a node driven only by noise.** In the noise analysis of the OpenVAF-compiled model, a low-pass whose inner node is driven by a noise source alone had a flat noise transfer of 1 from 1 GHz to 10 THz, while its AC response was right, and the model's NF read 3.44 dB against 6.02 dB. A conductance of 1e-30 S from that node to the circuit (the model's tie parameter) restores it.
+
+**The compression comes from each stage between 100 ohm loads.** Only the forward current saturates in the model, and each stage's saturation current is measured between 100 ohm differential loads, not its own. One stepped-tone transient of the whole amplifier at tt, run by hand outside the bench (-40 to -10 dBm in 2 dB steps), compressed at -21.9 dBm, where the model gives -22.8 dBm, so the model is 0.8 dB pessimistic there. The model bench copies the bias feeds of the stages (resistor sizes and half-inductor resistances) from the three networks, so a change of a network must be copied into towlna/model/decks.py as well.
+
+**The planted model fault is a large one.** Slips in the analog top that move the gain by less than the 1 dB of the model row are not caught by it. With the block Y-parameters at tt composed in Python, the detector on the stage 1 collectors moves the gain by 1.06 dB, on the stage 2 collectors by 0.57 dB, on the input pads by 0.08 dB, and reversed ports of match_inter by 0.11 dB. The planted fault (match_out wired pads first) takes the amplifier to -10.1 dB and the gain error to 29.4 dB at tt.
+
+## Sequencer
+
+**A clear held low from time zero can be missed in Icarus.** The register answers a falling edge of its clear, and at time zero the start-up order is a race, so with rst_n low from the start the register stayed unknown in the first reset bench. With run low the outputs are still 0, but if run rises while rst_n has never fallen the outputs are unknown. The reset bench now drops rst_n after the start, as the test program does (rst_n low, then high), and the testmode bench does the same.
 
 ## Benches
 
