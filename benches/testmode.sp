@@ -9,12 +9,15 @@ Iref refsup iref 100u
 
 * tester pins, 1 kohm drivers with 5 ns edges and the pad and probe capacitance
 * run and rst_n rise after the operating point, so the sequencer is cleared while run is low.
-* The first tclk pulse steps to DET. The buffer comes up from OFF in about 400 ns, because its
-* output stage bias is filtered, so DET is held 450 ns before the tone and then 16 ns with it.
-* The window is the cost of the run. In 16 ns the buffer settles the least step (slow_hot) to
-* well under 1%, while the large steps are still slewing, which det_drift_mv shows.
+* The first tclk pulse steps to DET. The buffer comes up from OFF in about 400 ns (within 0.5 mV
+* at slow_cold), because its output stage bias is filtered, so DET is held 550 ns before the
+* tone and then 24 ns with it.
+* The window is the cost of the run. At slow_hot, where the step is least, test_out overshoots
+* the step by about 20% near 16 ns and rings with a period near 30 ns, and it is within about
+* 1 mV of its settled level after 24 ns. The large steps of the other corners are still moving
+* there (det_drift_mv), because the detector output passes the top of the test_out range.
 * Every later state is held 150 ns, where a first run settled within 0.2 mV after 35 ns.
-.param edge=5n width=50n first=50n tone_on=500n window=16n hold=150n
+.param edge=5n width=50n first=50n tone_on=600n window=24n hold=150n
 .param second={tone_on+40n}
 Vrun run_drv 0 pwl(0 0 10n 0 {10n+edge} {vdd})
 Vrst rst_drv 0 pwl(0 0 20n 0 {20n+edge} {vdd})
@@ -52,7 +55,7 @@ Rln rfout_n 0 50
 * capacitors, driven in quadrature at 6 times the carrier while the tone is on, holds every step
 * of the window just below a fortieth of the carrier period. The large offset keeps the charge
 * tolerance steady over a cycle, so the steps stay within about 10% of each other. The calibration
-* rests on reltol=1e-4 and trtol=7, and the control section stops the run if a step was too long.
+* rests on reltol=1e-4 and trtol=7, set below, and an error line voids the run if a step was too long.
 .param pilot={6*carrier}
 Vpilot_i pilot_i 0 sin(10 1 {pilot} {tone_on} 0 0)
 Vpilot_q pilot_q 0 sin(10 1 {pilot} {tone_on} 0 90)
@@ -74,18 +77,19 @@ set num_threads=1
 * XSPICE devices lower trtol to 1 for the whole circuit. We keep the default of the other
 * benches, for which the step pilot is calibrated.
 set xtrtol=7
+option reltol=1e-4
 save v(test_out) v(xdut.test_en) v(xdut.test_sel1) v(xdut.test_sel0) v(xdut.xanalog.mux_out) v(xdut.xanalog.det_out) v(vdd)
-tran 100p 1000n 0 100p
+tran 100p 1100n 0 100p
 
 * levels, each at the end of its state
 meas tran supply avg v(vdd) from=30n to=50n
 meas tran off avg v(test_out) from=40n to=50n
-meas tran det_off avg v(test_out) from=490n to=500n
-meas tran ref avg v(test_out) from=670n to=680n
-meas tran sense1 avg v(test_out) from=820n to=830n
-meas tran sense2 avg v(test_out) from=970n to=980n
-meas tran mux_det avg v(xdut.xanalog.mux_out) from=490n to=500n
-meas tran mux_ref avg v(xdut.xanalog.mux_out) from=670n to=680n
+meas tran det_off avg v(test_out) from=590n to=600n
+meas tran ref avg v(test_out) from=770n to=780n
+meas tran sense1 avg v(test_out) from=920n to=930n
+meas tran sense2 avg v(test_out) from=1070n to=1080n
+meas tran mux_det avg v(xdut.xanalog.mux_out) from=590n to=600n
+meas tran mux_ref avg v(xdut.xanalog.mux_out) from=770n to=780n
 let off_mv = off * 1e3
 let det_off_mv = det_off * 1e3
 let ref_mv = ref * 1e3
@@ -98,18 +102,18 @@ print off_mv det_off_mv ref_mv sense1_mv sense2_mv buffer_error_mv
 meas tran en_off find v(xdut.test_en) at=45n
 meas tran sel1_off find v(xdut.test_sel1) at=45n
 meas tran sel0_off find v(xdut.test_sel0) at=45n
-meas tran en_det find v(xdut.test_en) at=495n
-meas tran sel1_det find v(xdut.test_sel1) at=495n
-meas tran sel0_det find v(xdut.test_sel0) at=495n
-meas tran en_ref find v(xdut.test_en) at=675n
-meas tran sel1_ref find v(xdut.test_sel1) at=675n
-meas tran sel0_ref find v(xdut.test_sel0) at=675n
-meas tran en_sense1 find v(xdut.test_en) at=825n
-meas tran sel1_sense1 find v(xdut.test_sel1) at=825n
-meas tran sel0_sense1 find v(xdut.test_sel0) at=825n
-meas tran en_sense2 find v(xdut.test_en) at=975n
-meas tran sel1_sense2 find v(xdut.test_sel1) at=975n
-meas tran sel0_sense2 find v(xdut.test_sel0) at=975n
+meas tran en_det find v(xdut.test_en) at=595n
+meas tran sel1_det find v(xdut.test_sel1) at=595n
+meas tran sel0_det find v(xdut.test_sel0) at=595n
+meas tran en_ref find v(xdut.test_en) at=775n
+meas tran sel1_ref find v(xdut.test_sel1) at=775n
+meas tran sel0_ref find v(xdut.test_sel0) at=775n
+meas tran en_sense1 find v(xdut.test_en) at=925n
+meas tran sel1_sense1 find v(xdut.test_sel1) at=925n
+meas tran sel0_sense1 find v(xdut.test_sel0) at=925n
+meas tran en_sense2 find v(xdut.test_en) at=1075n
+meas tran sel1_sense2 find v(xdut.test_sel1) at=1075n
+meas tran sel0_sense2 find v(xdut.test_sel0) at=1075n
 let half = supply / 2
 let code_off = 4 * (en_off gt half) + 2 * (sel1_off gt half) + (sel0_off gt half)
 let code_det = 4 * (en_det gt half) + 2 * (sel1_det gt half) + (sel0_det gt half)
@@ -120,10 +124,10 @@ let select_errors = (code_off ne 0) + (code_det ne 4) + (code_ref ne 7) + (code_
 print code_off code_det code_ref code_sense1 code_sense2 select_errors
 
 * detector step, DET with the tone at the end of its window against DET just before it
-meas tran det_on avg v(test_out) from=514n to=516n
-meas tran det_on_early avg v(test_out) from=512n to=514n
-meas tran raw_off avg v(xdut.xanalog.det_out) from=490n to=500n
-meas tran raw_on avg v(xdut.xanalog.det_out) from=514n to=516n
+meas tran det_on avg v(test_out) from=622n to=624n
+meas tran det_on_early avg v(test_out) from=620n to=622n
+meas tran raw_off avg v(xdut.xanalog.det_out) from=590n to=600n
+meas tran raw_on avg v(xdut.xanalog.det_out) from=622n to=624n
 let det_delta_mv = (det_on - det_off) * 1e3
 let det_raw_delta_mv = (raw_on - raw_off) * 1e3
 let det_drift_mv = (det_on - det_on_early) * 1e3
@@ -133,7 +137,7 @@ print det_delta_mv det_raw_delta_mv det_drift_mv
 let points = length(time)
 let step = time[1,points-1] - time[0,points-2]
 let stepped = time[1,points-1]
-let inside = (stepped gt 501n) and (stepped lt 516n)
+let inside = (stepped gt 601n) and (stepped lt 624n)
 let rf_step_ps = vecmax(step * inside) * 1e12
 print rf_step_ps
 if rf_step_ps > 1e12 / (40 * 122.5e9)

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by reading the specificat
      - test_en and the selects had two drivers, and with no reset the flops could power up in a test state.
      - medium
      - The sequencer is the only driver, with tclk, rst_n and run as pins pulled down on chip, and run gates every output.
-     - sequencer bench (not built yet, listed in signoff/pending)
+     - sequencer bench (every power-up value of the register with run low, and a clear from every state; rows sequencer_bench and sequencer_reset); testmode bench (the top towlna, whose selects come only from towlna_seq through its drivers)
    * - R6
      - The stage-current sense reads 41 to 46 mV at three of four corners against a 0.05 V floor of the output range.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reading the specificat
      - At the 10 MHz tclk of the port table each state lasts 100 ns, too short for a DC meter, and what follows SENSE2 was not stated.
      - medium
      - tclk is a static-capable step input, DC to 10 MHz, one pulse a state, stopped while the meter reads. SENSE2 is held until reset. Written in doc/test_mode.md.
-     - sequencer bench (not built yet, listed in signoff/pending)
+     - sequencer bench (holding SENSE2); testmode bench (the states held 150 ns and more on the tester clock, each read at its end); flow bench (tclk at 100 ns, slack rows at slow and fast)
    * - R11
      - Cn (MIM) and Cbc (junction) come from unrelated process steps, but every corner moves them together. A die with Cn 10% high and Cbc 10% low raises Cn/Cbc by 22% and lies outside every run.
      - high
@@ -81,17 +81,17 @@ The plan was reviewed before any circuit was designed, by reading the specificat
      - The plan had run gate the outputs while keeping the state, and the change had run low return to OFF. Under the gating reading a die left in SENSE2 stays there, and the reading labelled DET is a sense. Built as tclk AND run, raising run with tclk high makes a clock edge.
      - medium
      - run low clears the sequencer asynchronously like rst_n, and run is used in the next-state logic, never to gate the clock. Written in doc/test_mode.md.
-     - sequencer bench (not built yet, listed in signoff/pending)
+     - sequencer bench (a clear by run from every state, run rising while tclk is high); planted fault tests/faults/sequencer_sense2_wraps.patch
    * - R15
      - REF, DET and both senses all sit near 0.2 V, so a missed or doubled tclk edge cannot be seen, and a slow edge without hysteresis can count twice.
      - low
      - A Schmitt-trigger tclk input with a stated edge rate, and the state register holding (test_en, test_sel1, test_sel0) directly. Written in doc/test_mode.md.
-     - sequencer bench (not built yet, listed in signoff/pending)
+     - sequencer bench (stepping and holding); testmode bench (circuits/testin.spice on each pin, 5 ns edges through 1 kohm, select codes of every state checked as select_errors)
    * - R16
      - tclk had no pull-down, so a floating pin in the product draws shoot-through current in its input stage.
      - low
      - tclk is pulled down on chip like rst_n and run. Written in doc/test_mode.md.
-     - sequencer and power benches once towlna_seq exists (listed in signoff/pending)
+     - circuits/testin.spice (about 50 kohm rppd on each pin); testmode bench. The power bench still runs towlna_analog, without the input cells, so no bench reads a floating pin's current
    * - R17
      - R11 understated the crossed shift. The kit moves cjc by 13%, so Cn/Cbc reaches 1.26 at cap wcs with hbt bcs, beyond what the mu 1.05 back-off was sized for, and it did not say at which supply and temperature the crossed cases run.
      - high
@@ -111,7 +111,7 @@ The plan was reviewed before any circuit was designed, by reading the specificat
 Review of the first cut
 -----------------------
 
-The first whole circuit was read again on the schematic at the four locked corners, with ``make crossed`` and the sparam bench at the two crossed corners, and the least mu of every network recomputed from the stability raw files. A later reading of the revised plan added C9 to C12. The fixes of C1 to C6 and C9 and C10 are built, and C11 and C12 belong to the model and the test-mode run with the sequencer, which are not built yet.
+The first whole circuit was read again on the schematic at the four locked corners, with ``make crossed`` and the sparam bench at the two crossed corners, and the least mu of every network recomputed from the stability raw files. A later reading of the revised plan added C9 to C12. The fixes of C1 to C6 and C9 to C12 are built.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ The first whole circuit was read again on the schematic at the four locked corne
    * - C7
      - At -30 dBm the detector output passes the 0.40 V top of the test_out range at tt and fast_cold.
      - low
-     - Follows C2. Not fixed yet.
+     - Out of reach with a squaring detector behind a gain spread of 14.8 dB (three tries in doc/notes.md). The test-mode row holds at every corner.
      - testmode bench; listed in signoff/pending (det-range)
    * - C8
      - The plan was out of date on the test mode and the test-path budget.
@@ -175,13 +175,13 @@ The first whole circuit was read again on the schematic at the four locked corne
    * - C11
      - A testmode bench stepped by the sequencer cannot run at RF steps within a sign-off run.
      - high
-     - Two runs, one without a tone on the tester clock and one RF run with a single early edge into DET.
-     - not built yet (the sequencer is listed in signoff/pending)
+     - Planned as two runs. Icarus under d_cosim starts only once in an ngspice process, so a second transient after reset fails, and the bench makes one transient instead: the test program on the tester clock at a 100 ps step, with a 16 ns tone window in DET whose step is held under a fortieth of the carrier period by two pilot capacitors outside the circuit. The run stops with an error if a step of the window is longer.
+     - testmode bench (rf_step_ps, select_errors, det_delta_mv at every corner)
    * - C12
      - The model's gain check compared the transistors with themselves.
      - medium
      - Model parameters from block runs, composed in the Verilog-A model, against the whole amplifier's Sdd21.
-     - not built yet (the model is listed in signoff/pending)
+     - model bench (row model_gain at every corner); planted fault tests/faults/match_out_pads_first.patch, which moves gain_error_db to 29 dB at tt; tests/test_model_fit.py
 
 Review of the change to the drawn stages and the bias
 -----------------------------------------------------

@@ -139,7 +139,7 @@ def testmode_plot(folder, deck=TESTMODE_DECK):
 
 def model_plot(records):
     """Model against transistors at each corner, from the model bench's model.json files."""
-    figure, (gain_axis, compression_axis) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    figure, (gain_axis, compression_axis, stage_axis) = plt.subplots(1, 3, figsize=(10, 3.2), dpi=80)
     for index, path in enumerate(records):
         record = json.loads(Path(path).read_text())
         corner = record["corner"]
@@ -151,11 +151,23 @@ def model_plot(records):
         curve = record["model_compression"]
         pin, pout = np.asarray(curve["pin_dbm"]), np.asarray(curve["pout_dbm"])
         compression_axis.plot(pin, pout - pin, label=corner)
+
+        # each stage's forward current against its drive, transistors and the fitted tanh law
+        for stage, marker in (("lna_stage1", "o"), ("lna_stage2", "^")):
+            stage_curve = record["stage_compression"][stage]
+            drive = np.asarray(stage_curve["drive_ma"])
+            color = f"C{index}"
+            stage_axis.plot(drive, 20 * np.log10(stage_curve["transistors"]), marker, color=color,
+                            markersize=3, linestyle="none")
+            stage_axis.plot(drive, 20 * np.log10(stage_curve["model"]), color=color, linewidth=0.8,
+                            label=corner if stage == "lna_stage1" else None)
     gain_axis.set_xticks(range(len(records)),
                          [json.loads(Path(path).read_text())["corner"] for path in records], fontsize=8)
     gain_axis.set(ylabel=f"Sdd21 at {CARRIER_GHZ} GHz (dB)", title="gain, model and transistors")
     compression_axis.set(xlabel="input power (dBm)", ylabel="gain (dB)", title="model compression")
-    for axis in (gain_axis, compression_axis):
+    stage_axis.set(xscale="log", xlabel="linear forward current (mA)", ylabel="compression (dB)",
+                   title="stage compression")
+    for axis in (gain_axis, compression_axis, stage_axis):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
     figure.tight_layout()

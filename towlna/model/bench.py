@@ -13,7 +13,8 @@ import numpy as np
 from towlna.compression import input_p1db_dbm
 from towlna.model import decks
 from towlna.model.fit import (BLOCK_KEYS, DIFFERENTIAL_Z0, differential_y, forward_compression, model_card,
-                              model_parameters, port_noise, saturation_current, step_phasors)
+                              model_parameters, port_noise, saturation_current, step_phasors,
+                              tanh_ratio)
 from towlna.network import mixed_mode
 from towlna.noise import noise_figure_from_plot
 from towlna.post import BenchError, corner_temperature_k, figure
@@ -90,7 +91,7 @@ def stage_noise(folder, blocks):
     return noise
 
 
-def stage_saturation(folder, blocks):
+def stage_saturation(folder, blocks, curves=None):
     plot = read_plot(folder / "compression.raw")
     time = plot.get("time").real
     period = 1 / CARRIER
@@ -108,6 +109,9 @@ def stage_saturation(folder, blocks):
         i2 = -phasors(f"v(t_{tag}cp)", f"v(t_{tag}cn)") / DIFFERENTIAL_Z0
         drive, ratio = forward_compression(blocks[cell], v1, v2, i2)
         saturation[cell] = saturation_current(drive, ratio)
+        if curves is not None:
+            curves[cell] = {"drive_ma": (drive * 1e3).tolist(), "transistors": ratio.tolist(),
+                            "model": tanh_ratio(drive / saturation[cell]).tolist()}
     return saturation
 
 
@@ -145,8 +149,10 @@ def main():
 
     # model parameters
     blocks = block_admittances(folder)
+    stage_curves = {}
     parameters = model_parameters({cell: blocks[cell] for cell in BLOCK_KEYS}, blocks["det"],
-                                  stage_noise(folder, blocks), stage_saturation(folder, blocks), CARRIER)
+                                  stage_noise(folder, blocks), stage_saturation(folder, blocks, stage_curves),
+                                  CARRIER)
     card = model_card("towlna_corner", parameters)
     (folder / "model.card").write_text(card)
 
@@ -185,6 +191,7 @@ def main():
         "s11_db": {"model": db(model[0, 0]), "transistors": db(transistors[0, 0])},
         "nf_db": {"model": float(nf), "transistors": float(transistor_nf)},
         "model_compression": {"pin_dbm": pin.tolist(), "pout_dbm": pout.tolist()},
+        "stage_compression": stage_curves,
         "parameters": parameters,
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -77,19 +77,25 @@ Every limit of the specification holds in every run that finished. The least gai
 | vdd | supply | 1.08 to 1.32 V | the only supply |
 | vss | ground | 0 V | |
 | iref | input | 100 uA into the pin, near 0.5 V | bias reference |
-| test_en, test_sel1, test_sel0 | input | CMOS | test-mode controls of `towlna_analog`, driven by the sequencer in `towlna` |
+| tclk | input | CMOS, DC to 10 MHz, Schmitt input, pulled down on chip | tester clock, one rising edge a state |
+| rst_n | input | CMOS, pulled down on chip | asynchronous reset of the sequencer, active low |
+| run | input | CMOS, pulled down on chip | test mode; low or floating clears the sequencer and gates its outputs |
 | test_out | output | 0.02 to 0.40 V | buffered test voltage, loaded by 10 pF and 1 Mohm |
 
-The select codes, the states and the test program are in [doc/test_mode.md](doc/test_mode.md).
+These are the pins of the top `towlna` (circuits/towlna.spice). The analog top `towlna_analog` has test_en, test_sel1 and test_sel0 as ports instead of the three test pins, so that the analog benches hold them directly. In `towlna` they are driven only by the sequencer `towlna_seq`, through a Schmitt input cell on each test pin (circuits/testin.spice) and a small driver on each select (circuits/testdrv.spice). The select codes, the states and the test program are in [doc/test_mode.md](doc/test_mode.md).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, and the analog top `towlna_analog` |
+| circuits/ | one SPICE subcircuit a block, the analog top `towlna_analog` and the top `towlna` |
+| rtl/ | the sequencer `towlna_seq` in SystemVerilog, and the wrapper that gives it one input and one output vector for d_cosim |
+| tb/ | the sequencer's self-checking and reset testbenches in Icarus, and the script of the sequencer bench |
+| flow/ | the script and configuration that take towlna_seq through the stock OpenROAD flow for ihp-sg13g2 |
+| models/ | the Verilog-A model of the amplifier |
 | layout/ | the gdstk script that draws lna_stage1 and lna_stage2 |
 | benches/ | plain ngspice decks, one a bench |
-| towlna/ | the measurement code (network conversion, gain plane, noise figure, compression, tone amplitude, ngspice reader), the bench post scripts and the design runs |
+| towlna/ | the measurement code (network conversion, gain plane, noise figure, compression, tone amplitude, ngspice reader), the bench post scripts, the model's parameter extraction and bench, and the design runs |
 | design/ | the crossings of `make crossed` |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn stages alone), the locked limits and the list of open items |
 | tests/ | pytest tests, their ngspice inputs in tests/cases/ and planted faults in tests/faults/ |
@@ -97,12 +103,16 @@ The select codes, the states and the test program are in [doc/test_mode.md](doc/
 
 ## Commands
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 or newer, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen and `signoff`, the project's sign-off command. Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs ngspice 45 (with its d_cosim code model and the Icarus bridge ivlng), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 or newer, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME`, and `signoff`, the project's sign-off command. Only the last line of `signoff run`, when it reads SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench of the whole circuit at the typical corner and prints its figures |
-| `make check` | the test command: pytest, `make layout`, then `signoff run` on every configuration in signoff/ |
+| `make check` | the test command: pytest, `make layout`, `make model`, `make cosim`, then `signoff run` on every configuration in signoff/ |
+| `make model` | compiles models/towlna.va with OpenVAF into build/models/towlna.osdi |
+| `make cosim` | compiles towlna_seq with Icarus into build/towlna_seq.vvp for the testmode bench |
+| `make plots` | the datasheet's curves of gain, match and noise figure at each corner and one test-mode reading at tt, from the sparam, noise and testmode benches (the testmode run takes about half an hour) |
+| `make plots-model` | the model against the transistors at each corner, from the model bench |
 | `make layout` | build/gds/lna_stage1.gds and lna_stage2.gds, with their pictures in doc/plots/ |
 | `make tables` | fT, fmax and NFmin of npn13G2 and gm/ID of sg13_lv against current density, into build/tables/ and doc/plots/tables.png |
 | `make gainplane` | the gain-plane embedding of both pairs on their extraction (build/extracted, from `signoff extract signoff/towlna_core.toml lna_stage1 lna_stage2`), with doc/plots/gainplane.png |
