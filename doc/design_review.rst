@@ -207,3 +207,38 @@ The change that picks the embedding on the extracted stages, splits Ce, redesign
      - low
      - None. The loop is better than the mirror over mismatch too, and the sigma is given beside the corner spread in doc/notes.md. Four fingers at four times the current would halve it.
      - none yet; no row reads the stage current over mismatch
+
+Review of the test path with its sequencer, and of the model
+------------------------------------------------------------
+
+The top towlna (three Schmitt test inputs, towlna_seq in d_cosim between XSPICE bridges, three select drivers), the testmode bench built on it, the Verilog-A model with its bench, the flow script and the sequencer's testbenches were read by a reviewer who saw only the specification, the plan, doc/test_mode.md and these files. It ran its own decks by hand: the Schmitt inputs over tt, ss, ff, sf and fs at 1.08 and 1.32 V and 0 and 70 C, a noisy 0.5 us ramp on tclk, the sequencer through its pins in d_cosim, the testmode deck at tt and the no-tone start-up at slow_cold, the step pilot alone at five settings of reltol, and the compiled model against an analytic cascade of random block Y-parameters. It did not run the flow, the model bench, the testmode bench at other corners or the planted faults, and it did not read the extracted netlists. It found the cases below in the testmode bench, and none in the sequencer, the input cells, the select path or the model's composition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With a 16 ns tone window the judged step is not a settled figure. At slow_hot, where it binds, test_out overshoots the step by about 20% near 16 ns (33.9 mV against 30.3 mV at the detector) and rings with a period near 30 ns.
+     - medium
+     - The window is 24 ns, where the ringing at slow_hot has fallen to about 1 mV (read from the fall after the tone of the 16 ns run). det_drift_mv (the last 2 ns against the 2 ns before) is printed at every corner and not judged, because at tt and fast_cold the detector output leaves the test_out range (det-range), so the buffer does not settle to it there.
+     - testmode bench (det_delta_mv, det_raw_delta_mv, det_drift_mv at every corner)
+   * - T2
+     - The testmode run takes far longer than the plan's 10 minutes: about 27 minutes a corner with a 16 ns window, nine tenths of it in the window.
+     - medium
+     - Not fixed. The window cannot be shorter (T1), and a separate RF run that starts in DET cannot be made in the same ngspice process, because Icarus under d_cosim starts only once. The run takes about 40 minutes a corner, and the bench allows 75. The sense rows' mismatch samples run on the sense bench, not on this one.
+     - testmode bench run time, given in the README
+   * - T3
+     - The step pilot holds the window's step at 0.1966 ps only at reltol 1e-4. At 1.5e-4 it gives 0.230 ps, and at 5e-4 it loses control and the window is stepped at the 100 ps maximum. The deck took reltol from the configuration.
+     - low
+     - The deck sets reltol to 1e-4 itself before the transient. A step in the window longer than a fortieth of the carrier period prints an error line, which voids the run.
+     - testmode bench (rf_step_ps at every corner)
+   * - T4
+     - At slow_cold the buffer came within 0.5 mV of its DET level only 400 ns after the edge, 33 ns before the level without a tone was read.
+     - low
+     - The tone starts at 600 ns, so DET is read 540 ns after the edge.
+     - testmode bench (det_off_mv at every corner)

@@ -221,10 +221,8 @@ xdut rfin_p rfin_n rfout_p rfout_n vdd 0 iref test_en test_sel1 test_sel0 test_o
 """
 
 
-def amplifier_deck(header, netlist, top):
-    """The whole amplifier's single-ended 4-port at the carrier, set up as the sparam bench."""
-    deck = _amplifier("towlna model: whole amplifier 4-port at 122.5 GHz", header, netlist, top)
-    deck += f"""
+def _four_ports(raw):
+    return f"""
 * 50 ohm ports, 1 and 2 at the input, 3 and 4 at the output
 V1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
@@ -235,11 +233,16 @@ V4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 set num_threads=1
 set filetype=binary
 sp lin 1 {CARRIER:g} {CARRIER:g}
-write amplifier.raw frequency {" ".join(f"s_{i}_{j}" for i in range(1, 5) for j in range(1, 5))}
+write {raw} frequency {" ".join(f"s_{i}_{j}" for i in range(1, 5) for j in range(1, 5))}
 .endc
 .end
 """
-    return deck
+
+
+def amplifier_deck(header, netlist, top):
+    """The whole amplifier's single-ended 4-port at the carrier, set up as the sparam bench."""
+    deck = _amplifier("towlna model: whole amplifier 4-port at 122.5 GHz", header, netlist, top)
+    return deck + _four_ports("amplifier.raw")
 
 
 _BALANCED_NOISE = """
@@ -285,22 +288,8 @@ pre_osdi {osdi}
 def model_sparam_deck(header, osdi, card):
     """The model's single-ended 4-port at the carrier, ports as in the amplifier deck."""
     deck = _model_preamble("towlna model: model 4-port at 122.5 GHz", header, osdi, card)
-    deck += f"""
-V1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
-V2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
-V3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
-V4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
-Nlna rfin_p rfin_n rfout_p rfout_n towlna_corner
-
-.control
-set num_threads=1
-set filetype=binary
-sp lin 1 {CARRIER:g} {CARRIER:g}
-write model_sparam.raw frequency {" ".join(f"s_{i}_{j}" for i in range(1, 5) for j in range(1, 5))}
-.endc
-.end
-"""
-    return deck
+    deck += "Nlna rfin_p rfin_n rfout_p rfout_n towlna_corner\n"
+    return deck + _four_ports("model_sparam.raw")
 
 
 def model_noise_deck(header, osdi, card):

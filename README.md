@@ -51,7 +51,7 @@ The drawn stages are also judged alone in `signoff/towlna_core.toml`, each betwe
 | lna_stage1 least mu, 1 to 300 GHz, both modes | above 1 | 1.0924 / 1.0693 | 1.0934 / 1.0887 | 1.0934 / 1.0864 | 1.0733 / 0.9969 | stage1 |
 | lna_stage2 the same | above 1 | 1.0851 / 1.0851 | 1.0851 / 1.0851 | 1.0851 / 1.0851 | 1.0851 / 1.0757 | stage2 |
 
-The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.30 to 0.86 mV, `signoff run`), and the bias rows are the project's own rows. The bias rows show that each tail loop starts from a supply ramp and settles without ringing, where a loop near 45 degrees of phase margin swings about 20% past its settled value. The sense and buffer benches simulate blocks that are not drawn. The testmode figure at fast_cold comes from the `signoff run` of CI, because its `signoff sim` run did not finish within 30 minutes here on a machine running seven other simulations. The bench now allows 60 minutes. The model and the sequencer with its flow are not built yet, so the rows of the model's agreement, the sequencer's benches and its slack are open (signoff/pending). So are three findings that no locked row sees: the crossed process case cap wcs with hbt bcs holds only with the pair's Cbc as drawn, the back-off rule holds to 13 pH of series inductance in each Cn branch and Ce part but not to 26 pH, and at -30 dBm the detector output passes the 0.40 V top of the test_out range at tt (0.43 V) and fast_cold (0.92 V). doc/notes.md gives each with its figures. The curves of gain and match against frequency are in doc/datasheet.md.
+The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.30 to 0.86 mV, `signoff run`), and the bias rows are the project's own rows. The bias rows show that each tail loop starts from a supply ramp and settles without ringing, where a loop near 45 degrees of phase margin swings about 20% past its settled value. The sense and buffer benches simulate blocks that are not drawn. Three findings that no locked row sees stay open (signoff/pending), each after three recorded tries: the crossed process case cap wcs with hbt bcs holds only with the pair's Cbc as drawn, the back-off rule holds to 13 pH of series inductance in each Cn branch and Ce part but not to 26 pH, and at -30 dBm the detector output passes the 0.40 V top of the test_out range at tt (0.43 V) and fast_cold (0.92 V). doc/notes.md gives each with its figures and tries. The curves of gain, match and noise against frequency, the model against the transistors and a whole test-mode reading are in doc/datasheet.md.
 
 ## Crossed corners
 
@@ -66,7 +66,7 @@ The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.30
 | ss_res_bcs | slow MOS, low rppd, slow_cold conditions | 15.35 | -21.93 | 1.023 | 1.117 | 15.32 | -2.2, -3.1 | 156 | 23.7, 23.6 | 66.9 | not run |
 | ff_res_wcs | fast MOS, high rppd, fast_cold conditions | 26.71 | -15.11 | 1.019 | 1.045 | 26.64 | +3.3, +3.0 | 414 | 27.0, 26.8 | 60.5 | 718.1 |
 
-Every limit of the specification holds in every run that finished. The least gain is 11.0 dB at cap_bcs_hbt_wcs and ff_low_hot, only 1 dB above the limit. The crossing cap_wcs_hbt_bcs holds with the pair's Cbc as drawn, and `make gainplane` shows it fails once the pair's Cbc sits 15% low as well (listed in signoff/pending). The testmode bench takes about 30 minutes a corner on the extracted stages, so it runs only at the four crossings where the detector step is least or its swing largest. At ss_high_cold and ff_res_wcs the detector output reaches 1.19 V and 1.20 V with the tone, and test_out 0.96 V, far above the 0.40 V top of its range, so the buffer no longer follows (listed as det-range in signoff/pending). The step itself still meets the specification.
+Every limit of the specification holds in every run that finished. The least gain is 11.0 dB at cap_bcs_hbt_wcs and ff_low_hot, only 1 dB above the limit. The crossing cap_wcs_hbt_bcs holds with the pair's Cbc as drawn, and `make gainplane` shows it fails once the pair's Cbc sits 15% low as well (listed in signoff/pending). The testmode bench took about 30 minutes a corner on the extracted stages, so it ran only at the four crossings where the detector step is least or its swing largest. Those runs used the earlier testmode deck, which drove the selects of towlna_analog directly, without the sequencer, and were not repeated on the present one. At ss_high_cold and ff_res_wcs the detector output reaches 1.19 V and 1.20 V with the tone, and test_out 0.96 V, far above the 0.40 V top of its range, so the buffer no longer follows (listed as det-range in signoff/pending). The step itself still meets the specification.
 
 ## Ports
 

@@ -1,12 +1,67 @@
 # towlna datasheet
 
-towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a square-law detector on its output and a test path to one DC pin. The corner figures of every row are in the README. This page gives the curves and the figures of each block. Each figure names the run that made it and says whether the stages were extracted.
+towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a square-law detector on its output and a test path to one DC pin that a sequencer steps on the tester's clock. Every figure below names the run that made it and its source: the extracted layout (both amplifier stages from their Magic extraction, capacitance only, and every other block from its schematic, which is what `signoff run` judges), the schematic, or the Verilog-A model.
+
+## Figures of the specification
+
+@@SPEC_TABLE@@
+
+All figures in this table come from the `signoff run` of CI on commit @@COMMIT@@ (`bash .ci/run` on a fresh clone). Each figure is the one `signoff run` judged, at each locked corner. A stretch row gates nothing.
 
 ## Gain and match
 
 ![Sdd21 and Sdd11 against frequency at each corner](plots/sparam.png)
 
-From `make plots` (the sparam bench at each corner, both stages from their extracted layout). The gain peaks between 119 and 122 GHz, close to the carrier, because the networks are designed on the extracted stages.
+From `make plots` (the sparam bench at each corner, `signoff sim`, extracted layout). The gain peaks between 119 and 122 GHz, close to the carrier, because the networks are designed on the extracted stages.
+
+## Noise
+
+![NF against frequency at each corner](plots/noise.png)
+
+From `make plots` (the noise bench at each corner, `signoff sim`, extracted layout). ngspice's .noise gives the noise figure of the linearised circuit, so this is an estimate. The least noise figure sits between 127 and 135 GHz, above the carrier.
+
+## Model
+
+models/towlna.va is one Verilog-A module that joins six blocks, each given by its Y-parameters at 122.5 GHz: match_in, lna_stage1, match_inter, lna_stage2, match_out and the detector's input. Each block is a pi of a conductance with a capacitance or an inductance on each branch and a forward source, so that every block is loaded by the next as in the circuit. The forward current of each stage saturates by a tanh law, and each stage makes two correlated white noise currents at its ports. The model bench runs every block alone at the corner with its own bias feeds (extracted stages), fits the saturation current of each stage from one stepped-tone transient of both stages, composes the model in ngspice through OSDI, and compares it with the whole amplifier's Sdd21 from the same netlist.
+
+![model against transistors](plots/model.png)
+
+From `make plots-model` (the model bench at each corner, `signoff sim`, extracted stages). Left: Sdd21 at 122.5 GHz of the model and of the transistors. Middle: the model's gain against available input power. Right: each stage's forward current over its linear value against its linear forward current, from the stepped-tone transient (markers, circles for stage 1 and triangles for stage 2) and from the fitted tanh law (lines).
+
+| Figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+@@MODEL_TABLE@@
+
+From the model bench in the `signoff run` of CI. The model's input P1dB misses the stretch row at fast_cold, where the highest gain drives stage 2 into compression first. Each stage's saturation current is fitted between 100 ohm differential loads, not its own, and only the forward current compresses in the model. One stepped-tone transient of the whole amplifier at tt, run by hand outside the bench, compressed at -21.9 dBm, where the model gives -22.8 dBm.
+
+## Test mode
+
+![one wafer-test reading at tt](plots/testmode.png)
+
+From `make plots` (the testmode bench at tt, `signoff sim`, extracted stages). The bench follows the test program of doc/test_mode.md: run and rst_n rise, the first tclk pulse steps to DET, the buffer comes up from OFF, the -30 dBm tone is on for 24 ns, and three more pulses step REF, SENSE1 and SENSE2. tclk, rst_n and run are driven through 1 kohm with 5 ns edges, and towlna_seq runs in Icarus through d_cosim.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+@@TESTMODE_TABLE@@
+
+From the testmode bench in the `signoff run` of CI, extracted stages. The detector step is test_out in DET over the last 2 ns of the tone window minus test_out just before the tone. At tt and fast_cold the detector output passes the 0.40 V top of the test_out range, so test_out is still moving at the end of the window (the drift is the last 2 ns against the 2 ns before). At slow_hot, where the step is least, it has settled to about 1 mV.
+
+## Sequencer
+
+towlna_seq (rtl/towlna_seq.sv) holds the select code (test_en, test_sel1, test_sel0) in three flops with asynchronous clear. The states and codes are in doc/test_mode.md.
+
+| Port | Direction | Description |
+|---|---|---|
+| tclk | input | tester clock, each rising edge steps one state while run is high |
+| rst_n | input | asynchronous clear to OFF, active low |
+| run | input | low clears to OFF and gates every output |
+| test_en, test_sel1, test_sel0 | output | select code of the test mux, 0 while run is low |
+
+| Figure | Value | Run |
+|---|---|---|
+@@SEQ_TABLE@@
+
+The flow takes towlna_seq through the stock OpenROAD flow for ihp-sg13g2 with a 100 ns tclk, the slow and fast libraries, a 5% derate early and late, and a hold margin of 0.1 ns. Synthesis gives 15 cells, 3 of them flops, on a 120 um square die that the platform's power grid needs.
 
 ## Amplifier stages
 

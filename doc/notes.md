@@ -93,6 +93,20 @@ The failure sits at 140 to 250 GHz. There the pair's effective Cbc falls with fr
 
 So a squaring detector behind this amplifier reads outside 0.02 to 0.40 V at some locked corner, unless the gain spread shrinks below about 13 dB. The detector is left as it was, the test-mode row holds at every corner, and the finding stays open (det-range in signoff/pending).
 
+## Top and test-mode bench
+
+**A second transient with d_cosim fails.** Icarus under d_cosim starts only once in an ngspice process. After `reset` the second `tran` stops with "mismatched XSPICE/co-simulator input counts: 3/0", and without `reset` it hangs. The testmode bench therefore makes one transient that follows the test program, instead of the two runs of the plan.
+
+**ngspice keeps one maximum step for a whole run.** At 0.2 ps the 600 ns before the tone would take hours. The run has a 100 ps maximum step, and two capacitors outside the circuit, driven in quadrature at six times the carrier only while the tone is on, hold the step near 0.197 ps through truncation-error control. XSPICE lowers trtol to 1 for the whole circuit, which more than doubled the run time, so the deck sets xtrtol to 7, and it sets reltol to 1e-4 itself, since the pilot loses control at 5e-4 (design review T3).
+
+**The 16 ns tone window read an overshoot.** At slow_hot test_out stood 33.9 mV above its level without a tone after 16 ns, against 30.3 mV at the detector, and it rings with a period near 30 ns. The window is now 24 ns (design review T1).
+
+**Icarus counted in seconds.** Without a timescale the simulator ran in units of 1 s, and the d_cosim outputs stayed at 0. The wrapper rtl/towlna_seq_cosim.sv has `timescale 1ns/1ps and is compiled first, so towlna_seq takes it too.
+
+**An unknown band in the input bridge would double tclk edges.** An adc_bridge with in_low below in_high gives an unknown level between them, and a rising tclk then makes two edges at the flops (0 to x, x to 1). The bridge has one threshold at half the supply, behind the Schmitt trigger that already gives a clean edge.
+
+**Small slips.** A `.param` named `det` collided with the subcircuit det ("Undefined parameter"). The first source meant to stop the tone doubled it, because of its series orientation. A second `.noise` names its spectrum noise2, which the noise bench now writes.
+
 ## Model
 
 **One S-parameter run of all blocks at once did not finish.** A 22-port run of every block side by side was still going after 5 minutes, where a 4-port run takes 1.6 s. The model bench now runs each block on its own, each with the same bias feeds, so that every run biases the same circuit.
