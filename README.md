@@ -20,7 +20,7 @@ The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Ea
 
 ## Results
 
-Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the circuits as committed. The first figure of a cell simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The second figure, after the slash, simulates the stages from their schematics, without wire estimates. The networks and the neutralization are chosen on the extraction, so the schematic figures miss some rows (doc/notes.md). A cell with one figure was not repeated on the schematic. The testmode runs took about 25 minutes a corner, and the benches of the test path read blocks that are not drawn.
+Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the circuits as committed. The first figure of a cell simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The second figure, after the slash, simulates the stages from their schematics, without wire estimates. The networks and the neutralization are chosen on the extraction, so the schematic figures miss some rows (doc/notes.md). A cell with one figure was not repeated on the schematic. The rows of the testmode, model, sequencer and flow benches come from the `signoff run` of CI on commit 1187ab7, which also gave the first figure of every other row again, unchanged. The testmode runs took 31 to 34 minutes a corner there, four in parallel, and the benches of the test path read blocks that are not drawn. The model row compares the composed Verilog-A model with the transistors (extracted stages), and the input P1dB is the model's, a stretch row that is missed at fast_cold.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -34,10 +34,18 @@ Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, 
 | stage 1 and stage 2 current (mA) | | 3.03, 5.03 | 2.96, 4.90 | 2.98, 4.93 | 3.07, 5.10 | tran |
 | stage current error against 3.0 and 5.0 mA (%) | | +0.9, +0.6 | -1.3, -2.0 | -0.5, -1.4 | +2.2, +2.0 | tran |
 | least tail Vds (mV) | | 306 | 206 | 151 | 418 | tran |
-| buffered detector step, -30 dBm (mV) | at least 10 | 213.9 | 27.8 | 99.5 | 721.0 | testmode |
-| stage 1 and stage 2 sense minus REF (mV) | | 27.5, 27.4 | 28.2, 28.0 | 28.9, 28.5 | 26.5, 26.3 | testmode |
-| buffer error (mV) | | 0.50 | 0.67 | 0.27 | 0.50 | testmode |
+| buffered detector step, -30 dBm, 24 ns of tone (mV) | at least 10 | 232.9 | 28.2 | 99.0 | 509.9 | testmode |
+| the same at the detector output (mV) | | 210.9 | 27.7 | 97.7 | 966.0 | testmode |
+| drift of test_out over the last 2 ns of tone (mV) | | -33.8 | -1.2 | -6.4 | +41.7 | testmode |
+| stage 1 and stage 2 sense minus REF (mV) | | 27.5, 27.3 | 28.2, 27.9 | 28.8, 28.4 | 26.4, 26.3 | testmode |
+| buffer error (mV) | | 0.46 | 0.63 | 0.19 | 0.48 | testmode |
+| select codes that did not arrive, of five states | | 0 | 0 | 0 | 0 | testmode |
 | supply power, normal operation (mW) | at most 24 at tt | 10.38 | | | | power |
+| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0083 | 0.0074 | 0.0077 | 0.0098 | model |
+| input P1dB of the model (dBm) | stretch, at least -25 | -22.76 | -17.44 | -19.78 | -28.88 | model |
+| sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | sequencer |
+| flow slack at the slow and fast library corners, 5% derate (ns) | at least 0 | 0.372, 0.125 | | | | flow |
+| routing violations after detailed routing | 0 | 0 | | | | flow |
 | buffer phase margin (deg) | at least 45 | 63.7 | 67.7 | 68.3 | 59.4 | buffer |
 | sense at zero, half and full current, stage 1 (mV) | -3 to 3, 10 to 15, 20 to 30 | 0.35, 12.76, 25.17 | 0.36, 13.44, 26.51 | 0.36, 13.61, 26.84 | 0.33, 12.03, 23.73 | sense |
 | the same, stage 2 (mV) | the same | 0.21, 12.62, 25.04 | 0.22, 13.30, 26.37 | 0.22, 13.47, 26.71 | 0.20, 11.90, 23.60 | sense |

@@ -4,9 +4,33 @@ towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a s
 
 ## Figures of the specification
 
-@@SPEC_TABLE@@
+| Row of the specification | Limit | tt | slow_hot | slow_cold | fast_cold | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| differential gain Sdd21 at 122.5 GHz (dB) | at least 10 | 19.32 | 11.83 | 15.46 | 26.62 | extracted | sparam |
+| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -19.76 | -21.59 | -21.75 | -15.26 | extracted | sparam |
+| NF at 122.5 GHz, .noise estimate (dB) | at most 9 | 6.02 | 7.88 | 6.54 | 4.92 | extracted | noise |
+| NF at typical (dB) | stretch, at most 7 | 6.02 | | | | extracted | noise |
+| least mu, 1 to 300 GHz, both modes, amplifier and each stage in place | above 1 | 1.0204 | 1.0185 | 1.0187 | 1.0227 | extracted | stability |
+| least mu over 20 fixed-seed mismatch samples at 1.08 V, ss, 70 C | above 1 | | 1.0182 | | | extracted | stability |
+| least mu of lna_stage1 alone, 1 to 300 GHz, both modes | above 1 | 1.0924 | 1.0934 | 1.0934 | 1.0733 | extracted | stage1 (towlna_core) |
+| least mu of lna_stage2 alone, the same | above 1 | 1.0851 | 1.0851 | 1.0851 | 1.0851 | extracted | stage2 (towlna_core) |
+| buffered detector step, -30 dBm against no tone (mV) | at least 10 | 232.9 | 28.2 | 99.0 | 509.9 | extracted | testmode |
+| supply power in normal operation (mW) | at most 24 at tt | 10.38 | | | | extracted | power |
+| tone gain in transient, -40 dBm (dB) | at least 10 | 19.28 | 11.80 | 15.42 | 26.54 | extracted | tran |
+| buffer phase margin with the pin load (deg) | at least 45 | 63.7 | 67.7 | 68.3 | 59.4 | schematic (testbuf) | buffer |
+| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0083 | 0.0074 | 0.0077 | 0.0098 | model against extracted | model |
+| input P1dB (dBm) | stretch, at least -25 | -22.76 | -17.44 | -19.78 | -28.88 | model | model |
+| sequencer testbench failures | 0 | 0 | | | | RTL, Icarus | sequencer |
+| sequencer outputs unknown after reset | 0 | 0 | | | | RTL, Icarus | sequencer |
+| worst setup or hold slack, slow library, 5% derate (ns) | at least 0 | 0.372 | | | | routed netlist, OpenROAD | flow |
+| worst setup or hold slack, fast library, 5% derate (ns) | at least 0 | 0.125 | | | | routed netlist, OpenROAD | flow |
+| violations after detailed routing | 0 | 0 | | | | routed layout, OpenROAD | flow |
+| DRC errors of lna_stage1 and lna_stage2 | 0 | 0, 0 | | | | layout, KLayout | towlna_core drc |
+| LVS of lna_stage1 and lna_stage2 | match | match | | | | layout, Netgen | towlna_core lvs |
 
-All figures in this table come from the `signoff run` of CI on commit @@COMMIT@@ (`bash .ci/run` on a fresh clone). Each figure is the one `signoff run` judged, at each locked corner. A stretch row gates nothing.
+"Extracted" means both amplifier stages from their extraction and every other block from its schematic. The stage rows and the layout rows come from the `signoff run` of signoff/towlna_core.toml in the same CI run. The buffer row reads testbuf alone, which is not drawn.
+
+All figures in this table come from the `signoff run` of CI on commit 1187ab7 (`bash .ci/run` on a fresh clone). Each figure is the one `signoff run` judged, at each locked corner. A stretch row gates nothing.
 
 ## Gain and match
 
@@ -30,7 +54,11 @@ From `make plots-model` (the model bench at each corner, `signoff sim`, extracte
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-@@MODEL_TABLE@@
+| Sdd21 at 122.5 GHz, model / transistors (dB) | 19.308 / 19.316 | 11.826 / 11.834 | 15.448 / 15.455 | 26.607 / 26.617 |
+| Sdd11 at 122.5 GHz, model / transistors (dB) | -21.29 / -21.29 | -23.53 / -23.53 | -24.30 / -24.28 | -15.37 / -15.37 |
+| NF at 122.5 GHz, model / transistors (dB) | 6.024 / 6.023 | 7.886 / 7.884 | 6.542 / 6.540 | 4.924 / 4.922 |
+| input P1dB, model (dBm) | -22.76 | -17.44 | -19.78 | -28.88 |
+| saturation current, stage 1 / stage 2 (mA) | 2.25 / 3.91 | 2.29 / 3.99 | 2.36 / 4.14 | 2.21 / 3.79 |
 
 From the model bench in the `signoff run` of CI. The model's input P1dB misses the stretch row at fast_cold, where the highest gain drives stage 2 into compression first. Each stage's saturation current is fitted between 100 ohm differential loads, not its own, and only the forward current compresses in the model. One stepped-tone transient of the whole amplifier at tt, run by hand outside the bench, compressed at -21.9 dBm, where the model gives -22.8 dBm.
 
@@ -38,11 +66,20 @@ From the model bench in the `signoff run` of CI. The model's input P1dB misses t
 
 ![one wafer-test reading at tt](plots/testmode.png)
 
-From `make plots` (the testmode bench at tt, `signoff sim`, extracted stages). The bench follows the test program of doc/test_mode.md: run and rst_n rise, the first tclk pulse steps to DET, the buffer comes up from OFF, the -30 dBm tone is on for 24 ns, and three more pulses step REF, SENSE1 and SENSE2. tclk, rst_n and run are driven through 1 kohm with 5 ns edges, and towlna_seq runs in Icarus through d_cosim.
+The testmode bench at tt, extracted stages. The bench follows the test program of doc/test_mode.md: run and rst_n rise, the first tclk pulse steps to DET, the buffer comes up from OFF, the -30 dBm tone is on for 24 ns, and three more pulses step REF, SENSE1 and SENSE2. tclk, rst_n and run are driven through 1 kohm with 5 ns edges, and towlna_seq runs in Icarus through d_cosim. The picture is drawn by `towlna.design.plots` from the testmode run at tt of the CI run below. When test_sel1 and test_sel0 switch at the edge into REF, test_en dips by 75 mV and overshoots by 32 mV for a few ns through the coupling in the mux decoder, far from its switching threshold.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-@@TESTMODE_TABLE@@
+| test_out in OFF (mV) | 0.001 | 0.004 | 0.000 | 0.002 |
+| DET without a tone (mV) | 216.4 | 228.3 | 229.3 | 202.6 |
+| REF (mV) | 208.4 | 229.3 | 224.2 | 188.6 |
+| SENSE1 and SENSE2 minus REF (mV) | 27.5, 27.3 | 28.2, 27.9 | 28.8, 28.4 | 26.4, 26.3 |
+| buffered detector step, -30 dBm (mV) | 232.9 | 28.2 | 99.0 | 509.9 |
+| the same at the detector output (mV) | 210.9 | 27.7 | 97.7 | 966.0 |
+| drift over the last 2 ns of tone (mV) | -33.8 | -1.2 | -6.4 | +41.7 |
+| buffer error, DET and REF (mV) | 0.46 | 0.63 | 0.19 | 0.48 |
+| select codes that did not arrive | 0 | 0 | 0 | 0 |
+| longest step in the tone window (ps) | 0.1966 | 0.1966 | 0.1966 | 0.1966 |
 
 From the testmode bench in the `signoff run` of CI, extracted stages. The detector step is test_out in DET over the last 2 ns of the tone window minus test_out just before the tone. At tt and fast_cold the detector output passes the 0.40 V top of the test_out range, so test_out is still moving at the end of the window (the drift is the last 2 ns against the 2 ns before). At slow_hot, where the step is least, it has settled to about 1 mV.
 
@@ -59,7 +96,11 @@ towlna_seq (rtl/towlna_seq.sv) holds the select code (test_en, test_sel1, test_s
 
 | Figure | Value | Run |
 |---|---|---|
-@@SEQ_TABLE@@
+| testbench failures, 139 checks | 0 | sequencer bench, Icarus |
+| outputs unknown after reset | 0 | sequencer bench, Icarus |
+| worst setup slack, slow and fast (ns) | 58.66, 59.33 | flow bench, OpenROAD |
+| worst hold slack, slow and fast (ns) | 0.372, 0.125 | flow bench, OpenROAD |
+| violations after detailed routing | 0 | flow bench, OpenROAD |
 
 The flow takes towlna_seq through the stock OpenROAD flow for ihp-sg13g2 with a 100 ns tclk, the slow and fast libraries, a 5% derate early and late, and a hold margin of 0.1 ns. Synthesis gives 15 cells, 3 of them flops, on a 120 um square die that the platform's power grid needs.
 
