@@ -66,7 +66,7 @@ From the model bench in the `signoff run` of CI. The model's input P1dB misses t
 
 ![one wafer-test reading at tt](plots/testmode.png)
 
-The testmode bench at tt, extracted stages. The bench follows the test program of doc/test_mode.md: run and rst_n rise, the first tclk pulse steps to DET, the buffer comes up from OFF, the -30 dBm tone is on for 24 ns, and three more pulses step REF, SENSE1 and SENSE2. tclk, rst_n and run are driven through 1 kohm with 5 ns edges, and towlna_seq runs in Icarus through d_cosim. The picture is drawn by `towlna.design.plots` from the testmode run at tt of the CI run below. When test_sel1 and test_sel0 switch at the edge into REF, test_en dips by 75 mV and overshoots by 32 mV for a few ns through the coupling in the mux decoder, far from its switching threshold.
+The testmode bench at tt, extracted stages. The bench follows the test program of doc/test_mode.md: run and rst_n rise, the first tclk pulse steps to DET, the buffer comes up from OFF, the -30 dBm tone is on for 24 ns, and three more pulses step REF, SENSE1 and SENSE2. tclk, rst_n and run are driven through 1 kohm with 5 ns edges, and towlna_seq runs in Icarus through d_cosim. The picture is drawn by `towlna.design.plots` from the testmode run at tt of the CI run below. When test_sel1 and test_sel0 switch at the edge into REF, test_en dips by 75 mV and overshoots by 32 mV for a few ns, far from its switching threshold (read from the waveform; the coupling path was not traced).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
