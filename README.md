@@ -126,4 +126,4 @@ The project needs ngspice 45 (with its d_cosim code model and the Icarus bridge 
 | `make gainplane` | the gain-plane embedding of both pairs on their extraction (build/extracted, from `signoff extract signoff/towlna_core.toml lna_stage1 lna_stage2`), with doc/plots/gainplane.png |
 | `make crossed` | each block's shortest bench at the crossings of design/crossed.toml, with the table in build/crossed/table.md |
 
-The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone took 27 and 31 minutes on 8 cores in two runs, most of it in the four testmode runs (about 25 minutes each, in parallel); the layout, its DRC, LVS and extraction take under a minute.
+The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone took 41 and 48 minutes on 8 cores in two runs, over the 30 minutes we aim at. Most of it is the four testmode runs (31 to 42 minutes each, in parallel), whose 24 ns tone window at 0.2 ps steps cannot be shorter (doc/design_review.rst, T1 and T2). The layout, its DRC, LVS and extraction take under a minute, the flow about a minute, and the model bench about 2 minutes a corner.

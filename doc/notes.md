@@ -85,7 +85,7 @@ The failure sits at 140 to 250 GHz. There the pair's effective Cbc falls with fr
 
 **The detector leaves the test_out range at typical gain.** With 20.8 dB of gain at tt, a -30 dBm tone gives about 140 mV peak at the detector, whose output then moves from 0.22 V to 0.48 V, above the 0.40 V top of the test_out range (testmode bench, tt). At fast_cold the detector runs to 1.2 V and test_out to 0.93 V. The step still meets the specification's 10 mV by far, and the buffer follows within 6 mV there. A smaller detector load resistor would keep it in range at fast_cold too. This is not changed yet.
 
-**The detector cannot keep both ends of the test_out range over the corners.** The square-law detector turns the amplifier's 14.8 dB of gain spread over the locked corners (11.83 dB at slow_hot to 26.62 dB at fast_cold) into a 26-fold spread of its step (27.8 mV to 721 mV in the CI run of the testmode bench, extracted stages). With its idle output near 0.22 V the step has 0.18 V of room under the 0.40 V top, so even an idle output pulled down to 0.05 V leaves room for a 22-fold spread with the 15 mV we want at slow_hot. Three tries, each on a deck of the detector alone (its schematic, driven with the tone amplitude that the extracted amplifier gives at each corner, 27.5 mV a side at slow_hot and 151 mV at fast_cold, 12 ns at 40 points a period, run at those two corners with `signoff sim`; the deck is not committed). It reproduces the whole-circuit step at slow_hot (27.2 mV against 27.8 mV).
+**The detector cannot keep both ends of the test_out range over the corners.** The square-law detector turns the amplifier's 14.8 dB of gain spread over the locked corners (11.83 dB at slow_hot to 26.62 dB at fast_cold) into a 26-fold spread of its step (27.8 mV to 721 mV at test_out in the CI run of the earlier testmode deck, extracted stages). At the detector output itself the step runs from 27.7 mV to 966 mV (det_raw_delta_mv in the CI run of the present deck), a 35-fold spread. With its idle output near 0.22 V the step has 0.18 V of room under the 0.40 V top, so even an idle output pulled down to 0.05 V leaves room for a 22-fold spread with the 15 mV we want at slow_hot. Three tries, each on a deck of the detector alone (its schematic, driven with the tone amplitude that the extracted amplifier gives at each corner, 27.5 mV a side at slow_hot and 151 mV at fast_cold, 12 ns at 40 points a period, run at those two corners with `signoff sim`; the deck is not committed). It reproduces the whole-circuit step at slow_hot (27.2 mV against 27.8 mV).
 
 1. A smaller load resistor scales the step and the idle level together, so the spread stays 26-fold. By the arithmetic above it cannot fit.
 2. A 520 ohm resistor from the pair's common emitter to ground, with matching resistors under the replica and the reference device, was meant to compress the rectified current at large drive. It cut the step to 13.7 mV at slow_hot and 408 mV at fast_cold, a 30-fold spread.
