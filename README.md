@@ -59,7 +59,7 @@ The drawn stages are also judged alone in `signoff/towlna_core.toml`, each betwe
 | lna_stage1 least mu, 1 to 300 GHz, both modes | above 1 | 1.0924 / 1.0693 | 1.0934 / 1.0887 | 1.0934 / 1.0864 | 1.0733 / 0.9969 | stage1 |
 | lna_stage2 the same | above 1 | 1.0851 / 1.0851 | 1.0851 / 1.0851 | 1.0851 / 1.0851 | 1.0851 / 1.0757 | stage2 |
 
-The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.30 to 0.86 mV, `signoff run`), and the bias rows are the project's own rows. The bias rows show that each tail loop starts from a supply ramp and settles without ringing, where a loop near 45 degrees of phase margin swings about 20% past its settled value. The sense and buffer benches simulate blocks that are not drawn. Three findings that no locked row sees stay open (signoff/pending), each after three recorded tries: the crossed process case cap wcs with hbt bcs holds only with the pair's Cbc as drawn, the back-off rule holds to 13 pH of series inductance in each Cn branch and Ce part but not to 26 pH, and at -30 dBm the detector output passes the 0.40 V top of the test_out range at tt (0.43 V) and fast_cold (0.92 V). doc/notes.md gives each with its figures and tries. A fourth open item concerns the sign-off command itself: its report calls every row of signoff/towlna.toml met "on the schematic", although both stages are simulated from their extraction there, which the pairs of figures in the table above show. The curves of gain, match and noise against frequency, the model against the transistors and a whole test-mode reading are in doc/datasheet.md.
+The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.30 to 0.86 mV, `signoff run`), and the bias rows are the project's own rows. The bias rows show that each tail loop starts from a supply ramp and settles without ringing, where a loop near 45 degrees of phase margin swings about 20% past its settled value. The sense and buffer benches simulate blocks that are not drawn. Three findings that no locked row sees stay open (signoff/pending), each after three recorded tries: the crossed process case cap wcs with hbt bcs holds only with the pair's Cbc as drawn, the back-off rule holds to 13 pH of series inductance in each Cn branch and Ce part but not to 26 pH, and at -30 dBm the detector output passes the 0.40 V top of the test_out range at tt (0.43 V) and fast_cold (1.17 V). doc/notes.md gives each with its figures and tries. A fourth open item concerns the sign-off command itself: its report calls every row of signoff/towlna.toml met "on the schematic", although both stages are simulated from their extraction there, which the pairs of figures in the table above show. The curves of gain, match and noise against frequency, the model against the transistors and a whole test-mode reading are in doc/datasheet.md.
 
 ## Crossed corners
 
