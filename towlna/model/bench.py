@@ -94,8 +94,7 @@ def stage_noise(folder, blocks):
 def stage_saturation(folder, blocks, curves=None):
     plot = read_plot(folder / "compression.raw")
     time = plot.get("time").real
-    period = 1 / CARRIER
-    ends = [(step + 1) * decks.STEP_CYCLES * period for step in range(len(decks.STEP_DBM))]
+    ends = decks.step_ends(len(decks.STEP_DBM), decks.STEP_CYCLES)
     cycles = decks.STEP_CYCLES // 2
 
     def phasors(plus, minus):
@@ -120,8 +119,7 @@ def model_compression(folder):
     plot = read_plot(folder / "model_compression.raw")
     time = plot.get("time").real
     output = (plot.get("v(rfout_p)") - plot.get("v(rfout_n)")).real
-    period = 1 / CARRIER
-    ends = [(step + 1) * decks.MODEL_STEP_CYCLES * period for step in range(len(decks.MODEL_STEP_DBM))]
+    ends = decks.step_ends(len(decks.MODEL_STEP_DBM), decks.MODEL_STEP_CYCLES)
     amplitude = np.abs(step_phasors(time, output, CARRIER, ends, decks.MODEL_STEP_CYCLES // 2))
     pin = np.array(decks.MODEL_STEP_DBM, dtype=float)
     pout = w_to_dbm(load_power_w(amplitude, DIFFERENTIAL_Z0))

@@ -24,16 +24,33 @@ BLOCK_NODES = {
 _GROUNDED = {"mi_rp", "mi_rn", "mo_rp", "mo_rn", "det_p", "det_n"}
 
 
+_SUPPLY = """
+* supply and reference
+Vdd vdd 0 {vdd}
+Vref refsup 0 {vdd}
+Iref refsup iref 100u
+"""
+
+
+def _sp_control(raw, count):
+    """One S-parameter point at the carrier over count ports, written to raw."""
+    vectors = " ".join(f"s_{i}_{j}" for i in range(1, count + 1) for j in range(1, count + 1))
+    return f"""
+.control
+set num_threads=1
+set filetype=binary
+sp lin 1 {CARRIER:g} {CARRIER:g}
+write {raw} frequency {vectors}
+.endc
+.end
+"""
+
+
 def _preamble(title, header, netlist):
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
-
-* supply and reference
-Vdd vdd 0 {{vdd}}
-Vref refsup 0 {{vdd}}
-Iref refsup iref 100u
-Vss vss 0 0
+{_SUPPLY}Vss vss 0 0
 xbias iref ib1 ib2 ibdet ibbuf ibmux vdd vss lna_bias
 """
 
@@ -107,17 +124,7 @@ def block_deck(cell, header, netlist):
                 deck += _port(count, node, coupled)
             else:
                 deck += _termination(node, node, coupled)
-    vectors = " ".join(f"s_{i}_{j}" for i in range(1, count + 1) for j in range(1, count + 1))
-    deck += f"""
-.control
-set num_threads=1
-set filetype=binary
-sp lin 1 {CARRIER:g} {CARRIER:g}
-write {cell}.raw frequency {vectors}
-.endc
-.end
-"""
-    return deck
+    return deck + _sp_control(f"{cell}.raw", count)
 
 
 STAGES = {"lna_stage1": "s1", "lna_stage2": "s2"}
@@ -167,6 +174,12 @@ STEP_DBM = (-30, -20, -15, -11, -8, -5, -2, 1)
 STEP_CYCLES = 32
 
 
+def step_ends(count, cycles):
+    """End times of the steps of a stepped tone, each cycles carrier periods long."""
+    period = 1 / CARRIER
+    return [(step + 1) * cycles * period for step in range(count)]
+
+
 def step_emf(power_dbm):
     """Peak differential EMF of a 100 ohm source that makes power_dbm available."""
     return (8 * 100 * 1e-3 * 10 ** (power_dbm / 10)) ** 0.5
@@ -203,12 +216,7 @@ def _amplifier(title, header, netlist, top):
 .include "{header}"
 .include "{netlist}"
 .include "{top}"
-
-* supply and reference
-Vdd vdd 0 {{vdd}}
-Vref refsup 0 {{vdd}}
-Iref refsup iref 100u
-
+{_SUPPLY}
 * test controls held in normal operation, test pin load
 Vlow low 0 0
 Rten low test_en 1k
@@ -228,15 +236,7 @@ V1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
 V3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
 V4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
-
-.control
-set num_threads=1
-set filetype=binary
-sp lin 1 {CARRIER:g} {CARRIER:g}
-write {raw} frequency {" ".join(f"s_{i}_{j}" for i in range(1, 5) for j in range(1, 5))}
-.endc
-.end
-"""
+""" + _sp_control(raw, 4)
 
 
 def amplifier_deck(header, netlist, top):
