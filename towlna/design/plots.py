@@ -6,7 +6,6 @@ Run by `make plots`, which first runs the benches and gathers their raw files in
 import json
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -15,12 +14,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from towlna.design import kit
 from towlna.network import mixed_mode
 from towlna.noise import noise_figure_from_plot
 from towlna.spice import SpiceOutputError, port_matrix, read_raw
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
-LIMITS = Path("signoff/towlna.limits.toml")
 TESTMODE_DECK = Path("benches/testmode.sp")
 PLOTS = Path("doc/plots")
 DIFFERENTIAL_SOURCE = 100.0
@@ -28,12 +27,6 @@ CARRIER_GHZ = 122.5
 
 # state of the sequencer from (test_en, test_sel1, test_sel0)
 STATES = {0: "OFF", 4: "DET", 7: "REF", 5: "SENSE1", 6: "SENSE2"}
-
-
-def corner_temperatures(path=LIMITS):
-    with open(path, "rb") as handle:
-        corners = tomllib.load(handle)["corner"]
-    return {corner["name"]: float(corner["temp"]) + 273.15 for corner in corners}
 
 
 def deck_seconds(path, name):
@@ -76,7 +69,7 @@ def sparam_plot(folder):
 
 
 def noise_plot(folder):
-    temperatures = corner_temperatures()
+    temperatures = {name: corner["temp"] + 273.15 for name, corner in kit.corners().items()}
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=80)
     for corner in CORNERS:
         plot = read_raw(Path(folder) / f"noise_{corner}.raw")[0]
@@ -140,9 +133,11 @@ def testmode_plot(folder, deck=TESTMODE_DECK):
 def model_plot(records):
     """Model against transistors at each corner, from the model bench's model.json files."""
     figure, (gain_axis, compression_axis, stage_axis) = plt.subplots(1, 3, figsize=(10, 3.2), dpi=80)
+    corners = []
     for index, path in enumerate(records):
         record = json.loads(Path(path).read_text())
         corner = record["corner"]
+        corners.append(corner)
         gain = record["gain_db"]
         gain_axis.plot([index - 0.1], [gain["transistors"]], "o", color="C0",
                        label="transistors" if index == 0 else None)
@@ -161,8 +156,7 @@ def model_plot(records):
                             markersize=3, linestyle="none")
             stage_axis.plot(drive, 20 * np.log10(stage_curve["model"]), color=color, linewidth=0.8,
                             label=corner if stage == "lna_stage1" else None)
-    gain_axis.set_xticks(range(len(records)),
-                         [json.loads(Path(path).read_text())["corner"] for path in records], fontsize=8)
+    gain_axis.set_xticks(range(len(records)), corners, fontsize=8)
     gain_axis.set(ylabel=f"Sdd21 at {CARRIER_GHZ} GHz (dB)", title="gain, model and transistors")
     compression_axis.set(xlabel="input power (dBm)", ylabel="gain (dB)", title="model compression")
     stage_axis.set(xscale="log", xlabel="linear forward current (mA)", ylabel="compression (dB)",
