@@ -10,9 +10,10 @@ XQN2 cn bn en vss npn13G2 Nx=1
 
 * neutralization, cross-coupled, 3.39 fF against a pair Cbc of 3.53 fF at 122.5 GHz
 * Picked with Ce below on the extracted pair (make gainplane), whose own base-collector coupling
-* adds to it.
-XCNP bp cn cap_cmim w=1.45u l=1.45u
-XCNN bn cp cap_cmim w=1.45u l=1.45u
+* adds to it. One part a side, each drawn at one P and N pair from the base of one device to the
+* collector of the other.
+XCNP1 bp cn cap_cmim w=1.45u l=1.45u
+XCNN1 bn cp cap_cmim w=1.45u l=1.45u
 
 * emitter embedding, 22 fF in two parts (make gainplane)
 * Each part sits between one adjacent pair of P and N emitters, because series inductance

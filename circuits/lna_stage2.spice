@@ -10,12 +10,15 @@ XQN1 cn bn en vss npn13G2 Nx=1
 XQN2 cn bn en vss npn13G2 Nx=1
 XQN3 cn bn en vss npn13G2 Nx=1
 
-* neutralization, cross-coupled, 4.61 fF against a pair Cbc of 5.25 fF at 122.5 GHz
-* Picked with Ce below on the extracted pair (make gainplane), whose own base-collector coupling
-* adds to it, so that the locked corners hold with Cbc 15% off and the crossed corners with Cbc
-* as drawn. The weak emitter degeneration brings back most of the gain of a larger Cn.
-XCNP bp cn cap_cmim w=1.7u l=1.7u
-XCNN bn cp cap_cmim w=1.7u l=1.7u
+* neutralization, cross-coupled, two parts of 2.31 fF a side (4.63 fF) against a pair Cbc of
+* 5.25 fF at 122.5 GHz
+* A single 4.61 fF a side was picked with Ce below on the extracted pair (make gainplane), whose
+* own base-collector coupling adds to it. Each part is drawn at one of the outer P and N pairs,
+* from the base of one device to the collector of the other.
+XCNP1 bp cn cap_cmim w=1.19u l=1.19u
+XCNP2 bp cn cap_cmim w=1.19u l=1.19u
+XCNN1 bn cp cap_cmim w=1.19u l=1.19u
+XCNN2 bn cp cap_cmim w=1.19u l=1.19u
 
 * emitter embedding, 176 fF in three parts (make gainplane)
 * Each part sits between one adjacent pair of P and N emitters. With 13 pH in series with one

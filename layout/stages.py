@@ -1,31 +1,38 @@
 """Layout of the drawn stages, lna_stage1 and lna_stage2, with gdstk and the kit's own devices."""
 
 import json
-import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 try:
     import gdstk
+    from towlna import inductance
 except ImportError:
     # KLayout's Python runs only the --devices and --picture steps
-    gdstk = None
+    gdstk = inductance = None
 
-# Capacitor sides in um, as in the schematic, with Ce split in equal parts, one on each adjacent P
-# and N pair. From stack centre to plate edge, a stage 1 part lies between its stacks and reaches
-# the P one over 1.64 um of TopMetal1 (2.07 um wide) and the N one over 0.98 um of Metal5 (1 um
-# wide). A stage 2 part lies over its N stack and reaches the P one over 1.35 um of TopMetal1
-# (3.72 um wide). The two Cn sit over the inner base bus, mirrored about the pair's axis, and in
-# stage 1 beyond the row's ends. Centre to centre, each top plate reaches its stack on the base
-# bus over 2.5 to 2.7 um of TopMetal1 (1.64 um wide), and each bottom plate the opposite collector
-# bus over 8.4 to 8.6 um of Metal5 (1.2 um wide). The buses cross over within 2.8 um of the axis,
-# one with a 2.6 um jog on Metal2 and the other with 4.8 um and 2.6 um on Metal3.
+# Capacitor part sides in um, as in the schematic. Ce is split in equal parts, one on each
+# adjacent P and N pair. Cn is split in parts that each join the base of one device to the
+# collector of its neighbour in the same pair, below the row, so that no Cn branch runs on a bus.
 CAPS = {
     "lna_stage1": {"cn": 1.45, "ce": 2.65, "ce_parts": 2},
-    "lna_stage2": {"cn": 1.7, "ce": 6.2, "ce_parts": 3},
+    "lna_stage2": {"cn": 1.19, "ce": 6.2, "ce_parts": 3},
 }
+
+# Cn parts: name, slot of the base, slot of the collector, and the route of the bottom plate
+# ("over" on a Metal5 tongue next to the row, "under" on Metal2 beneath the other part of the
+# pair). Stage 1 has one part a side, one at each pair, both drawn alike. Stage 2 has two parts
+# a side at its outer pairs, the second pair drawn as the mirror of the first.
+CN_PARTS = {
+    "lna_stage1": [("cnp1", 0, 1, "over"), ("cnn1", 2, 3, "over")],
+    "lna_stage2": [("cnp1", 0, 1, "over"), ("cnn1", 1, 0, "under"),
+                   ("cnn2", 5, 4, "over"), ("cnp2", 4, 5, "under")],
+}
+LEAST_MIM_SIDE = 1.14
+BUDGET = Path(__file__).resolve().parent.parent / "design" / "branch_budget.toml"
 
 # Every other size is the schematic's
 STAGES = {
@@ -46,6 +53,7 @@ ACTIV, POLY, CONT, PSD, POLY_RES = (1, 0), (5, 0), (6, 0), (14, 0), (128, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
 M1, M2, M3, M4, M5, TM1 = METALS
+METAL_NAMES = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 PIN, TEXT = 2, 25
 GRID = 0.005
 
@@ -59,6 +67,16 @@ COLLECTOR_BUS = {"inner": (4.0, 4.8), "outer": (5.8, 6.6)}
 EMITTER_LINE = {"P": (-0.75, 0.75), "N": (2.0, 3.0)}
 EMITTER_STUB_TOP = 3.0
 CROSSING = 2.8
+
+# Cn parts below the row, y in um. Their TopMetal1 keeps 1.64 um (TM1.b) below the Ce straps,
+# which reach down to -0.82. Metal2 to Metal4 keep clear of the P emitter line down to -1.0,
+# and a collector is tapped on Metal1 between the two emitter lines.
+CN_Y = -3.3
+CN_STACK = (-3.75, -2.65)
+CN_TONGUE = (-1.875, -1.0)
+COLLECTOR_TAP = (1.0, 1.75)
+BASE_TERMINAL = -1.26
+N_EMITTER_TERMINAL = 0.77
 BUSES = (("base", BASE_BUS, 1), ("collector", COLLECTOR_BUS, -1))
 PORTS = {"base": {"P": "bp", "N": "bn"}, "collector": {"P": "cp", "N": "cn"}}
 
@@ -152,11 +170,11 @@ class Drawing:
             space = array_space
             nx, ny = count(width), count(height)
         pitch = size + space
-        left = (x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2
-        bottom = (y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2
+        left = snap((x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2)
+        bottom = snap((y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2)
         for i in range(nx):
             for j in range(ny):
-                x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+                x, y = left + i * pitch, bottom + j * pitch
                 self.box(layer, x, y, x + size, y + size)
 
     def via(self, lower, x0, y0, x1, y1):
@@ -273,19 +291,53 @@ def draw_buses(d, row_end, inner_end):
         d.label(M3, PORTS[kind][on_metal3], -0.4, outer[0], 0.4, outer[1])
 
 
-def plate_distance(x, y, box):
-    """From a stack centre to the nearest point of a plate, zero when the stack is under it."""
-    return math.hypot(max(0.0, box[0] - x, x - box[2]), max(0.0, box[1] - y, y - box[3]))
+class Branch:
+    """The metal from each plate of one capacitor part to the nearest device it serves."""
+
+    def __init__(self, name, kind, nets, side):
+        self.name, self.kind, self.nets, self.side = name, kind, nets, side
+        self.runs, self.stacks = [], []
+
+    def run(self, level, length, width):
+        if length > 1e-6:
+            self.runs.append((level, length, width))
+
+    def stack(self, low, high, width):
+        self.stacks.append((low, high, width))
+
+    def record(self, metals):
+        runs = []
+        for level, length, width in self.runs:
+            thickness = inductance.conductor(metals, METAL_NAMES[level])[1]
+            runs.append({"layer": METAL_NAMES[level], "length_um": round(length, 3),
+                         "width_um": round(width, 3), "thickness_um": thickness,
+                         "inductance_ph": round(inductance.bar_inductance(length, width, thickness), 3)})
+        stacks = []
+        for low, high, width in self.stacks:
+            height = inductance.stack_height(metals, METAL_NAMES[low], METAL_NAMES[high])
+            stacks.append({"from": METAL_NAMES[low], "to": METAL_NAMES[high], "height_um": round(height, 3),
+                           "width_um": round(width, 3),
+                           "inductance_ph": round(inductance.bar_inductance(height, width, width), 3)})
+        total = sum(item["inductance_ph"] for item in runs + stacks)
+        return {"name": self.name, "kind": self.kind, "nets": list(self.nets), "side_um": self.side,
+                "runs": runs, "stacks": stacks,
+                "length_um": round(sum(item["length_um"] for item in runs), 3),
+                "inductance_ph": round(total, 3)}
 
 
-def draw_emitter_caps(d, device, side, parts, xs, order, lengths):
-    """One Ce part on each adjacent P and N pair, its top plate on the P emitter and its bottom
-    plate on the N one."""
+def emitter_pairs(xs, order):
     pairs = []
     for k in range(0, len(order), 2):
         if sorted(order[k:k + 2]) != ["N", "P"]:
             raise ValueError(f"slots {k} and {k + 1} are not a P and N pair")
         pairs.append((xs[k], xs[k + 1]) if order[k] == "P" else (xs[k + 1], xs[k]))
+    return pairs
+
+
+def draw_emitter_caps(d, device, side, parts, xs, order, branches):
+    """One Ce part on each adjacent P and N pair, its top plate on the P emitter and its bottom
+    plate on the N one."""
+    pairs = emitter_pairs(xs, order)
     if len(pairs) != parts:
         raise ValueError(f"{len(pairs)} emitter pairs for {parts} Ce parts")
 
@@ -293,104 +345,116 @@ def draw_emitter_caps(d, device, side, parts, xs, order, lengths):
     pad = 0.5
     p_y, n_y = (sum(EMITTER_LINE[half]) / 2 for half in "PN")
     n_line = EMITTER_LINE["N"]
-    top_plate = extent(device, TM1)
 
     # A part narrower than the emitter pitch sits between its two stacks. A wider one sits just
     # above the P stack, whose Metal5 must keep clear of the bottom plate, and the N stack lands
     # under it.
-    if plate + 0.3 + pad <= NPN_PITCH / 2:
-        yc = (p_y + n_y) / 2
-    else:
-        yc = p_y + pad + 0.3 + plate
+    beside = plate + 0.3 + pad <= NPN_PITCH / 2
+    yc = (p_y + n_y) / 2 if beside else p_y + pad + 0.3 + plate
 
-    metal5, topmetal, stacks, connections = [], [], [], []
-    for x_p, x_n in pairs:
+    stacks = []
+    for number, (x_p, x_n) in enumerate(pairs, 1):
         xm = (x_p + x_n) / 2
         toward_n = 1 if x_n > x_p else -1
-        x0, y0 = xm - side / 2, yc - side / 2
-        d.place(device, x0, y0)
-        bottom_plate = (xm - plate, yc - plate, xm + plate, yc + plate)
-        metal5.append(bottom_plate)
+        d.place(device, xm - side / 2, yc - side / 2)
 
         # bottom plate to the N emitter
         d.stack(2, 4, x_n - pad, n_line[0], x_n + pad, n_line[1])
         d.box(M5, xm, n_line[0], x_n + toward_n * pad, n_line[1])
-        metal5.append((min(xm, x_n) - pad, n_line[0], max(xm, x_n) + pad, n_line[1]))
 
         # top plate to the P emitter
         d.stack(2, 4, x_p - pad, p_y - pad, x_p + pad, p_y + pad)
         d.via(4, x_p - pad, p_y - pad, x_p + pad, p_y + pad)
         strap = (min(x_p - toward_n * 0.82, xm), p_y - 0.82, max(x_p - toward_n * 0.82, xm), yc)
         d.box(TM1, *strap)
-        metal5.append((x_p - pad, p_y - pad, x_p + pad, p_y + pad))
-        plate_tm1 = (x0 + top_plate[0], y0 + top_plate[1], x0 + top_plate[2], y0 + top_plate[3])
-        topmetal += [strap, plate_tm1]
-        stacks += [x_p, x_n]
+        stacks += [(x_p - pad, x_p + pad), (x_n - pad, x_n + pad)]
 
-        beside = abs(xm - x_p) - side / 2 > 0
-        connections.append({
-            "ep_to_top_plate": round(plate_distance(x_p, p_y, plate_tm1), 2),
-            "ep_width": round(strap[3] - strap[1] if beside else strap[2] - strap[0], 2),
-            "en_to_bottom_plate": round(plate_distance(x_n, n_y, bottom_plate), 2),
-            "en_width": round(n_line[1] - n_line[0], 2),
-            "ep_to_centre": round(math.hypot(xm - x_p, yc - p_y), 2),
-            "en_to_centre": round(math.hypot(xm - x_n, yc - n_y), 2),
-        })
-    lengths["ce"] = {"parts": connections}
-    return metal5, topmetal, sorted({round(abs(x), 3) for x in stacks})
+        # Each stack lands on the device's own emitter, the N one through its Metal2 stub.
+        branch = Branch(f"ce{number}", "ce", ("ep", "en"), side)
+        if beside:
+            branch.run(5, abs(xm - x_p) - side / 2, strap[3] - strap[1])
+        else:
+            branch.run(5, yc - side / 2 - p_y, strap[2] - strap[0])
+        branch.run(4, max(0.0, abs(xm - x_n) - side / 2), n_line[1] - n_line[0])
+        branch.stack(1, 5, 2 * pad)
+        branch.stack(1, 4, 0.9)
+        branch.run(1, n_y - N_EMITTER_TERMINAL, 0.9)
+        branches.append(branch)
+    return stacks
 
 
-def draw_neutralization(d, device, side, ce_metal5, ce_topmetal, lengths):
-    """Cn over the inner base bus, clear of the outer one, with its top plate in to a stack on the base
-    bus and its bottom plate up to the opposite collector bus."""
+def draw_cn_part(d, device, side, x_base, x_coll, route, branch):
+    """One Cn part below the row, from the base of one device to the collector of its neighbour.
+
+    The top plate reaches a stack on the base stub over TopMetal1. The bottom plate reaches a
+    Metal2 riser beside the collector device, either over a Metal5 tongue next to the row or over
+    Metal2 under the plates, and the riser taps the collector leg on Metal1 between the emitter
+    lines. Returns the x span of every stack with Metal4, for the emitter drops to keep clear of.
+    """
+    s = 1 if x_coll > x_base else -1
     plate = side / 2 + 0.6
-    base, collector = BASE_BUS["inner"], COLLECTOR_BUS["inner"]
-    base_y, collector_y = sum(base) / 2, sum(collector) / 2
-    yc = BASE_BUS["outer"][1] + 0.3 + plate
-    top_plate = extent(device, TM1)
-    low = min(yc - 0.82, base_y - 0.63)
-    high = max(yc - side / 2 + top_plate[3], base_y + 0.63, low + 1.64)
+    x_stack = x_base - s * 0.75
+    xm = x_stack + s * (0.6 + 0.21 + plate)
+    d.place(device, xm - side / 2, CN_Y - side / 2)
 
-    # Each Cn sits on the first ring boundary whose plate and strip keep clear of the Ce parts,
-    # so that they pass over no base stub.
-    def clear(x0, x1):
-        spans = [(x0, x1), (-x1, -x0)]
-        return all(s[1] + 0.6 <= b[0] or b[2] + 0.6 <= s[0] for b in ce_metal5 for s in spans)
+    # top plate to the base
+    d.stack(0, 4, x_stack - 0.6, CN_STACK[0], x_stack + 0.6, CN_STACK[1])
+    d.via(4, x_stack - 0.6, CN_STACK[0], x_stack + 0.6, CN_STACK[1])
+    d.box(TM1, min(x_stack, xm) - 0.82, CN_Y - 0.82, max(x_stack, xm) + 0.82, CN_Y + 0.82)
+    branch.run(5, abs(xm - x_stack) - side / 2, 1.64)
+    branch.stack(0, 5, CN_STACK[1] - CN_STACK[0])
+    branch.run(0, BASE_TERMINAL - sum(CN_STACK) / 2, 1.8)
 
-    cn_x = NPN_PITCH
-    while not clear(cn_x - plate, cn_x + plate):
-        cn_x += NPN_PITCH
+    # riser beside the collector device
+    riser = sorted((x_coll - s * 2.1, x_coll - s * 1.15))
+    riser_x = sum(riser) / 2
+    tap_y = sum(COLLECTOR_TAP) / 2
+    if route == "over":
+        # a plate that comes within a Metal5 space of the tongue joins it, to leave no notch
+        top = CN_Y + plate
+        tongue = (min(CN_TONGUE[0], top) if top > CN_TONGUE[0] - 0.21 else CN_TONGUE[0], CN_TONGUE[1])
+        d.box(M5, xm - 0.6, CN_Y, xm + 0.6, tongue[1])
+        d.box(M5, min(xm - 0.6, riser[0]), tongue[0], max(xm + 0.6, riser[1]), tongue[1])
+        d.stack(1, 4, riser[0], tongue[0], riser[1], tongue[1])
+        tongue_y = sum(tongue) / 2
+        branch.run(4, tongue_y - CN_Y - side / 2, 1.2)
+        branch.run(4, abs(riser_x - xm), tongue[1] - tongue[0])
+        branch.stack(1, 4, tongue[1] - tongue[0])
+        d.box(M2, riser[0], tongue[0], riser[1], COLLECTOR_TAP[1])
+        branch.run(1, tap_y - tongue_y, riser[1] - riser[0])
+        metal4 = [(x_stack - 0.6, x_stack + 0.6), tuple(riser)]
+    elif route == "under":
+        drop = sorted((xm + s * (plate - 0.05), xm + s * (plate + 0.65)))
+        drop_x = sum(drop) / 2
+        d.stack(1, 4, drop[0], CN_STACK[0], drop[1], CN_STACK[1])
+        branch.run(4, abs(drop_x - xm) - side / 2, CN_STACK[1] - CN_STACK[0])
+        branch.stack(1, 4, drop[1] - drop[0])
+        run = (CN_Y - 0.3, CN_Y + 0.3)
+        d.box(M2, min(drop[0], riser[0]), run[0], max(drop[1], riser[1]), run[1])
+        branch.run(1, abs(riser_x - drop_x), run[1] - run[0])
+        d.box(M2, riser[0], run[0], riser[1], COLLECTOR_TAP[1])
+        branch.run(1, tap_y - CN_Y, riser[1] - riser[0])
+        metal4 = [(x_stack - 0.6, x_stack + 0.6), tuple(drop)]
+    else:
+        raise ValueError(f"unknown Cn route {route}")
 
-    # The base stack goes on the side of the plate nearer the axis where its TopMetal1 keeps
-    # clear of the Ce top plates, on the far side otherwise.
-    def gap(branch):
-        mirrored = (-branch[2], branch[1], -branch[0], branch[3])
-        return min(math.hypot(max(0.0, b[0] - a[2], a[0] - b[2]),
-                              max(0.0, b[1] - a[3], a[1] - b[3]))
-                   for b in ce_topmetal for a in (branch, mirrored))
+    # collector tap
+    d.via(0, riser[0], COLLECTOR_TAP[0], riser[1], COLLECTOR_TAP[1])
+    d.box(M1, min(riser[0], x_coll - s * 0.55), COLLECTOR_TAP[0], max(riser[1], x_coll - s * 0.55),
+          COLLECTOR_TAP[1])
+    branch.stack(0, 1, COLLECTOR_TAP[1] - COLLECTOR_TAP[0])
+    branch.run(0, abs(riser_x - (x_coll - s * 0.925)), COLLECTOR_TAP[1] - COLLECTOR_TAP[0])
+    return metal4
 
-    stack_x = cn_x - plate - 1.2
-    if gap((min(cn_x, stack_x) - 0.82, low, max(cn_x, stack_x) + 0.82, high)) < 1.64:
-        stack_x = cn_x + plate + 1.2
-    for sign in (-1, 1):
-        xc = sign * cn_x
-        d.place(device, xc - side / 2, yc - side / 2)
 
-        # top plate to a stack on the base bus, on TopMetal1
-        xb = sign * stack_x
-        d.stack(1, 4, xb - 0.6, base[0], xb + 0.6, base[1])
-        d.via(4, xb - 0.6, base[0], xb + 0.6, base[1])
-        d.box(TM1, xc - 0.82, low, xc + 0.82, high)
-        d.box(TM1, min(xc, xb) - 0.63, low, max(xc, xb) + 0.63, high)
-
-        # bottom plate up to the opposite collector bus, on Metal5
-        d.stack(1, 4, xc - 0.6, collector[0], xc + 0.6, collector[1])
-        d.box(M5, xc - 0.6, yc, xc + 0.6, collector[1])
-    lengths["cn"] = {"top_plate_to_base_stack": round(abs(cn_x - stack_x), 2),
-                     "base_branch_width": round(high - low, 2),
-                     "bottom_plate_to_collector_stack": round(collector_y - yc, 2),
-                     "collector_branch_width": 1.2, "crossing_window": 2 * CROSSING}
-    return [cn_x, stack_x]
+def draw_neutralization(d, device, side, parts, xs, order, branches):
+    metal4 = []
+    for name, base, collector, route in parts:
+        nets = (PORTS["base"][order[base]], PORTS["collector"][order[collector]])
+        branch = Branch(name, "cn", nets, side)
+        metal4 += draw_cn_part(d, device, side, xs[base], xs[collector], route, branch)
+        branches.append(branch)
+    return metal4
 
 
 def draw_gate_bar(d, device, dx, top, bar):
@@ -423,9 +487,15 @@ def draw_bias(d, devices, stage, row, metal4_pads, lengths):
     ground = (ties[0] - 0.05, res_y - 0.13)
 
     # emitter lines drop to the tails at mirrored places clear of the Metal4 pads they pass
+    spans = [sorted((abs(a), abs(b))) if a * b > 0 else (0.0, max(abs(a), abs(b))) for a, b in metal4_pads]
+
+    def clear(x):
+        return all(x - 0.5 >= high + 0.21 or x + 0.5 <= low - 0.21 for low, high in spans)
+
     candidates = sorted((tail_x + step * 0.1 for step in range(-40, 41)), key=lambda x: abs(x - tail_x))
-    drop_x = next(x for x in candidates
-                  if all(abs(x - s) >= 1.3 for s in metal4_pads) and x + 0.5 < row[1])
+    drop_x = next((x for x in candidates if clear(x) and x + 0.5 < row[1]), None)
+    if drop_x is None:
+        raise ValueError(f"no place for the emitter drops within 4 um of {tail_x} um")
 
     seg_poly = extent(sense_res, POLY_RES)
     seg_contacts = shapes(sense_res, M1)
@@ -520,33 +590,65 @@ def draw_bias(d, devices, stage, row, metal4_pads, lengths):
 def draw_stage(name, devices, npn):
     stage, caps = STAGES[name], CAPS[name]
     d = Drawing(name)
-    lengths = {}
+    lengths, branches = {}, []
 
     xs, row = draw_pair(d, npn, stage["order"], lengths)
-    ce_cell = devices[name_of("cmim", caps["ce"])]
-    ce_metal5, ce_topmetal, ce_stacks = draw_emitter_caps(
-        d, ce_cell, caps["ce"], caps["ce_parts"], xs, stage["order"], lengths)
-    cn_stacks = draw_neutralization(d, devices[name_of("cmim", caps["cn"])], caps["cn"], ce_metal5,
-                                    ce_topmetal, lengths)
-    draw_buses(d, row[1], max(row[1], *(x + 0.6 for x in cn_stacks)))
-
-    # distance along the buses from each Cn stack to the devices it serves, through the jog
-    for kind, stack in (("base", cn_stacks[1]), ("collector", cn_stacks[0])):
-        for half, text in PORTS[kind].items():
-            x_stack = -stack if inner_half(kind, -1) == half else stack
-            lengths["cn"][f"{text}_bus_to_devices"] = sorted(
-                round(abs(x - x_stack), 2) for x, h in zip(xs, stage["order"]) if h == half)
-
-    draw_bias(d, devices, stage, row, ce_stacks + cn_stacks[1:], lengths)
+    ce_stacks = draw_emitter_caps(d, devices[name_of("cmim", caps["ce"])], caps["ce"], caps["ce_parts"],
+                                  xs, stage["order"], branches)
+    cn_stacks = draw_neutralization(d, devices[name_of("cmim", caps["cn"])], caps["cn"], CN_PARTS[name],
+                                    xs, stage["order"], branches)
+    draw_buses(d, row[1], row[1])
+    draw_bias(d, devices, stage, row, ce_stacks + cn_stacks, lengths)
 
     # vdd has no device here
     top = COLLECTOR_BUS["outer"][1]
     d.box(M2, -1.0, top + 1.0, 1.0, top + 1.6)
     d.label(M2, "vdd", -1.0, top + 1.0, 1.0, top + 1.6)
-    return d.cell, lengths
+    return d.cell, lengths, branches
+
+
+def check_sides():
+    for name, caps in CAPS.items():
+        for kind in ("cn", "ce"):
+            if caps[kind] < LEAST_MIM_SIDE:
+                raise ValueError(f"{name}: {kind} part side {caps[kind]} um is under the least MIM side "
+                                 f"of {LEAST_MIM_SIDE} um (Mim.a)")
+
+
+def read_budget(path=BUDGET):
+    if not path.is_file():
+        raise FileNotFoundError(f"no branch budget at {path}")
+    with open(path, "rb") as file:
+        return tomllib.load(file)
+
+
+def over_budget(cell, records, budget):
+    """Messages for every branch whose estimate exceeds its cell's budget for its kind."""
+    if cell not in budget:
+        raise KeyError(f"{BUDGET.name} has no table [{cell}]")
+    messages = []
+    for record in records:
+        key = f"{record['kind']}_ph"
+        if key not in budget[cell]:
+            raise KeyError(f"{BUDGET.name} has no {key} in [{cell}]")
+        if record["inductance_ph"] > budget[cell][key]:
+            messages.append(f"{cell} {record['name']}: estimate {record['inductance_ph']:.2f} pH "
+                            f"over its budget of {budget[cell][key]:g} pH")
+    return messages
+
+
+def branch_line(record):
+    layers = sorted({run["layer"] for run in record["runs"]}
+                    | {stack[end] for stack in record["stacks"] for end in ("from", "to")},
+                    key=METAL_NAMES.index)
+    return (f"  {record['name']:5} {record['kind']:3} {'-'.join(record['nets']):6} "
+            f"{record['length_um']:6.2f} um  {','.join(layers):45} {record['inductance_ph']:5.2f} pH")
 
 
 def build(gds_dir, plot_dir):
+    check_sides()
+    budget = read_budget()
+    metals = inductance.read_stack()
     gds_dir.mkdir(parents=True, exist_ok=True)
     scratch = gds_dir.parent / "layout"
     scratch.mkdir(parents=True, exist_ok=True)
@@ -556,23 +658,33 @@ def build(gds_dir, plot_dir):
 
     npn = next(c for c in gdstk.read_gds(str(KIT_GDS)).cells if c.name == "npn13G2")
     devices = {c.name: c for c in gdstk.read_gds(str(devices_gds)).cells}
-    summary = {}
+    failures = []
     for name in STAGES:
-        cell, lengths = draw_stage(name, devices, npn)
+        cell, lengths, branches = draw_stage(name, devices, npn)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
+        records = [branch.record(metals) for branch in branches]
+        if len({record["name"] for record in records}) != len(records):
+            raise ValueError(f"{name}: branch names repeat")
 
         # build/gds must hold a whole file at every moment
         written = scratch / f"{name}.gds"
         library.write_gds(str(written))
         os.replace(written, gds_dir / f"{name}.gds")
+        written = scratch / f"{name}.branches.json"
+        written.write_text(json.dumps({"cell": name, "branches": records}, indent=1) + "\n")
+        os.replace(written, gds_dir / f"{name}.branches.json")
 
         (x0, y0), (x1, y1) = cell.bounding_box()
-        summary[name] = {"size_um": [round(x1 - x0, 2), round(y1 - y0, 2)], "lengths_um": lengths}
+        print(f"{name}: {x1 - x0:.2f} um x {y1 - y0:.2f} um, lengths in um {json.dumps(lengths)}")
+        for record in records:
+            print(branch_line(record))
+        failures += over_budget(name, records, budget)
         if plot_dir:
             subprocess.run([python, __file__, "--picture", str(gds_dir / f"{name}.gds"),
                             str(Path(plot_dir) / f"{name}.png")], check=True)
-    print(json.dumps(summary, indent=1))
+    if failures:
+        sys.exit("branch inductance over budget (" + str(BUDGET) + "):\n" + "\n".join(failures))
 
 
 if __name__ == "__main__":

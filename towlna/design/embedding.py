@@ -24,12 +24,12 @@ def extracted_path(stage):
 
 
 def embedding_device(name):
-    """True for the neutralization capacitors XCNP and XCNN and the parts XCE1, XCE2 ... of Ce."""
-    return re.fullmatch(r"XCN[PN]|XCE\d+", name.upper()) is not None
+    """True for the parts XCNP1, XCNN1 ... of Cn (or a single XCNP and XCNN) and XCE1, XCE2 ... of Ce."""
+    return re.fullmatch(r"XCN[PN]\d*|XCE\d+", name.upper()) is not None
 
 
-def capacitor_sides(stage):
-    """Sides (um) of the square Cn and of each equal part of Ce drawn in a stage file."""
+def _capacitor_lines(stage):
+    """Side (um) of every Cn and Ce part in a stage file, by instance name."""
     sides = {}
     for line in stage_text(stage).splitlines():
         words = line.split()
@@ -39,24 +39,44 @@ def capacitor_sides(stage):
             if not width or not length or width.group(1) != length.group(1):
                 raise ValueError(f"{stage}: {words[0]} is not a square cap_cmim in um")
             sides[words[0].upper()] = float(width.group(1))
-    parts = {side for name, side in sides.items() if name.startswith("XCE")}
-    if "XCNP" not in sides or "XCNN" not in sides or not parts:
-        raise ValueError(f"{stage}: needs XCNP, XCNN and at least one XCE part, found {sorted(sides)}")
-    if sides["XCNP"] != sides["XCNN"]:
-        raise ValueError(f"{stage}: the two neutralization capacitors differ")
-    if len(parts) != 1:
-        raise ValueError(f"{stage}: the parts of Ce differ in size")
-    return sides["XCNP"], parts.pop()
+    return sides
 
 
 @functools.lru_cache(maxsize=None)
-def emitter_parts(stage):
-    """How many equal cap_cmim parts make up Ce in a stage file.
+def capacitor_parts(stage):
+    """(Cn part side, Cn parts a side, Ce part side, Ce parts) of a stage file, sides in um.
 
     Cached, because every embedding of a scan asks for it and the file does not change in a run.
     """
-    return sum(1 for line in stage_text(stage).splitlines()
-               if line.split() and re.fullmatch(r"XCE\d+", line.split()[0].upper()))
+    sides = _capacitor_lines(stage)
+    groups = {kind: {name: side for name, side in sides.items() if re.fullmatch(kind + r"\d*", name)}
+              for kind in ("XCNP", "XCNN", "XCE")}
+    if not all(groups.values()):
+        raise ValueError(f"{stage}: needs XCNP, XCNN and XCE parts, found {sorted(sides)}")
+    if len(groups["XCNP"]) != len(groups["XCNN"]):
+        raise ValueError(f"{stage}: {len(groups['XCNP'])} XCNP parts against {len(groups['XCNN'])} XCNN parts")
+    if len(set(groups["XCNP"].values()) | set(groups["XCNN"].values())) != 1:
+        raise ValueError(f"{stage}: the neutralization parts differ in size")
+    if len(set(groups["XCE"].values())) != 1:
+        raise ValueError(f"{stage}: the parts of Ce differ in size")
+    return (next(iter(groups["XCNP"].values())), len(groups["XCNP"]),
+            next(iter(groups["XCE"].values())), len(groups["XCE"]))
+
+
+def capacitor_sides(stage):
+    """Sides (um) of each equal part of Cn and of Ce drawn in a stage file."""
+    cn_side, _, ce_side, _ = capacitor_parts(stage)
+    return cn_side, ce_side
+
+
+def neutralization_parts(stage):
+    """How many equal cap_cmim parts make up each half's Cn in a stage file."""
+    return capacitor_parts(stage)[1]
+
+
+def emitter_parts(stage):
+    """How many equal cap_cmim parts make up Ce in a stage file."""
+    return capacitor_parts(stage)[3]
 
 
 def _instances(text):
@@ -91,9 +111,10 @@ def core_lines(stage, text):
         pair = set(nodes[:2])
         if model == "cap_cmim" and pair in ({"bp", "cn"}, {"bn", "cp"}, {ep, en}):
             drop.add(index)
-    if len(drop) != 2 + emitter_parts(stage):
-        raise ValueError(f"{stage}: expected Cn on both halves and {emitter_parts(stage)} parts of Ce, "
-                         f"found {len(drop)} capacitors")
+    expected = 2 * neutralization_parts(stage) + emitter_parts(stage)
+    if len(drop) != expected:
+        raise ValueError(f"{stage}: expected {neutralization_parts(stage)} Cn parts on each half and "
+                         f"{emitter_parts(stage)} parts of Ce, found {len(drop)} capacitors")
 
     lines = []
     for index, line in enumerate(text.splitlines()):

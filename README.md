@@ -16,7 +16,7 @@ towlna is a 122.5 GHz differential low-noise amplifier for the short-range radar
 
 ![lna_stage1, 27.4 um x 43.3 um](doc/plots/lna_stage1.png) ![lna_stage2, 43.4 um x 43.4 um](doc/plots/lna_stage2.png)
 
-The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Each pair sits in one row of the kit's npn13G2 cells with the neutralization capacitors mirrored about its axis, one emitter capacitor between each adjacent pair of P and N emitters, and the tails with their mirror device below the row.
+The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Each pair sits in one row of the kit's npn13G2 cells, with one emitter capacitor between each adjacent pair of P and N emitters and the tails with their mirror device below the row. The neutralization capacitors are split in parts below the row, each joining the base of one device straight to the collector of its neighbour in the other half, one part a side in lna_stage1 and two in lna_stage2. `make layout` writes each capacitor branch's drawn metal and its estimated series inductance to build/gds/CELL.branches.json, and fails when an estimate exceeds design/branch_budget.toml.
 
 ## Results
 
