@@ -4,16 +4,18 @@ We run each pair core (the stage without Cn and Ce, emitters brought out) as a
 six-port and each matching network as a four-port, at the locked corners and at the
 two crossed ones, and sum them into the chain's nodal Y. The core comes from the
 extracted netlist when build/extracted holds one (--schematic to skip it), so the
-drawn parasitics are in it. Cn, Ce, their series inductances and a change of the
-pair's own Cbc are then added in Python, so a scan costs no further simulation. The
-chain of the drawn cells is run once at tt to check the sum.
+drawn parasitics are in it. Cn, Ce, the series inductance of their drawn branches and
+a change of the pair's own Cbc are then added in Python, so a scan costs no further
+simulation. The chain of the drawn cells is run once at tt to check the sum.
 """
+
+import json
+import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import sys
 
 import numpy as np
 
@@ -24,22 +26,34 @@ from towlna.spice import port_matrix, read_raw
 
 OUT = kit.ROOT / "build" / "gainplane"
 PLOT = kit.ROOT / "doc" / "plots" / "gainplane.png"
+BRANCHES = kit.ROOT / "build" / "gds"
+BUDGET = kit.ROOT / "design" / "branch_budget.toml"
 STAGES = ("lna_stage1", "lna_stage2")
 F_DESIGN = 122.5e9
 BAND = (121.5e9, 123.5e9)
-CBC_SHIFTS = (-0.15, 0.0, 0.15)
 
-# Series inductance of each Cn branch and of each Ce part's connection, swept from zero
-# to twice the estimate, because a capacitance-only extraction cannot see it. The estimate is
-# the kit's RF MIM model for a small MIM with its feeds, which the drawn routes stay under.
-INDUCTANCE_ESTIMATE = 13e-12
-INDUCTANCES = (0.0, INDUCTANCE_ESTIMATE, 2 * INDUCTANCE_ESTIMATE)
+# Cbc of the pair moved by the kit's HBT area spread at the locked corners. The crossings
+# already sit at the corner's Cbc, so the fixed-seed samples of the crossed sign-off cover
+# the area spread there, and only the drawn cross coupling is moved, by its extraction error.
+CBC_SHIFT = 0.15
+COUPLING_ERROR = 0.2
+SHIFTS = (-1, 0, 1)
+
+# Series inductance of each Cn and Ce branch, as multiples of the estimate that make layout
+# takes from the drawn metal and via stacks. The rule must hold from none to twice the
+# estimate; the budget search goes further to find how much a branch may grow.
+COVER = 2.0
+FACTORS = (0.0, 0.5, 1.0, 1.5, COVER)
+SCAN_FACTORS = (0.0, 1.0, COVER)
+BUDGET_FACTORS = (2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
+MIN_MIM_SIDE = 1.14
 SHOWN = 8
 
 # Least Sdd21 at slow_hot that a pick may leave on the assembled chain: the specification's 10 dB
 # and 1 dB for what a new drawing of the capacitors and the mismatch will take.
 GAIN_FLOOR_DB = 11.0
 TIE_DB = 0.3
+STAGE_MARGIN = 1.05
 AMPLIFIER_MARGIN = 1.02
 SWEEP = "lin 599 1e9 300e9"
 
@@ -53,7 +67,7 @@ DETECTOR_F = 5e-15
 
 PRIMARY = ("tt", "slow_hot", "fast_cold", "slow_cold")
 CROSSED = ("fast_cold_cap_wcs", "slow_hot_cap_bcs")
-MARGIN_CASES = ("slow_hot", "fast_cold")
+BRANCH_NETS = {("bp", "cn"): "cnp", ("bn", "cp"): "cnn", ("ep", "en"): "ce"}
 
 
 def cases():
@@ -136,7 +150,7 @@ def simulate(all_cases, extracted):
     return cores, chains
 
 
-def verify(all_cases, chains, design, cbc, extracted):
+def verify(all_cases, chained, design, extracted):
     """Whole chain at tt, each stage as its core with the drawn Cn and Ce, against the assembled one."""
     corner = all_cases["tt"]
     cells = ["match_in", "lna_stage1", "match_inter", "lna_stage2", "match_out"]
@@ -172,10 +186,65 @@ def verify(all_cases, chains, design, cbc, extracted):
     kit.run_deck(OUT / "chain_tt", deck, ["chain.raw"])
     plot = read_raw(OUT / "chain_tt" / "chain.raw")[0]
     drawn = 20 * np.log10(np.abs(mixed_mode(port_matrix(plot, "s"))["dd"][1, 1, 0]))
-    assembled = chain_figures(chains["tt"], corner, design, cbc["tt"], 0.0)["gain"]
+    assembled = chained.figures("tt", design)["gain"]
     print(f"check: Sdd21 at tt of the drawn cells {drawn:.2f} dB, assembled from blocks {assembled:.2f} dB")
     if abs(drawn - assembled) > 0.2:
         raise RuntimeError("the assembled chain does not reproduce the drawn cells")
+
+
+# branches and drawn coupling
+
+def branch_estimates():
+    """Series inductance estimate (H) of every drawn Cn and Ce part, from make layout.
+
+    Keyed by stage and by branch: cnp (bp to cn), cnn (bn to cp) and ce, one value a part.
+    """
+    result = {}
+    for stage in STAGES:
+        path = BRANCHES / f"{stage}.branches.json"
+        if not path.exists():
+            raise RuntimeError(f"no {path.relative_to(kit.ROOT)}; run make layout first")
+        kinds = {kind: [] for kind in BRANCH_NETS.values()}
+        for branch in json.loads(path.read_text())["branches"]:
+            kind = BRANCH_NETS.get(tuple(branch["nets"]))
+            if kind is None or branch["kind"] != kind[:2]:
+                raise RuntimeError(f"{path.name}: branch {branch['name']} joins {branch['nets']}")
+            kinds[kind].append(float(branch["inductance_ph"]) * 1e-12)
+        counts = part_counts(stage)
+        found = {kind: len(values) for kind, values in kinds.items()}
+        if found != counts:
+            raise RuntimeError(f"{stage}: the drawing has {found} parts and the schematic {counts}")
+        result[stage] = kinds
+    return result
+
+
+def part_counts(stage):
+    cn_parts, ce_parts = embedding.neutralization_parts(stage), embedding.emitter_parts(stage)
+    return {"cnp": cn_parts, "cnn": cn_parts, "ce": ce_parts}
+
+
+def scaled(estimates, factor):
+    return {stage: {kind: [factor * value for value in values] for kind, values in kinds.items()}
+            for stage, kinds in estimates.items()}
+
+
+def drawn_coupling(stage):
+    """Extracted coupling from each base to the opposite collector, mean of the two halves."""
+    total = 0.0
+    for line in embedding.extracted_path(stage).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].upper().startswith("C") and set(words[1:3]) in ({"bp", "cn"}, {"bn", "cp"}):
+            total += float(words[3])
+    if total <= 0:
+        raise RuntimeError(f"{stage}: no base-to-opposite-collector coupling in the extracted netlist")
+    return total / 2
+
+
+def cbc_change(name, cbc, coupling, shift):
+    """Capacitance (F) added from each base to its own collector for a shift of -1, 0 or +1."""
+    if name in CROSSED:
+        return {stage: shift * COUPLING_ERROR * coupling[stage] for stage in STAGES}
+    return {stage: shift * CBC_SHIFT * cbc[stage] for stage in STAGES}
 
 
 # embedding of the chain
@@ -183,26 +252,30 @@ def verify(all_cases, chains, design, cbc, extracted):
 stamp = embedding.stamp
 
 
-def embedded_chain(chain, omega, design, cap_section, cbc, shift, inductance=(0.0, 0.0)):
-    """Twelve-port Y of the chain with Cn and Ce of both stages, and Cbc moved by a fraction.
+def parallel_parts(capacitance, omega, inductances):
+    return sum(embedding.capacitor_admittance(capacitance, omega, inductance) for inductance in inductances)
 
-    design maps each stage to its (Cn side, side of each Ce part) in um, and inductance is the
-    series inductance of each Cn branch and of the connection of each Ce part.
+
+def embedded_chain(chain, omega, design, cap_section, change, inductance):
+    """Twelve-port Y of the chain with Cn and Ce of both stages, and Cbc moved.
+
+    design maps each stage to its (Cn part side, Ce part side) in um, change to the capacitance
+    added from each base to its own collector, and inductance to the series inductance of
+    every part of each branch (cnp, cnn, ce).
     """
     _, y16 = chain
     y = np.array(y16, dtype=complex, copy=True)
     for stage in STAGES:
         bp, bn, cp, cn, ep, en = STAGE_NODES[stage]
         cn_side, ce_side = design[stage]
-        neutral = embedding.capacitor_two_port(kit.mim_capacitance(cn_side, cap_section), omega, inductance[0])
-        degeneration = embedding.emitter_parts(stage) * embedding.capacitor_admittance(
-            kit.mim_capacitance(ce_side, cap_section), omega, inductance[1])
-        embedding.stamp_two_port(y, bp, cn, neutral)
-        embedding.stamp_two_port(y, bn, cp, neutral)
-        stamp(y, ep, en, degeneration)
-        if shift:
-            stamp(y, bp, cp, 1j * omega * shift * cbc[stage])
-            stamp(y, bn, cn, 1j * omega * shift * cbc[stage])
+        parts = inductance[stage]
+        neutral = kit.mim_capacitance(cn_side, cap_section)
+        stamp(y, bp, cn, parallel_parts(neutral, omega, parts["cnp"]))
+        stamp(y, bn, cp, parallel_parts(neutral, omega, parts["cnn"]))
+        stamp(y, ep, en, parallel_parts(kit.mim_capacitance(ce_side, cap_section), omega, parts["ce"]))
+        if change[stage]:
+            stamp(y, bp, cp, 1j * omega * change[stage])
+            stamp(y, bn, cn, 1j * omega * change[stage])
     outer, inner = slice(0, 12), slice(12, 16)
     return y[..., outer, outer] - y[..., outer, inner] @ np.linalg.solve(y[..., inner, inner], y[..., inner, outer])
 
@@ -226,7 +299,7 @@ def networks(y12):
     }
 
 
-def chain_figures(chain, corner, design, cbc, shift, inductance=(0.0, 0.0)):
+def chain_figures(chain, corner, design, change, inductance):
     """Gain, match and stability figures of the assembled chain.
 
     Each mu is kept twice: its least from 1 to 300 GHz, and its least where the
@@ -236,7 +309,7 @@ def chain_figures(chain, corner, design, cbc, shift, inductance=(0.0, 0.0)):
     """
     frequency = chain[0]
     omega = 2 * np.pi * frequency
-    s4 = networks(embedded_chain(chain, omega, design, corner["cap"], cbc, shift, inductance))
+    s4 = networks(embedded_chain(chain, omega, design, corner["cap"], change, inductance))
     amp = mixed_mode(s4["amp"])["dd"]
     active = np.abs(amp[:, 1, 0]) > 1
     design = int(np.argmin(np.abs(frequency - F_DESIGN)))
@@ -255,23 +328,34 @@ def chain_figures(chain, corner, design, cbc, shift, inductance=(0.0, 0.0)):
     return result
 
 
-def sweep_figures(chains, all_cases, names, design, cbc, inductances=INDUCTANCES):
-    """chain_figures at each case, Cbc shift and series inductance, keyed by (case, shift, inductance)."""
-    return {(name, shift, inductance): chain_figures(chains[name], all_cases[name], design, cbc[name], shift,
-                                                     (inductance, inductance))
-            for name in names for shift in CBC_SHIFTS for inductance in inductances}
+class Chains:
+    """The assembled chains with what every embedding of them needs."""
+
+    def __init__(self, chains, all_cases, cbc, coupling, estimates):
+        self.chains, self.cases, self.cbc = chains, all_cases, cbc
+        self.coupling, self.estimates = coupling, estimates
+
+    def figures(self, name, design, shift=0, factor=0.0):
+        change = cbc_change(name, self.cbc[name], self.coupling, shift)
+        return chain_figures(self.chains[name], self.cases[name], design, change,
+                             scaled(self.estimates, factor))
+
+    def sweep(self, design, names, factors=FACTORS):
+        """Figures at each case, Cbc shift and multiple of the inductance estimates."""
+        return {(name, shift, factor): self.figures(name, design, shift, factor)
+                for name in names for shift in SHIFTS for factor in factors}
 
 
 def margins(figures, names, networks_kept=("amp", "stage1", "stage2")):
     """Least mu over 1 to 300 GHz and least mu where the chain has gain, with where each occurs."""
     overall, active = (np.inf, ""), (np.inf, "")
-    for (name, shift, inductance), values in figures.items():
+    for (name, shift, factor), values in figures.items():
         if name not in names:
             continue
         for key, value in values.items():
             if not isinstance(key, tuple) or key[0] not in networks_kept:
                 continue
-            where = f"{key[0]} {key[1]} {name} Cbc {shift:+.0%} L {inductance * 1e12:.0f} pH"
+            where = f"{key[0]} {key[1]} {name} {shift_text(name, shift)} L x{factor:g}"
             if value[0] < overall[0]:
                 overall = (value[0], f"{where} at {value[1] / 1e9:.1f} GHz")
             if value[2] < active[0]:
@@ -279,17 +363,28 @@ def margins(figures, names, networks_kept=("amp", "stage1", "stage2")):
     return overall, active
 
 
+def shift_text(name, shift):
+    if name in CROSSED:
+        return f"coupling {shift * COUPLING_ERROR:+.0%}"
+    return f"Cbc {shift * CBC_SHIFT:+.0%}"
+
+
 # bare pair on the gain plane
 
 def emitter_capacitance(stage, side, cap_section="typ"):
-    return embedding.emitter_parts(stage) * kit.mim_capacitance(side, cap_section)
+    return part_counts(stage)["ce"] * kit.mim_capacitance(side, cap_section)
+
+
+def neutralization_capacitance(stage, side, cap_section="typ"):
+    """Cn of one half, all its parts together."""
+    return part_counts(stage)["cnp"] * kit.mim_capacitance(side, cap_section)
 
 
 def pair_modes(core, stage, side_n, side_e, cap_section, shift=0.0, cn=None, ce=None):
     frequency, y6 = core
     omega = 2 * np.pi * frequency
     cbc = embedding.pair_cbc(y6, omega)[design_index(frequency)]
-    cn = kit.mim_capacitance(side_n, cap_section) if cn is None else cn
+    cn = neutralization_capacitance(stage, side_n, cap_section) if cn is None else cn
     neutral = embedding.capacitor_two_port(cn, omega)
     ce = emitter_capacitance(stage, side_e, cap_section) if ce is None else ce
     y4 = embedding.embed(y6, omega, neutral, embedding.capacitor_admittance(ce, omega), shift * cbc)
@@ -325,7 +420,7 @@ def report_pairs(cores, all_cases, design):
             omega = 2 * np.pi * frequency
             index = design_index(frequency)
             cbc = embedding.pair_cbc(y6, omega)[index]
-            cn = kit.mim_capacitance(side_n, corner["cap"])
+            cn = neutralization_capacitance(stage, side_n, corner["cap"])
             _, modes = pair_modes(cores[stage, name], stage, side_n, side_e, corner["cap"])
             sdd = modes["sdd"][index]
             u = mason_u(modes["ydd"][index])
@@ -342,65 +437,62 @@ def report_pairs(cores, all_cases, design):
 
 def rule(figures, names):
     """The back-off rule on a set of sweep figures: mu above 1 from 1 to 300 GHz for the amplifier
-    and each stage in place, at least 1.05 for each stage in place at slow_hot, fast_cold and the
-    crossings, and at least 1.02 at the amplifier's ports where it has gain there, in both modes.
+    and each stage in place, at least 1.05 for each stage in place and at least 1.02 at the
+    amplifier's ports where it has gain, in both modes.
 
     The amplifier gets the smaller margin because its mu tends to 1 wherever it is nearly
     passive and lossless, which is most of the band outside 100 to 140 GHz.
     """
-    stressed = [name for name in names if name in MARGIN_CASES + CROSSED]
     overall, _ = margins(figures, names)
-    stages, _ = margins(figures, stressed, networks_kept=("stage1", "stage2"))
-    _, amplifier = margins(figures, stressed, networks_kept=("amp",))
-    passed = overall[0] > 1.0 and stages[0] >= 1.05 and amplifier[0] >= AMPLIFIER_MARGIN
+    stages, _ = margins(figures, names, networks_kept=("stage1", "stage2"))
+    _, amplifier = margins(figures, names, networks_kept=("amp",))
+    passed = overall[0] > 1.0 and stages[0] >= STAGE_MARGIN and amplifier[0] >= AMPLIFIER_MARGIN
     return passed, overall, stages, amplifier
 
 
-def reach(figures, names, shifts=CBC_SHIFTS):
-    """The largest swept series inductance up to which the rule holds, or None if it fails without any."""
+def reach(figures, names, factors=FACTORS):
+    """The largest multiple of the inductance estimates up to which the rule holds, or None."""
     reached = None
-    for limit in INDUCTANCES:
-        kept = {key: value for key, value in figures.items() if key[2] <= limit and key[1] in shifts}
+    for limit in factors:
+        kept = {key: value for key, value in figures.items() if key[2] <= limit}
         if not rule(kept, names)[0]:
             break
         reached = limit
     return reached
 
 
-def grade(chains, all_cases, design, cbc):
-    """How far a design meets the rule, as the largest series inductance it holds at: on the locked
-    corners and on all six cases with Cbc -15%, 0 and +15%, and on the crossings with Cbc as drawn."""
-    figures = sweep_figures(chains, all_cases, all_cases, design, cbc)
-    plain = {key: value for key, value in figures.items() if key[2] == 0.0}
+def grade(chained, design, factors=FACTORS):
+    """How far a design meets the rule: the largest multiple of the estimates it holds at, on the
+    locked corners and on all six cases, with the Cbc shifts."""
+    names = tuple(chained.cases)
+    figures = chained.sweep(design, names, factors)
+    plain = {key: value for key, value in figures.items() if key[2] == 0.0 and key[1] == 0}
     return {
-        "locked": reach(figures, PRIMARY),
-        "six": reach(figures, tuple(all_cases)),
-        "crossed": reach(figures, CROSSED, (0.0,)),
-        "least": margins(plain, tuple(all_cases))[0],
-        "rule": rule(figures, tuple(all_cases)),
+        "locked": reach(figures, PRIMARY, factors),
+        "six": reach(figures, names, factors),
+        "least": margins(plain, names)[0],
+        "rule": rule(figures, names),
     }
 
 
 def merit(gains, graded):
-    """Order of preference: slow_hot gain at the floor, then held furthest on all six cases, then on
-    the locked corners, then stable at the crossings with Cbc as drawn and no series inductance
-    (as make crossed runs them), then the gain at the worse of slow_hot and its crossing."""
+    """Order of preference: slow_hot gain at the floor, then held to twice the estimates on all six
+    cases, then on the locked corners, then the gain at the worse of slow_hot and its crossing."""
     def level(limit):
-        return -1.0 if limit is None else limit
+        return -1.0 if limit is None else min(limit, COVER)
     return (gains["slow_hot"] >= GAIN_FLOOR_DB, level(graded["six"]), level(graded["locked"]),
-            graded["crossed"] is not None, min(gains["slow_hot"], gains["slow_hot_cap_bcs"]))
+            min(gains["slow_hot"], gains["slow_hot_cap_bcs"]))
 
 
-def scan(chains, all_cases, design, cbc, stage, cn_steps, ce_steps):
+def scan(chained, design, stage, cn_steps, ce_steps):
     """Grade every pair of Cn and Ce sides of one stage, the other stage as given; pick by merit."""
     rows = []
     for cn_side in cn_steps:
         for ce_side in ce_steps:
             trial = dict(design)
             trial[stage] = (cn_side, ce_side)
-            gains = {name: chain_figures(chains[name], all_cases[name], trial, cbc[name], 0.0)["gain"]
-                     for name in ("slow_hot", "slow_hot_cap_bcs", "tt")}
-            rows.append(((cn_side, ce_side), gains, grade(chains, all_cases, trial, cbc)))
+            gains = {name: chained.figures(name, trial)["gain"] for name in ("slow_hot", "slow_hot_cap_bcs", "tt")}
+            rows.append(((cn_side, ce_side), gains, grade(chained, trial, SCAN_FACTORS)))
     rows.sort(key=lambda row: merit(row[1], row[2]), reverse=True)
     good = [row for row in rows if row[2]["locked"] is not None]
     if not good:
@@ -418,7 +510,31 @@ def scan(chains, all_cases, design, cbc, stage, cn_steps, ce_steps):
 
 
 def held(limit):
-    return "no" if limit is None else f"to {limit * 1e12:.0f} pH"
+    return "no" if limit is None else f"to {limit:g} times the estimates"
+
+
+def budget(chained, design):
+    """The largest multiple of the estimates, from twice on, at which the rule still holds on all
+    six cases, and the per-branch budget that it proves: half of it times each estimate."""
+    names = tuple(chained.cases)
+    reached = reach(chained.sweep(design, names, FACTORS + BUDGET_FACTORS), names, FACTORS + BUDGET_FACTORS)
+    if reached is None or reached < COVER:
+        return reached, None
+    limits = {}
+    for stage, kinds in chained.estimates.items():
+        limits[stage] = {"cn_ph": reached / COVER * max(kinds["cnp"] + kinds["cnn"]) * 1e12,
+                         "ce_ph": reached / COVER * max(kinds["ce"]) * 1e12}
+    return reached, limits
+
+
+def write_budget(reached, limits):
+    lines = ["# Generated by make gainplane (towlna.design.gainplane); do not edit.",
+             f"# The back-off rule holds on all six process cases with every branch at up to {reached:g} times",
+             "# its estimate, so each estimate may grow to the value below and still be covered twice.",
+             "# make layout fails when a drawn branch's estimate exceeds it."]
+    for stage, kinds in limits.items():
+        lines += ["", f"[{stage}]"] + [f"{key} = {np.floor(value * 10) / 10:.1f}" for key, value in kinds.items()]
+    BUDGET.write_text("\n".join(lines) + "\n")
 
 
 def draw(cores, all_cases, design):
@@ -450,8 +566,8 @@ def draw(cores, all_cases, design):
         for name, color in (("tt", "k"), ("slow_hot", "C3"), ("fast_cold", "C2"),
                             ("fast_cold_cap_wcs", "C4"), ("slow_hot_cap_bcs", "C5")):
             case = cores[stage, name]
-            for shift in CBC_SHIFTS:
-                _, modes = pair_modes(case, stage, side_n, side_e, all_cases[name]["cap"], shift)
+            for shift in SHIFTS:
+                _, modes = pair_modes(case, stage, side_n, side_e, all_cases[name]["cap"], shift * CBC_SHIFT)
                 mark = u_over_a(modes["ydd"][design_index(case[0])])
                 if shift == 0:
                     axis.plot(mark.real, mark.imag, "o", color=color, ms=7, label=f"drawn, {name}")
@@ -461,7 +577,7 @@ def draw(cores, all_cases, design):
         axis.set_ylim(-0.45, 0.45)
         axis.set_xlabel("Re U/A")
         axis.set_ylabel("Im U/A")
-        axis.set_title(f"{stage}, 122.5 GHz, Cn {kit.mim_capacitance(side_n) * 1e15:.2f} fF, "
+        axis.set_title(f"{stage}, 122.5 GHz, Cn {neutralization_capacitance(stage, side_n) * 1e15:.2f} fF, "
                        f"Ce {emitter_capacitance(stage, side_e) * 1e15:.0f} fF", fontsize=9)
         axis.grid(True, alpha=0.3)
     axes[1].legend(fontsize=6, loc="lower right")
@@ -477,7 +593,9 @@ def main():
     all_cases = cases()
     design = {stage: embedding.capacitor_sides(stage) for stage in STAGES}
     extracted = core_source()
-    print(f"pair cores from the {'extracted netlists in build/extracted' if extracted else 'schematics'}")
+    if not extracted:
+        raise RuntimeError("make gainplane needs the extracted stages and their branch estimates")
+    print("pair cores from the extracted netlists in build/extracted")
     cores, chains = simulate(all_cases, extracted)
 
     cbc = {}
@@ -486,34 +604,41 @@ def main():
         for stage in STAGES:
             frequency, y6 = cores[stage, name]
             cbc[name][stage] = embedding.pair_cbc(y6, 2 * np.pi * frequency)[design_index(frequency)]
+    coupling = {stage: drawn_coupling(stage) for stage in STAGES}
+    estimates = branch_estimates()
+    chained = Chains(chains, all_cases, cbc, coupling, estimates)
 
     report_pairs(cores, all_cases, design)
 
+    print("\nSeries inductance estimated from the drawing (make layout), pH a part")
+    for stage, kinds in estimates.items():
+        print(f"  {stage}: " + ", ".join(f"{kind} " + " ".join(f"{value * 1e12:.2f}" for value in values)
+                                        for kind, values in kinds.items())
+              + f"; drawn cross coupling {coupling[stage] * 1e15:.3f} fF a half")
+
     print("\nBack-off scans on the drawn networks. Gain is Sdd21 at 122.5 GHz. The rule asks mu above 1")
-    print("from 1 to 300 GHz for the amplifier and each stage in place at all six cases, at least 1.05")
-    print("for each stage in place and 1.02 for the amplifier where it has gain, at slow_hot, fast_cold")
-    print("and both crossings, both modes, Cbc -15%, 0 and +15%, with 0, "
-          f"{INDUCTANCE_ESTIMATE * 1e12:.0f} and {2 * INDUCTANCE_ESTIMATE * 1e12:.0f} pH in series with each")
-    print("Cn and with each Ce part. Each pair of sides is held to the rule up to the largest inductance it")
-    print("stands: on the locked corners and all six cases with the Cbc shifts, and on the crossings")
-    print("with Cbc as drawn. Stage 2 is scanned with stage 1 as drawn, then stage 1 with stage 2 as")
-    print(f"picked. The pick keeps {GAIN_FLOOR_DB:g} dB at slow_hot, then holds furthest, then has the most")
-    print("gain at the worse of slow_hot and its crossing.")
+    print("from 1 to 300 GHz for the amplifier and each stage in place, at least 1.05 for each stage in")
+    print("place and 1.02 for the amplifier where it has gain, both modes, at the six process cases, with")
+    print(f"Cbc moved {CBC_SHIFT:.0%} either way at the locked corners and the drawn cross coupling moved")
+    print(f"{COUPLING_ERROR:.0%} either way at the crossings, and every Cn and Ce part with none, once and twice")
+    print("its estimated series inductance. Stage 2 is scanned with stage 1 as drawn, then stage 1 with")
+    print(f"stage 2 as picked. The pick keeps {GAIN_FLOOR_DB:g} dB at slow_hot, then holds to twice the estimates,")
+    print("then has the most gain at the worse of slow_hot and its crossing.")
     picks = dict(design)
     for stage in reversed(STAGES):
         side_n, side_e = design[stage]
-        cn_steps = np.round(side_n + np.arange(-0.2, 0.101, 0.05), 3)
-        ce_steps = np.round(side_e * np.array([0.7, 1.0, 1.5, 2.0, 2.5]), 2)
-        rows, pick = scan(chains, all_cases, picks, cbc, stage, cn_steps, ce_steps)
+        cn_steps = [side for side in np.round(side_n + np.arange(-0.1, 0.101, 0.025), 3) if side >= MIN_MIM_SIDE]
+        ce_steps = np.round(side_e * np.array([0.85, 1.0, 1.25]), 2)
+        rows, pick = scan(chained, picks, stage, cn_steps, ce_steps)
         shown = rows[:SHOWN] + [row for row in rows[SHOWN:] if np.allclose(row[0], design[stage])]
         print(f"  {stage}, {len(rows)} pairs of sides, the best {SHOWN} and the drawn one:")
         for (cn_side, ce_side), gains, graded in shown:
             least = graded["least"]
-            print(f"    Cn {kit.mim_capacitance(cn_side) * 1e15:5.2f} fF ({cn_side:4.2f} um), "
+            print(f"    Cn {neutralization_capacitance(stage, cn_side) * 1e15:5.2f} fF ({cn_side:5.3f} um a part), "
                   f"Ce {emitter_capacitance(stage, ce_side) * 1e15:6.1f} fF ({ce_side:5.2f} um a part): "
                   f"slow_hot {gains['slow_hot']:5.2f} dB, crossed {gains['slow_hot_cap_bcs']:5.2f} dB, "
-                  f"tt {gains['tt']:5.2f} dB; locked {held(graded['locked'])}, six cases {held(graded['six'])}, "
-                  f"crossings at drawn Cbc {held(graded['crossed'])}; least mu {least[0]:6.3f} ({least[1]})"
+                  f"tt {gains['tt']:5.2f} dB; locked {held(graded['locked'])}, six cases {held(graded['six'])}; "
+                  f"least mu {least[0]:6.3f} ({least[1]})"
                   f"{'  drawn' if np.allclose((cn_side, ce_side), design[stage]) else ''}")
         if pick is None:
             print(f"pick {stage}: no pair of sides meets the rule on the locked corners; keeping the drawn one")
@@ -521,37 +646,48 @@ def main():
             picks[stage] = pick[0]
             cn_side, ce_side = pick[0]
             note = "as drawn" if np.allclose(pick[0], design[stage]) else f"drawn {design[stage][0]} and {design[stage][1]} um"
-            print(f"pick {stage}: Cn {kit.mim_capacitance(cn_side) * 1e15:.2f} fF (side {cn_side} um), "
+            print(f"pick {stage}: Cn {neutralization_capacitance(stage, cn_side) * 1e15:.2f} fF (side {cn_side} um a part), "
                   f"Ce {emitter_capacitance(stage, ce_side) * 1e15:.1f} fF (side {ce_side} um a part) ({note})")
 
-    print("\nDrawn design, whole chain, no series inductance: least mu from 1 to 300 GHz / where the chain has gain")
+    print("\nDrawn design, whole chain, none and twice the estimated inductance: least mu from 1 to 300 GHz /")
+    print("where the chain has gain")
     for name in all_cases:
-        for shift in CBC_SHIFTS:
-            figures = chain_figures(chains[name], all_cases[name], design, cbc[name], shift)
-            mus = " ".join(f"{network}.{mode} {figures[network, mode][0]:.3f}/{figures[network, mode][2]:.3f}"
-                           for network in ("amp", "stage1", "stage2") for mode in ("dd", "cc"))
-            print(f"  {name:<18} Cbc {shift:+4.0%}: Sdd21 {figures['gain']:5.2f} dB, "
-                  f"Sdd11 {figures['s11']:6.2f} dB, {mus}")
+        for shift in SHIFTS:
+            for factor in (0.0, COVER):
+                figures = chained.figures(name, design, shift, factor)
+                mus = " ".join(f"{network}.{mode} {figures[network, mode][0]:.3f}/{figures[network, mode][2]:.3f}"
+                               for network in ("amp", "stage1", "stage2") for mode in ("dd", "cc"))
+                print(f"  {name:<18} {shift_text(name, shift):<15} L x{factor:g}: Sdd21 {figures['gain']:5.2f} dB, "
+                      f"Sdd11 {figures['s11']:6.2f} dB, {mus}")
 
-    graded = grade(chains, all_cases, design, cbc)
+    graded = grade(chained, design)
     passed, overall, stages, amplifier = graded["rule"]
-    print(f"back-off rule on the drawn design, whole sweep: {'met' if passed else 'NOT MET'}; "
-          f"held on the locked corners {held(graded['locked'])}, on all six cases {held(graded['six'])}, "
-          f"on the crossings at drawn Cbc {held(graded['crossed'])}")
+    print(f"back-off rule on the drawn design with up to twice the estimates: {'met' if passed else 'NOT MET'}; "
+          f"held on the locked corners {held(graded['locked'])}, on all six cases {held(graded['six'])}")
     print(f"  least mu {overall[0]:.4f} ({overall[1]})")
     print(f"  stages in place {stages[0]:.3f} ({stages[1]})")
     print(f"  amplifier where it has gain {amplifier[0]:.3f} ({amplifier[1]})")
-    figures = sweep_figures(chains, all_cases, all_cases, design, cbc)
+    figures = chained.sweep(design, tuple(all_cases))
     for network in ("amp", "stage1", "stage2"):
         _, active = margins(figures, all_cases, networks_kept=(network,))
         print(f"  least mu where the chain has gain, {network}: {active[0]:.3f} ({active[1]})")
-    overall, active = margins(figures, CROSSED)
-    print(f"crossed corners, Cbc -15% to +15%: least mu {overall[0]:.4f} ({overall[1]}), "
-          f"above 1: {'yes' if overall[0] > 1 else 'NO'}")
+    gains = [chained.figures(name, design)["gain"] for name in PRIMARY]
+    print(f"gain spread over the locked corners: {min(gains):.2f} to {max(gains):.2f} dB, "
+          f"{max(gains) - min(gains):.2f} dB (assembled chain)")
 
-    verify(all_cases, chains, design, cbc, extracted)
+    reached, limits = budget(chained, design)
+    if limits is None:
+        print(f"budget: the rule does not hold with twice the estimates (held to {reached} times); "
+              f"{BUDGET.relative_to(kit.ROOT)} is left as it is")
+    else:
+        write_budget(reached, limits)
+        print(f"budget: the rule holds to {reached:g} times the estimates; wrote {BUDGET.relative_to(kit.ROOT)}")
+
+    verify(all_cases, chained, design, extracted)
     draw(cores, all_cases, design)
     print(f"wrote {PLOT.relative_to(kit.ROOT)}")
+    if not passed:
+        sys.exit("the back-off rule is not met on the drawn design with twice the estimated inductance")
 
 
 if __name__ == "__main__":
