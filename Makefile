@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 SIM_BENCHES := sparam noise stability tran power buffer sense bias testmode
 
-.PHONY: all venv test sim tables gainplane crossed plots plots-model layout model cosim check clean
+.PHONY: all venv test sim tables gainplane crossed plots plots-model layout extract branches branches-review model cosim check clean
 
 all: venv
 
@@ -47,6 +47,23 @@ gainplane: $(STAMP)
 # drawn stages, build/gds/CELL.gds and doc/plots/CELL.png
 layout: $(STAMP)
 	$(PY) layout/stages.py $(BUILD)/gds doc/plots
+
+# capacitance-only extraction of the drawn stages, build/extracted/CELL.spice
+STAGES := lna_stage1 lna_stage2
+extract: layout
+	signoff extract signoff/towlna_core.toml $(STAGES)
+
+# extracted stages with twice each Cn and Ce branch's estimated series inductance, build/branches/CELL.spice
+# It reads the branch estimates of each stage from build/gds/CELL.branches.json.
+branches: $(STAMP) extract
+	$(PY) -m towlna.design.branches --factor 2 --out $(BUILD)/branches $(STAGES)
+
+# 26 pH on each Cn and 13 pH on each Ce part, the stability bench at cap_wcs_hbt_bcs, outside CI
+REVIEW := $(BUILD)/branches_review
+branches-review: $(STAMP) extract
+	$(PY) -m towlna.design.branches --fixed 26 13 --out $(REVIEW) $(STAGES)
+	signoff sim signoff/towlna_crossed.toml stability --corner cap_wcs_hbt_bcs --samples 0 \
+		-D branches=$(REVIEW) --out $(REVIEW)/sim
 
 # datasheet plots: S-parameters and noise figure at each corner, and one test-mode reading at tt
 # The testmode run takes about half an hour.
@@ -94,11 +111,14 @@ $(BUILD)/models/towlna.osdi: models/towlna.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-check: test layout model cosim
-	@for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
+# Every configuration runs even after one fails, so that each verdict is printed.
+check: test layout model cosim branches
+	@failed=""; \
+	for config in $(sort $(filter-out $(LOCKED),$(CONFIGS))); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

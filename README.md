@@ -76,6 +76,12 @@ The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.30
 
 Every limit of the specification holds in every run that finished. The least gain is 11.0 dB at cap_bcs_hbt_wcs and ff_low_hot, only 1 dB above the limit. The crossing cap_wcs_hbt_bcs holds with the pair's Cbc as drawn, and `make gainplane` shows it fails once the pair's Cbc sits 15% low as well (listed in signoff/pending). The testmode bench took about 30 minutes a corner on the extracted stages, so it ran only at the four crossings where the detector step is least or its swing largest. Those runs used the earlier testmode deck, which drove the selects of towlna_analog directly, without the sequencer, and were not repeated on the present one. At ss_high_cold and ff_res_wcs the detector output reaches 1.19 V and 1.20 V with the tone, and test_out 0.96 V, far above the 0.40 V top of its range, so the buffer no longer follows (listed as det-range in signoff/pending). The step itself still meets the specification.
 
+## Branch inductance
+
+Magic extracts capacitance only, so the extraction cannot see the series inductance of each Cn and Ce branch, which sets how far the neutralized pairs can be pushed toward the stable-gain bound. Each stage's branch estimates are read from build/gds/CELL.branches.json, one entry a drawn capacitor part with its nets, runs, via stacks and total inductance. `make branches` puts twice each estimate in series with its cap_cmim in the extracted stages and writes build/branches/CELL.spice, with the cell's own name and ports. Where several parts join the same two nets (the Ce parts, and the Cn parts once they are split), the extraction does not tell which part is which instance, so every instance takes the largest estimate on its net pair. A missing or unreadable file, a capacitor without a branch, or a net pair whose count of capacitors and branches differ stops the build.
+
+`signoff/towlna_crossed.toml` simulates the amplifier with these stages and runs the stability bench at the four locked corners and the six crossings, with 20 fixed-seed mismatch samples at cap_wcs_hbt_bcs. Its rows ask for a least mu above 1 everywhere and at least 1.02 for the amplifier's differential mu where it has gain, so a drawing with long branches fails CI. `make branches-review` runs the review's case once, outside CI: 26 pH in series with each Cn and 13 pH with each Ce part, the stability bench at cap_wcs_hbt_bcs (build/branches_review). It takes about a minute and fails where the case misses a row.
+
 ## Ports
 
 | Pin | Direction | Level | Description |
@@ -105,7 +111,7 @@ These are the pins of the top `towlna` (circuits/towlna.spice). The analog top `
 | benches/ | plain ngspice decks, one a bench |
 | towlna/ | the measurement code (network conversion, gain plane, noise figure, compression, tone amplitude, ngspice reader), the bench post scripts, the model's parameter extraction and bench, and the design runs |
 | design/ | the crossings of `make crossed` |
-| signoff/ | the sign-off configurations (the whole circuit, and the drawn stages alone), the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the whole circuit, the drawn stages alone, and the amplifier with the stages' branch inductance), the locked limits and the list of open items |
 | tests/ | pytest tests, their ngspice inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design review, design notes, test mode and plots |
 
@@ -116,7 +122,7 @@ The project needs ngspice 45 (with its d_cosim code model and the Icarus bridge 
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench of the whole circuit at the typical corner and prints its figures |
-| `make check` | the test command: pytest, `make layout`, `make model`, `make cosim`, then `signoff run` on every configuration in signoff/ |
+| `make check` | the test command: pytest, `make layout`, `make model`, `make cosim`, `make branches`, then `signoff run` on every configuration in signoff/ |
 | `make model` | compiles models/towlna.va with OpenVAF into build/models/towlna.osdi |
 | `make cosim` | compiles towlna_seq with Icarus into build/towlna_seq.vvp for the testmode bench |
 | `make plots` | the datasheet's curves of gain, match and noise figure at each corner and one test-mode reading at tt, from the sparam, noise and testmode benches (the testmode run takes about half an hour) |
@@ -125,5 +131,7 @@ The project needs ngspice 45 (with its d_cosim code model and the Icarus bridge 
 | `make tables` | fT, fmax and NFmin of npn13G2 and gm/ID of sg13_lv against current density, into build/tables/ and doc/plots/tables.png |
 | `make gainplane` | the gain-plane embedding of both pairs on their extraction (build/extracted, from `signoff extract signoff/towlna_core.toml lna_stage1 lna_stage2`), with doc/plots/gainplane.png |
 | `make crossed` | each block's shortest bench at the crossings of design/crossed.toml, with the table in build/crossed/table.md |
+| `make branches` | the extracted stages with twice each branch's estimated series inductance, into build/branches/ for signoff/towlna_crossed.toml |
+| `make branches-review` | 26 pH on each Cn and 13 pH on each Ce part, and the stability bench at cap_wcs_hbt_bcs on them, into build/branches_review/ |
 
 The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone took 41 and 48 minutes on 8 cores in two runs, over the 30 minutes we aim at. Most of it is the four testmode runs (31 to 42 minutes each, in parallel), whose 24 ns tone window at 0.2 ps steps cannot be shorter (doc/design_review.rst, T1 and T2). The layout, its DRC, LVS and extraction take under a minute, the flow about a minute, and the model bench about 2 minutes a corner.
