@@ -8,18 +8,18 @@ XQP2 cp bp ep vss npn13G2 Nx=1
 XQN1 cn bn en vss npn13G2 Nx=1
 XQN2 cn bn en vss npn13G2 Nx=1
 
-* neutralization, cross-coupled, 3.39 fF against a pair Cbc of 3.53 fF at 122.5 GHz
-* Picked with Ce below on the extracted pair (make gainplane), whose own base-collector coupling
-* adds to it. One part a side, each drawn at one P and N pair from the base of one device to the
-* collector of the other.
-XCNP1 bp cn cap_cmim w=1.45u l=1.45u
-XCNN1 bn cp cap_cmim w=1.45u l=1.45u
+* neutralization, cross-coupled, 3.12 fF a side against a pair Cbc of 3.59 fF at 122.5 GHz
+* Picked with Ce below on the extracted pair (make gainplane), whose drawn coupling of 0.65 fF
+* from each base to the opposite collector adds to it. One part a side, each drawn at one outer
+* P and N pair from the base of one device to the collector of the other.
+XCNP1 bp cn cap_cmim w=1.39u l=1.39u
+XCNN1 bn cp cap_cmim w=1.39u l=1.39u
 
-* emitter embedding, 22 fF in two parts (make gainplane)
+* emitter embedding, 34 fF in two parts (make gainplane)
 * Each part sits between one adjacent pair of P and N emitters, because series inductance
 * in one long Ce connection turns the degeneration inductive above the band.
-XCE1 ep en cap_cmim w=2.65u l=2.65u
-XCE2 ep en cap_cmim w=2.65u l=2.65u
+XCE1 ep en cap_cmim w=3.31u l=3.31u
+XCE2 ep en cap_cmim w=3.31u l=3.31u
 
 * tail sinks, 20 fingers of 2.4 um, 30 times the mirror
 * At slow_cold the tails see 0.16 V against a PSP vdss near 0.2 V, so they run slightly

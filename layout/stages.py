@@ -18,18 +18,18 @@ except ImportError:
 # adjacent P and N pair. Cn is split in parts that each join the base of one device to the
 # collector of its neighbour in the same pair, below the row, so that no Cn branch runs on a bus.
 CAPS = {
-    "lna_stage1": {"cn": 1.45, "ce": 2.65, "ce_parts": 2},
-    "lna_stage2": {"cn": 1.19, "ce": 6.2, "ce_parts": 3},
+    "lna_stage1": {"cn": 1.39, "ce": 3.31, "ce_parts": 2},
+    "lna_stage2": {"cn": 1.6, "ce": 6.2, "ce_parts": 3},
 }
 
 # Cn parts: name, slot of the base, slot of the collector, and the route of the bottom plate
 # ("over" on a Metal5 tongue next to the row, "under" on Metal2 beneath the other part of the
-# pair). Stage 1 has one part a side, one at each pair, both drawn alike. Stage 2 has two parts
-# a side at its outer pairs, the second pair drawn as the mirror of the first.
+# pair). Each stage has one part a side, one at each outer pair, the right one drawn as the
+# mirror of the left. Two parts a side at one pair put each half's base plate over the other
+# part's collector run, which added 0.6 fF of own-half base-collector coupling in stage 2.
 CN_PARTS = {
     "lna_stage1": [("cnp1", 0, 1, "over"), ("cnn1", 2, 3, "over")],
-    "lna_stage2": [("cnp1", 0, 1, "over"), ("cnn1", 1, 0, "under"),
-                   ("cnn2", 5, 4, "over"), ("cnp2", 4, 5, "under")],
+    "lna_stage2": [("cnp1", 0, 1, "over"), ("cnn1", 5, 4, "over")],
 }
 LEAST_MIM_SIDE = 1.14
 BUDGET = Path(__file__).resolve().parent.parent / "design" / "branch_budget.toml"
@@ -66,7 +66,11 @@ BASE_BUS = {"inner": (-4.8, -4.0), "outer": (-6.6, -5.8)}
 COLLECTOR_BUS = {"inner": (4.0, 4.8), "outer": (5.8, 6.6)}
 EMITTER_LINE = {"P": (-0.75, 0.75), "N": (2.0, 3.0)}
 EMITTER_STUB_TOP = 3.0
+EMITTER_STUB = 0.7
 CROSSING = 2.8
+
+# Ce stack on the N emitter line, Metal3 to Metal5
+N_STACK_WIDTH = 1.5
 
 # Cn parts below the row, y in um. Their TopMetal1 keeps 1.64 um (TM1.b) below the Ce straps,
 # which reach down to -0.82. Metal2 to Metal4 keep clear of the P emitter line down to -1.0,
@@ -240,11 +244,11 @@ def draw_pair(d, npn, order, lengths):
             d.via(0, x0, collector[0], x1, collector[1])
 
         # emitter stub, the same on both halves
-        d.box(M2, x - 0.45, 0.6, x + 0.45, EMITTER_STUB_TOP)
+        d.box(M2, x - EMITTER_STUB, 0.6, x + EMITTER_STUB, EMITTER_STUB_TOP)
         if half == "P":
             d.via(1, x - 0.85, -0.7, x + 0.85, 0.7)
         else:
-            d.via(1, x - 0.45, EMITTER_LINE["N"][0], x + 0.45, EMITTER_STUB_TOP)
+            d.via(1, x - EMITTER_STUB, EMITTER_LINE["N"][0], x + EMITTER_STUB, EMITTER_STUB_TOP)
 
     row = (xs[0] - 0.925, xs[-1] + 0.925)
     for half in "PN":
@@ -344,7 +348,8 @@ def draw_emitter_caps(d, device, side, parts, xs, order, branches):
     plate = side / 2 + 0.6
     pad = 0.5
     p_y, n_y = (sum(EMITTER_LINE[half]) / 2 for half in "PN")
-    n_line = EMITTER_LINE["N"]
+    n_pad = N_STACK_WIDTH / 2
+    n_line = (n_y - n_pad, n_y + n_pad)
 
     # A part narrower than the emitter pitch sits between its two stacks. A wider one sits just
     # above the P stack, whose Metal5 must keep clear of the bottom plate, and the N stack lands
@@ -359,15 +364,15 @@ def draw_emitter_caps(d, device, side, parts, xs, order, branches):
         d.place(device, xm - side / 2, yc - side / 2)
 
         # bottom plate to the N emitter
-        d.stack(2, 4, x_n - pad, n_line[0], x_n + pad, n_line[1])
-        d.box(M5, xm, n_line[0], x_n + toward_n * pad, n_line[1])
+        d.stack(2, 4, x_n - n_pad, n_line[0], x_n + n_pad, n_line[1])
+        d.box(M5, xm, n_line[0], x_n + toward_n * n_pad, n_line[1])
 
         # top plate to the P emitter
         d.stack(2, 4, x_p - pad, p_y - pad, x_p + pad, p_y + pad)
         d.via(4, x_p - pad, p_y - pad, x_p + pad, p_y + pad)
         strap = (min(x_p - toward_n * 0.82, xm), p_y - 0.82, max(x_p - toward_n * 0.82, xm), yc)
         d.box(TM1, *strap)
-        stacks += [(x_p - pad, x_p + pad), (x_n - pad, x_n + pad)]
+        stacks += [(x_p - pad, x_p + pad), (x_n - n_pad, x_n + n_pad)]
 
         # Each stack lands on the device's own emitter, the N one through its Metal2 stub.
         branch = Branch(f"ce{number}", "ce", ("ep", "en"), side)
@@ -377,8 +382,8 @@ def draw_emitter_caps(d, device, side, parts, xs, order, branches):
             branch.run(5, yc - side / 2 - p_y, strap[2] - strap[0])
         branch.run(4, max(0.0, abs(xm - x_n) - side / 2), n_line[1] - n_line[0])
         branch.stack(1, 5, 2 * pad)
-        branch.stack(1, 4, 0.9)
-        branch.run(1, n_y - N_EMITTER_TERMINAL, 0.9)
+        branch.stack(1, 4, min(2 * EMITTER_STUB, N_STACK_WIDTH))
+        branch.run(1, n_y - N_EMITTER_TERMINAL, 2 * EMITTER_STUB)
         branches.append(branch)
     return stacks
 
