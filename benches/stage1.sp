@@ -6,18 +6,18 @@ Vdd vdd 0 {vdd}
 Iib vdd ib 50u
 
 * base shunt inductor, as in match_in: coupled halves, Q 15 at 122.5 GHz, damped centre tap
-LBP bp xbp 29.0p
+LBP bp xbp 28.9p
 RBP xbp btap 2.23
 RBN btap xbn 2.23
-LBN xbn bn 29.0p
+LBN xbn bn 28.9p
 KB LBP LBN 0.5
 XRBT btap vdd vss rppd w=10u l=0.5u
 
 * collector shunt inductor, as in match_inter
-LCP cp xcp 36.8p
-RCP xcp ctap 2.83
-RCN ctap xcn 2.83
-LCN xcn cn 36.8p
+LCP cp xcp 33.0p
+RCP xcp ctap 2.54
+RCN ctap xcn 2.54
+LCN xcn cn 33.0p
 KC LCP LCN 0.5
 XRCT ctap vdd vss rppd w=66u l=0.5u
 

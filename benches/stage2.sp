@@ -6,18 +6,18 @@ Vdd vdd 0 {vdd}
 Iib vdd ib 50u
 
 * base shunt inductor, as in match_inter: coupled halves, Q 15 at 122.5 GHz, damped centre tap
-LBP bp xbp 38.2p
-RBP xbp btap 2.94
-RBN btap xbn 2.94
-LBN xbn bn 38.2p
+LBP bp xbp 39.0p
+RBP xbp btap 3.01
+RBN btap xbn 3.01
+LBN xbn bn 39.0p
 KB LBP LBN 0.5
 XRBT btap vdd vss rppd w=10u l=0.5u
 
 * collector shunt inductor, as in match_out
-LCP cp xcp 26.4p
-RCP xcp ctap 2.04
-RCN ctap xcn 2.04
-LCN xcn cn 26.4p
+LCP cp xcp 25.7p
+RCP xcp ctap 1.98
+RCN ctap xcn 1.98
+LCN xcn cn 25.7p
 KC LCP LCN 0.5
 XRCT ctap vdd vss rppd w=100u l=0.5u
 

@@ -10,13 +10,13 @@ XQN1 cn bn en vss npn13G2 Nx=1
 XQN2 cn bn en vss npn13G2 Nx=1
 XQN3 cn bn en vss npn13G2 Nx=1
 
-* neutralization, cross-coupled, 4.10 fF a side against a pair Cbc of 5.32 fF at 122.5 GHz
+* neutralization, cross-coupled, 4.35 fF a side against a pair Cbc of 5.32 fF at 122.5 GHz
 * Picked with Ce below on the extracted pair (make gainplane), whose drawn coupling of 0.64 fF
 * from each base to the opposite collector adds to it. One part a side, each drawn at one outer
 * P and N pair from the base of one device to the collector of the other. Two parts a side
 * there raised the own-half base-collector coupling by 0.6 fF.
-XCNP1 bp cn cap_cmim w=1.6u l=1.6u
-XCNN1 bn cp cap_cmim w=1.6u l=1.6u
+XCNP1 bp cn cap_cmim w=1.65u l=1.65u
+XCNN1 bn cp cap_cmim w=1.65u l=1.65u
 
 * emitter embedding, 176 fF in three parts (make gainplane)
 * Each part sits between one adjacent pair of P and N emitters. With 13 pH in series with one

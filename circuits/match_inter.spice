@@ -3,25 +3,35 @@
 
 .subckt match_inter cp cn bp bn vdd vss
 
-* collector shunt inductor, coupled halves of 36.8 pH (55.2 pH a side in differential mode)
-LCP cp xcp 36.8p
-RCP xcp ctap 2.83
-RCN ctap xcn 2.83
-LCN xcn cn 36.8p
+* collector shunt inductor, coupled halves of 33.0 pH (49.5 pH a side in differential mode)
+LCP cp xcp 33.0p
+RCP xcp ctap 2.54
+RCN ctap xcn 2.54
+LCN xcn cn 33.0p
 KC LCP LCN 0.5
 
 * collector feed and common-mode damping, 3 ohm (9 mV at 3 mA)
 XRCT ctap vdd vss rppd w=66u l=0.5u
 
-* interstage coupling, series element of the match (16.7 fF)
-XCP cp bp cap_cmim w=3.28u l=3.28u
-XCN cn bn cap_cmim w=3.28u l=3.28u
+* collector trap, 125 ohm and the least cap_cmim a side to a common centre
+* It loads the stage 1 collectors above the band, where stage 1 in place came within 1.04 of
+* mu = 1 near 300 GHz with twice the drawn branch inductance (make gainplane), and costs about
+* 0.5 dB at 122.5 GHz. The 5 kohm bleed only gives the centre a DC path.
+XRTRP cp trp vss rppd w=2u l=0.7u
+XCTRP trp trc cap_cmim w=1.14u l=1.14u
+XCTRN trn trc cap_cmim w=1.14u l=1.14u
+XRTRN cn trn vss rppd w=2u l=0.7u
+XRTRC trc vss vss rppd w=0.5u l=9.46u
 
-* stage 2 base shunt inductor, coupled halves of 38.2 pH (57.3 pH a side)
-LBP bp xbp 38.2p
-RBP xbp btap 2.94
-RBN btap xbn 2.94
-LBN xbn bn 38.2p
+* interstage coupling, series element of the match (19.3 fF)
+XCP cp bp cap_cmim w=3.53u l=3.53u
+XCN cn bn cap_cmim w=3.53u l=3.53u
+
+* stage 2 base shunt inductor, coupled halves of 39.0 pH (58.6 pH a side)
+LBP bp xbp 39.0p
+RBP xbp btap 3.01
+RBN btap xbn 3.01
+LBN xbn bn 39.0p
 KB LBP LBN 0.5
 
 * base feed and common-mode damping, 20 ohm

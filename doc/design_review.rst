@@ -242,3 +242,88 @@ The top towlna (three Schmitt test inputs, towlna_seq in d_cosim between XSPICE 
      - low
      - The tone starts at 600 ns, so DET is read 540 ns after the edge.
      - testmode bench (det_off_mv at every corner)
+
+Review of the complete design, and of the plan for the next steps
+-----------------------------------------------------------------
+
+The complete design (both stages drawn and extracted, the model, the sequencer and its flow) was read by two reviewers who had no part in it, one as an analog designer judging it for tape-out and one asking whether each bench and post script measures what its row claims. Each showed its cases with single ``signoff sim`` runs in a copy. The plan for the next steps was then read by a third reviewer, who worked cases by hand and ran nothing (D10 to D14). The neutralization findings (D1, D5, D11 to D13) are answered by the present drawing and checks. The others are answered by later parts of the plan and are listed here with what covers them today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At cap_wcs_hbt_bcs, 26 pH in series with each Cn and 13 pH with each Ce part gave an amplifier differential mu of 0.052 at 140 GHz, and the drawn Cn reached its far devices over up to 20 um of bus.
+     - high
+     - Each Cn part joins the base of one device straight to the collector of its neighbour at an outer P and N pair, so no branch runs on a bus. ``make layout`` estimates every branch (7.5 pH for each Cn part, 3.9 to 4.2 pH for each Ce part), and the checks below apply twice that.
+     - ``make gainplane`` (twice the estimates at the six process cases); ``make branches`` and signoff/towlna_crossed.toml in CI; ``make branches-review`` for the review's case (README)
+   * - D2
+     - At -30 dBm the detector output reaches 0.43 V at tt and 1.17 V at fast_cold, past the 0.40 V that the buffer follows, and the NMOS mux switch cannot pass it.
+     - high
+     - Not built yet: complementary switches, a wider buffer range and a compressing detector law under one budget.
+     - testmode bench (det_raw_delta_mv, det_drift_mv printed); det-range in signoff/pending
+   * - D3
+     - The pairs run with the base-collector junction near zero bias, which limits the swing (input P1dB -28.9 dBm on the model at fast_cold).
+     - medium
+     - None within the 1.08 V supply and tail sources. Accepted.
+     - model bench (input_p1db, a stretch row)
+   * - D4
+     - No pin has ESD protection.
+     - medium
+     - Not built yet: the kit's diodes on the CMOS and DC pins in a pin cell that is not drawn.
+     - none yet
+   * - D5
+     - Every judged stability figure reads its least value at 1 GHz, set by the pad bleeds, so the neutralization is not judged.
+     - medium
+     - A row on the amplifier's least differential mu where Sdd21 is above 0 dB, at least 1.02, and 20 mismatch samples at cap_wcs_hbt_bcs in the crossed configuration.
+     - row amp_mu_gain of signoff/towlna.toml (stability bench, every corner); signoff/towlna_crossed.toml
+   * - D6
+     - The test-mode step is read while test_out still drifts by up to 42 mV, and the bench takes 31 to 42 minutes a corner.
+     - medium
+     - Not built yet: the ring near 30 ns traced and damped, and a shorter window.
+     - testmode bench (det_drift_mv printed)
+   * - D7
+     - The noise post and the model bench accept a run at the wrong frequency, the stability post a sweep that stops short of 300 GHz, and one test cannot fail.
+     - medium
+     - Not built yet.
+     - none yet
+   * - D8
+     - The planted model fault moves the transistors, not the model.
+     - low
+     - None needed for the row; the fault entry is to say which figure moves.
+     - model bench (model_gain fault)
+   * - D9
+     - The model bench copies the networks' bias feeds.
+     - low
+     - Not built yet: the block decks are to instantiate the circuits' own subcircuits.
+     - none yet
+   * - D10
+     - No single remedy brings the detector into range.
+     - high
+     - Not built yet (see D2).
+     - det-range in signoff/pending
+   * - D11
+     - Cn parts split over every device pair would be under the least MIM side (1.14 um).
+     - high
+     - The layout script refuses a part under 1.14 um. Each stage has one Cn part a side, at its outer P and N pairs. Stage 2's 4.10 fF would give two parts of 2.05 fF, under the least MIM, and two parts a side at one pair raised the own-half coupling by 0.6 fF (doc/notes.md). Stage 1's parts sit at its pairs, not at the centre of the row, where a part would reach its P devices over 8.7 um of bus.
+     - ``make layout`` (refusal and branch table)
+   * - D12
+     - Cbc moved 15% on top of the crossing counts the area spread twice, and the kit's RF MIM model is no inductance floor for a small MIM.
+     - high
+     - ``make gainplane`` moves Cbc by 15% at the locked corners only, and the drawn cross coupling by 20% at the crossings. Every branch gets none, once and twice its estimate from the drawn metal and via stacks, and the run writes the per-branch budget to design/branch_budget.toml.
+     - ``make gainplane``; the 20 mismatch samples at cap_wcs_hbt_bcs in signoff/towlna_crossed.toml
+   * - D13
+     - A crossed configuration on the capacitance-only extraction passes the D1 drawing, and Ce parts resonate inside the sweep above about 5 pH.
+     - high
+     - signoff/towlna_crossed.toml simulates the extraction with twice each estimate in series with its capacitor, and ``make layout`` fails on a branch over its budget.
+     - signoff/towlna_crossed.toml in CI (stability at ten corners and 20 samples); ``make layout``
+   * - D14
+     - A sleep row on vdd alone misses the reference current.
+     - medium
+     - Not built yet: the sleep mode, with iref switched through its real source impedance.
+     - none yet

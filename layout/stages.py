@@ -19,7 +19,7 @@ except ImportError:
 # collector of its neighbour in the same pair, below the row, so that no Cn branch runs on a bus.
 CAPS = {
     "lna_stage1": {"cn": 1.39, "ce": 3.31, "ce_parts": 2},
-    "lna_stage2": {"cn": 1.6, "ce": 6.2, "ce_parts": 3},
+    "lna_stage2": {"cn": 1.65, "ce": 6.2, "ce_parts": 3},
 }
 
 # Cn parts: name, slot of the base, slot of the collector, and the route of the bottom plate

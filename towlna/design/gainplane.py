@@ -476,12 +476,13 @@ def grade(chained, design, factors=FACTORS):
 
 
 def merit(gains, graded):
-    """Order of preference: slow_hot gain at the floor, then held to twice the estimates on all six
-    cases, then on the locked corners, then the gain at the worse of slow_hot and its crossing."""
+    """Order of preference: held to twice the estimates on all six cases, then slow_hot gain at the
+    floor, then how far it holds on all six cases and on the locked corners, then the gain at the
+    worse of slow_hot and its crossing."""
     def level(limit):
         return -1.0 if limit is None else min(limit, COVER)
-    return (gains["slow_hot"] >= GAIN_FLOOR_DB, level(graded["six"]), level(graded["locked"]),
-            min(gains["slow_hot"], gains["slow_hot_cap_bcs"]))
+    return (level(graded["six"]) >= COVER, gains["slow_hot"] >= GAIN_FLOOR_DB, level(graded["six"]),
+            level(graded["locked"]), min(gains["slow_hot"], gains["slow_hot_cap_bcs"]))
 
 
 def scan(chained, design, stage, cn_steps, ce_steps):
@@ -631,7 +632,7 @@ def main():
     print(f"Cbc moved {CBC_SHIFT:.0%} either way at the locked corners and the drawn cross coupling moved")
     print(f"{COUPLING_ERROR:.0%} either way at the crossings, and every Cn and Ce part with none, once and twice")
     print("its estimated series inductance. Stage 2 is scanned with stage 1 as drawn, then stage 1 with")
-    print(f"stage 2 as picked. The pick keeps {GAIN_FLOOR_DB:g} dB at slow_hot, then holds to twice the estimates,")
+    print(f"stage 2 as picked. The pick holds to twice the estimates, then keeps {GAIN_FLOOR_DB:g} dB at slow_hot,")
     print("then has the most gain at the worse of slow_hot and its crossing.")
     picks = dict(design)
     for stage in reversed(STAGES):

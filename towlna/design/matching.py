@@ -19,6 +19,11 @@ from towlna.design import embedding, gainplane, kit
 F_DESIGN = 122.5e9
 INDUCTOR_Q = 15
 COUPLING = 0.5
+
+# loss across the stage 1 collectors above the band, per side: an rppd and the least cap_cmim
+# in series to a centre node, whose 5 kohm bleed is left out here
+TRAP_OHM = 125.0
+TRAP_F = 2.13e-15
 REFERENCE = {"dd": 100.0, "cc": 25.0}
 
 
@@ -90,6 +95,13 @@ def side_series(z_side, mode):
     return 2 * z_side if mode == "dd" else z_side / 2
 
 
+def trap(omega, mode):
+    """Port admittance of the collector trap in one mode; in common mode only its bleed would carry current."""
+    if mode != "dd":
+        return np.zeros_like(omega, dtype=complex)
+    return side_shunt(1 / (TRAP_OHM + 1 / (1j * omega * TRAP_F)), mode)
+
+
 def blocks(net, omega, mode):
     """ABCD of each network in one mode: input, interstage, output."""
     def cap(c):
@@ -100,7 +112,8 @@ def blocks(net, omega, mode):
 
     net_in = (shunt(cap(net.c_pad)) @ coupling(net.c_in)
               @ shunt(shunt_inductor(omega, net.l_base1, net.r_base_tap, mode) + cap(net.c_node)))
-    net_inter = (shunt(shunt_inductor(omega, net.l_collector1, net.r_collector_tap, mode) + cap(net.c_node))
+    net_inter = (shunt(shunt_inductor(omega, net.l_collector1, net.r_collector_tap, mode) + cap(net.c_node)
+                       + trap(omega, mode))
                  @ coupling(net.c_inter)
                  @ shunt(shunt_inductor(omega, net.l_base2, net.r_base_tap, mode) + cap(net.c_node)))
     net_out = (shunt(shunt_inductor(omega, net.l_collector2, net.r_collector_tap, mode) + cap(net.c_node))

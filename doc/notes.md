@@ -31,6 +31,20 @@ The failure sits at 140 to 250 GHz. There the pair's effective Cbc falls with fr
 
 **No pair of sides holds the back-off rule with 26 pH.** Three tries aimed at twice the kit's estimate of the series inductance. The split of Ce above was the first, and the choice of Cn and Ce on the extraction with 0, 13 and 26 pH in the sweep (the third try under the crossed corner above) the second. For the third, `make gainplane` (run on the committed design, log in build/gainplane_run.log) graded 35 pairs of Cn and Ce sides a stage around the drawn ones. The eight best of each stage, all keeping 11 dB at slow_hot, hold the rule on the locked corners to 13 pH and no further, and the drawn pairs stay the pick. Pairs below 11 dB at slow_hot were graded but not printed, since they give up the gain margin. The item stays open as series-inductance in signoff/pending, with the best figure of 0.98.
 
+## Neutralization against its drawn branches
+
+The two items above were first judged against a guessed inductance (the kit's RF MIM model, 13 pH, outside its valid plate sizes) and with Cbc moved 15% at the crossings as well, which counts the HBT area spread twice. They are now judged against the drawing. `make layout` estimates every Cn and Ce branch from its drawn runs and via stacks, and `make gainplane` holds the back-off rule (each stage in place at least 1.05 and the amplifier at least 1.02 where it has gain, from 1 to 300 GHz, both modes) with none, once and twice each estimate, at the four locked corners with Cbc moved 15% either way and at the two crossings with the drawn cross coupling moved 20% either way. The attempts under this rule follow, numbered on from the three above.
+
+**4. Cn at the device pairs, two parts a side in stage 2.** Each Cn part was redrawn to join the base of one device straight to the collector of its neighbour, below the row, so that no branch runs on a bus (7.5 to 8.1 pH a Cn part, 4.2 to 4.7 pH a Ce part). In stage 2 both halves had a part at each outer pair, and each half's base plate then sat over the other part's collector run. The extracted own-half base-collector coupling rose from 0.13 to 0.74 fF a side and the cross coupling from 0.42 to 1.21 fF, the pair's Cbc from 5.30 to 5.91 fF, and with the networks as they were no pair of sides held even the locked corners without any series inductance (least mu -0.3 near 134 GHz at cap_wcs_hbt_bcs, `make gainplane`). Slow_hot fell to 10.9 dB on the assembled chain.
+
+**5. One Cn part a side in both stages.** Stage 2 now has one part a side at its outer pairs, the right one the mirror of the left, like stage 1. The own-half coupling came back to 0.16 fF and the cross coupling to 0.64 fF a side, and 4.10 to 4.35 fF a side would have made parts of 2.05 to 2.18 fF anyway, at or under the least MIM of 2.13 fF. Cn and Ce were scanned again on this extraction. The best pairs held the amplifier above 1.04 with twice the estimates at all six cases, but stage 1 in place read 1.036 to 1.048 at the 300 GHz end of the sweep at cap_wcs_hbt_bcs (1.047 even with no inductance), under the rule's 1.05, whatever its Cn and Ce (1.36 to 1.42 um, Ce 2.65 to 4 um). The least value sits at the edge of the sweep and falls toward it, so it was not left as it was.
+
+**6. Loss across the stage 1 collectors above the band.** A series trap of 125 ohm and the least cap_cmim a side, from each stage 1 collector to a common centre, is placed in match_inter, and the networks were designed again on the new extraction with the trap in their model (`python -m towlna.design.matching`). It takes stage 1 in place to 1.06 near 300 GHz, and the rule now holds on all six cases with every branch at up to three times its estimate, so design/branch_budget.toml allows each branch half again its drawn estimate. It costs about 0.5 dB at 122.5 GHz after the new networks, and slow_hot is now 10.7 dB on the assembled chain, against 11.2 dB without the trap.
+
+**Stage 1's Cn is not at the centre of its row.** In P N N P the two P devices sit at the row ends, so a part at the centre would reach them over 8.7 um of bus, about 5 pH more than a part at an outer pair. Each part sits at one outer pair instead, mirrored, and reaches the devices of the other pair over the buses, which carry the devices' own base and collector currents anyway.
+
+**A wider Cn base stack raised the estimates.** A 1.64 um base stack needed more TopMetal1 around its TopVia1 cuts (TV1.d), which pushed the base buses down 0.65 um and lengthened the Metal1 run from the base and the Metal2 run to the collector by as much as the stack gained (7.53 and 8.15 pH against 7.50 and 8.14 pH), and raised the couplings. It was taken back. Only the emitter stubs (1.4 um) and the Ce stacks on the N emitter line (1.5 um) are wider, which took the Ce parts from 4.2 and 4.7 pH to 3.9 and 4.2 pH.
+
 ## Layout
 
 **Neighbouring rppd segments failed spacing rules** (EXTB.b, pSD.b, Sal.b). The PCells extend their blocking layers 0.2 um past the body, so the sense resistor segments are drawn at least 0.9 um apart.
@@ -46,6 +60,10 @@ The failure sits at 140 to 250 GHz. There the pair's effective Cbc falls with fr
 **A 16-port `.sp` run took minutes a point.** Three copies of the chain with twelve ports in one `.sp` analysis did not finish a three-point sweep in 11 minutes, while one four-port copy takes under a second. The stability bench now measures the amplifier with a four-port `.sp` and each stage in place by driving a unit AC current into one base or collector node at a time, which gives the stage's impedance matrix.
 
 **ngspice reports the sense node as singular when it meets only two resistors.** After the sense resistors were widened, the gain-plane core deck, which leaves the sense node open, stopped on a singular matrix. The deck now ties it to ground through 1 Gohm.
+
+**The Cn parts at the pairs met four drawing faults.** A stage 1 plate came within 0.1 um of its own Metal5 tongue (M5.b), so a tongue now joins a plate that comes within one Metal5 space. Via rows whose centres were off the 5 nm grid rounded to 0.215 um apart (V4.b), so each via array now snaps its first cut to the grid and steps by the exact pitch. The first fix for the notch pulled a stage 2 tongue onto the plate of the other part of its pair and shorted cp to cn, so a tongue joins only its own plate. The emitter drops found no place once the Cn stacks were added, so their clearance is now taken from the real stack widths with 0.21 um, and the script fails with a message when nothing fits.
+
+**The planted layout fault stopped being caught.** Swapping the collector buses at the axis still matched LVS once no Cn used the buses. The fault now gives stage 1's XCNN1 the collector of the other N device, beside its base device, which joins bn to the collector of its own half.
 
 ## Bias
 
