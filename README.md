@@ -16,7 +16,7 @@ towlna is a 122.5 GHz differential low-noise amplifier for the short-range radar
 
 ![lna_stage1, 27.4 um x 43.3 um](doc/plots/lna_stage1.png) ![lna_stage2, 43.4 um x 43.4 um](doc/plots/lna_stage2.png)
 
-The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Each pair sits in one row of the kit's npn13G2 cells, with one emitter capacitor between each adjacent pair of P and N emitters and the tails with their mirror device below the row. The neutralization capacitors are split in parts below the row, each joining the base of one device straight to the collector of its neighbour in the other half, one part a side in lna_stage1 and two in lna_stage2. `make layout` writes each capacitor branch's drawn metal and its estimated series inductance to build/gds/CELL.branches.json, and fails when an estimate exceeds design/branch_budget.toml.
+The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Each pair sits in one row of the kit's npn13G2 cells, with one emitter capacitor between each adjacent pair of P and N emitters and the tails with their mirror device below the row. Each neutralization capacitor is one part a side, below the row at an outer P and N pair, joining the base of one device straight to the collector of its neighbour in the other half, and the right one is the mirror of the left. `make layout` writes each capacitor branch's drawn metal and its estimated series inductance to build/gds/CELL.branches.json, and fails when an estimate exceeds design/branch_budget.toml, which `make gainplane` writes.
 
 ## Results
 
@@ -78,9 +78,29 @@ Every limit of the specification holds in every run that finished. The least gai
 
 ## Branch inductance
 
-Magic extracts capacitance only, so the extraction cannot see the series inductance of each Cn and Ce branch, which sets how far the neutralized pairs can be pushed toward the stable-gain bound. Each stage's branch estimates are read from build/gds/CELL.branches.json, one entry a drawn capacitor part with its nets, runs, via stacks and total inductance. `make branches` puts twice each estimate in series with its cap_cmim in the extracted stages and writes build/branches/CELL.spice, with the cell's own name and ports. Where several parts join the same two nets (the Ce parts, and the Cn parts once they are split), the extraction does not tell which part is which instance, so every instance takes the largest estimate on its net pair. A missing or unreadable file, a capacitor without a branch, or a net pair whose count of capacitors and branches differ stops the build.
+Magic extracts capacitance only, so the extraction cannot see the series inductance of each Cn and Ce branch, which decides how far the neutralized pairs can be pushed toward the stable-gain bound. `make layout` estimates it from the drawing: each straight run of metal and each via stack from a plate to the terminal of the nearest device it serves is taken as a straight bar, whose partial self-inductance follows Grover's and Ruehli's formula, with the metal thicknesses and heights read from the kit's ITF file. The via stacks carry most of it.
 
-`signoff/towlna_crossed.toml` simulates the amplifier with these stages and runs the stability bench at the four locked corners and the six crossings, with 20 fixed-seed mismatch samples at cap_wcs_hbt_bcs. Its rows ask for a least mu above 1 everywhere and at least 1.02 for the amplifier's differential mu where it has gain, so a drawing with long branches fails CI. `make branches-review` runs the review's case once, outside CI: 26 pH in series with each Cn and 13 pH with each Ce part, the stability bench at cap_wcs_hbt_bcs (build/branches_review). It takes about a minute and fails where the case misses a row.
+| Cell | Branch | Side (um) | Run length (um) | Layers | Estimate (pH) | Budget (pH) |
+|---|---|---|---|---|---|---|
+| lna_stage1 | Cn, each half (bp to cn, bn to cp) | 1.39 | 10.85 | Metal1, Metal2, Metal5, TopMetal1 | 7.51 | 11.26 |
+| lna_stage1 | Ce, each of 2 parts | 3.31 | 4.38 | Metal2, Metal5, TopMetal1 | 4.17 | 6.26 |
+| lna_stage2 | Cn, each half | 1.65 | 10.59 | Metal1, Metal2, Metal5, TopMetal1 | 7.49 | 11.24 |
+| lna_stage2 | Ce, each of 3 parts | 6.2 | 3.13 | Metal2, TopMetal1 | 3.90 | 5.86 |
+
+`make gainplane` holds the back-off rule (each stage in place at least 1.05 and the amplifier at least 1.02 where Sdd21 is above 0 dB, mu above 1 everywhere, 1 to 300 GHz, both modes) at the six process cases with none, once and twice each estimate in series with its part, Cbc moved 15% either way at the locked corners and the drawn cross coupling moved 20% either way at the two crossings. On the committed design it holds up to three times each estimate, and the budget above is half of that, so a branch drawn up to its budget is still covered twice (build/gainplane_run.log). Its least figures are 1.045 for the amplifier where it has gain (fast_cold, Cbc 15% high, 77.5 GHz, no inductance) and 1.061 for a stage in place (stage 1 at cap_wcs_hbt_bcs with twice the estimates, 298.5 GHz). Stage 1 in place needs a collector trap for that (doc/notes.md, Neutralization against its drawn branches).
+
+`make branches` puts twice each estimate in series with its cap_cmim in the extracted stages and writes build/branches/CELL.spice, with the cell's own name and ports. Where several parts join the same two nets (the Ce parts), the extraction does not tell which part is which instance, so every instance takes the largest estimate on its net pair. A missing or unreadable file, a capacitor without a branch, or a net pair whose count of capacitors and branches differ stops the build. `signoff/towlna_crossed.toml` simulates the amplifier with these stages and runs the stability bench at the four locked corners and the six crossings, and 20 fixed-seed mismatch samples at cap_wcs_hbt_bcs, so a drawing with long branches fails CI.
+
+| Figure (stability bench, twice the estimates) | Limit | Least | Where |
+|---|---|---|---|
+| least mu, 1 to 300 GHz, both modes, amplifier and each stage in place | above 1 | 1.0185 | cap_bcs_hbt_wcs, at 1 GHz |
+| the same, 20 mismatch samples at cap_wcs_hbt_bcs | above 1 | 1.0224 | sample 16, at 1 GHz |
+| amplifier's least differential mu where Sdd21 is above 0 dB | at least 1.02 | 1.0468 | ff_res_wcs |
+| the same, 20 mismatch samples at cap_wcs_hbt_bcs | at least 1.02 | 1.0443 | sample 18, at 139.5 GHz |
+
+The amplifier's least mu where it has gain at each corner: tt 1.103, slow_hot 1.199, slow_cold 1.153, fast_cold 1.050, cap_wcs_hbt_bcs 1.062, cap_bcs_hbt_wcs 1.207, ss_high_cold 1.047, ff_low_hot 1.209, ss_res_bcs 1.155 and ff_res_wcs 1.047. These come from `signoff run signoff/towlna_crossed.toml` on the committed design (SIGNOFF PASS, 7.5 minutes with four jobs).
+
+`make branches-review` runs the review's case once, outside CI: 26 pH in series with each Cn and 13 pH with each Ce part, the stability bench at cap_wcs_hbt_bcs (build/branches_review). The first drawing, with Cn reaching its far devices over the buses, gave an amplifier mu of 0.052 at 140 GHz there. The present drawing gives 1.063 where the amplifier has gain (75.5 GHz) and 1.0227 over the whole sweep (at 1 GHz), with stage 1 and stage 2 in place at 1.053 and 1.055 near 300 GHz.
 
 ## Ports
 
