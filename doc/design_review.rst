@@ -310,7 +310,7 @@ The complete design (both stages drawn and extracted, the model, the sequencer a
    * - D11
      - Cn parts split over every device pair would be under the least MIM side (1.14 um).
      - high
-     - The layout script refuses a part under 1.14 um. Each stage has one Cn part a side, at its outer P and N pairs. Stage 2's 4.10 fF would give two parts of 2.05 fF, under the least MIM, and two parts a side at one pair raised the own-half coupling by 0.6 fF (doc/notes.md). Stage 1's parts sit at its pairs, not at the centre of the row, where a part would reach its P devices over 8.7 um of bus.
+     - The layout script refuses a part under 1.14 um. Each stage has one Cn part a side, at its outer P and N pairs. Stage 2's 4.35 fF would allow two parts of 2.18 fF, just above the least MIM, but two parts a side at one pair raised the own-half coupling by 0.6 fF and cost about 0.9 dB at slow_hot (doc/notes.md). Stage 1's parts sit at its pairs, not at the centre of the row, where a part would reach its P devices over 8.7 um of bus.
      - ``make layout`` (refusal and branch table)
    * - D12
      - Cbc moved 15% on top of the crossing counts the area spread twice, and the kit's RF MIM model is no inductance floor for a small MIM.

@@ -22,14 +22,13 @@ CAPS = {
     "lna_stage2": {"cn": 1.65, "ce": 6.2, "ce_parts": 3},
 }
 
-# Cn parts: name, slot of the base, slot of the collector, and the route of the bottom plate
-# ("over" on a Metal5 tongue next to the row, "under" on Metal2 beneath the other part of the
-# pair). Each stage has one part a side, one at each outer pair, the right one drawn as the
-# mirror of the left. Two parts a side at one pair put each half's base plate over the other
-# part's collector run, which added 0.6 fF of own-half base-collector coupling in stage 2.
+# Cn parts: name, slot of the base and slot of the collector. Each stage has one part a side,
+# one at each outer pair, the right one drawn as the mirror of the left. Two parts a side at
+# one pair put each half's base plate over the other part's collector run, which added 0.6 fF
+# of own-half base-collector coupling in stage 2.
 CN_PARTS = {
-    "lna_stage1": [("cnp1", 0, 1, "over"), ("cnn1", 2, 3, "over")],
-    "lna_stage2": [("cnp1", 0, 1, "over"), ("cnn1", 5, 4, "over")],
+    "lna_stage1": [("cnp1", 0, 1), ("cnn1", 2, 3)],
+    "lna_stage2": [("cnp1", 0, 1), ("cnn1", 5, 4)],
 }
 LEAST_MIM_SIDE = 1.14
 BUDGET = Path(__file__).resolve().parent.parent / "design" / "branch_budget.toml"
@@ -388,13 +387,13 @@ def draw_emitter_caps(d, device, side, parts, xs, order, branches):
     return stacks
 
 
-def draw_cn_part(d, device, side, x_base, x_coll, route, branch):
+def draw_cn_part(d, device, side, x_base, x_coll, branch):
     """One Cn part below the row, from the base of one device to the collector of its neighbour.
 
     The top plate reaches a stack on the base stub over TopMetal1. The bottom plate reaches a
-    Metal2 riser beside the collector device, either over a Metal5 tongue next to the row or over
-    Metal2 under the plates, and the riser taps the collector leg on Metal1 between the emitter
-    lines. Returns the x span of every stack with Metal4, for the emitter drops to keep clear of.
+    Metal2 riser beside the collector device over a Metal5 tongue next to the row, and the riser
+    taps the collector leg on Metal1 between the emitter lines. Returns the x span of every stack
+    with Metal4, for the emitter drops to keep clear of.
     """
     s = 1 if x_coll > x_base else -1
     plate = side / 2 + 0.6
@@ -414,34 +413,20 @@ def draw_cn_part(d, device, side, x_base, x_coll, route, branch):
     riser = sorted((x_coll - s * 2.1, x_coll - s * 1.15))
     riser_x = sum(riser) / 2
     tap_y = sum(COLLECTOR_TAP) / 2
-    if route == "over":
-        # a plate that comes within a Metal5 space of the tongue joins it, to leave no notch
-        top = CN_Y + plate
-        tongue = (min(CN_TONGUE[0], top) if top > CN_TONGUE[0] - 0.21 else CN_TONGUE[0], CN_TONGUE[1])
-        d.box(M5, xm - 0.6, CN_Y, xm + 0.6, tongue[1])
-        d.box(M5, min(xm - 0.6, riser[0]), tongue[0], max(xm + 0.6, riser[1]), tongue[1])
-        d.stack(1, 4, riser[0], tongue[0], riser[1], tongue[1])
-        tongue_y = sum(tongue) / 2
-        branch.run(4, tongue_y - CN_Y - side / 2, 1.2)
-        branch.run(4, abs(riser_x - xm), tongue[1] - tongue[0])
-        branch.stack(1, 4, tongue[1] - tongue[0])
-        d.box(M2, riser[0], tongue[0], riser[1], COLLECTOR_TAP[1])
-        branch.run(1, tap_y - tongue_y, riser[1] - riser[0])
-        metal4 = [(x_stack - 0.6, x_stack + 0.6), tuple(riser)]
-    elif route == "under":
-        drop = sorted((xm + s * (plate - 0.05), xm + s * (plate + 0.65)))
-        drop_x = sum(drop) / 2
-        d.stack(1, 4, drop[0], CN_STACK[0], drop[1], CN_STACK[1])
-        branch.run(4, abs(drop_x - xm) - side / 2, CN_STACK[1] - CN_STACK[0])
-        branch.stack(1, 4, drop[1] - drop[0])
-        run = (CN_Y - 0.3, CN_Y + 0.3)
-        d.box(M2, min(drop[0], riser[0]), run[0], max(drop[1], riser[1]), run[1])
-        branch.run(1, abs(riser_x - drop_x), run[1] - run[0])
-        d.box(M2, riser[0], run[0], riser[1], COLLECTOR_TAP[1])
-        branch.run(1, tap_y - CN_Y, riser[1] - riser[0])
-        metal4 = [(x_stack - 0.6, x_stack + 0.6), tuple(drop)]
-    else:
-        raise ValueError(f"unknown Cn route {route}")
+
+    # a plate that comes within a Metal5 space of the tongue joins it, to leave no notch
+    top = CN_Y + plate
+    tongue = (min(CN_TONGUE[0], top) if top > CN_TONGUE[0] - 0.21 else CN_TONGUE[0], CN_TONGUE[1])
+    d.box(M5, xm - 0.6, CN_Y, xm + 0.6, tongue[1])
+    d.box(M5, min(xm - 0.6, riser[0]), tongue[0], max(xm + 0.6, riser[1]), tongue[1])
+    d.stack(1, 4, riser[0], tongue[0], riser[1], tongue[1])
+    tongue_y = sum(tongue) / 2
+    branch.run(4, tongue_y - CN_Y - side / 2, 1.2)
+    branch.run(4, abs(riser_x - xm), tongue[1] - tongue[0])
+    branch.stack(1, 4, tongue[1] - tongue[0])
+    d.box(M2, riser[0], tongue[0], riser[1], COLLECTOR_TAP[1])
+    branch.run(1, tap_y - tongue_y, riser[1] - riser[0])
+    metal4 = [(x_stack - 0.6, x_stack + 0.6), tuple(riser)]
 
     # collector tap
     d.via(0, riser[0], COLLECTOR_TAP[0], riser[1], COLLECTOR_TAP[1])
@@ -454,10 +439,10 @@ def draw_cn_part(d, device, side, x_base, x_coll, route, branch):
 
 def draw_neutralization(d, device, side, parts, xs, order, branches):
     metal4 = []
-    for name, base, collector, route in parts:
+    for name, base, collector in parts:
         nets = (PORTS["base"][order[base]], PORTS["collector"][order[collector]])
         branch = Branch(name, "cn", nets, side)
-        metal4 += draw_cn_part(d, device, side, xs[base], xs[collector], route, branch)
+        metal4 += draw_cn_part(d, device, side, xs[base], xs[collector], branch)
         branches.append(branch)
     return metal4
 

@@ -63,18 +63,18 @@ The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.30
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench once at six crossings of design/crossed.toml, outside CI, with both stages extracted. Each crossing moves two device families against each other, or the supply against the temperature, where a block depends on both. The figures below are from the run of `make crossed` on the extracted stages, before the tail loops got their 9 pF poles and the stability bench its linear grid (neither moves a DC or 122.5 GHz figure), with the detector step from single `signoff sim design/crossed.toml testmode --corner CORNER` runs.
+`make crossed` runs each block's shortest bench once at six crossings of design/crossed.toml, outside CI, with both stages extracted. Each crossing moves two device families against each other, or the supply against the temperature, where a block depends on both. The figures below come from the same `signoff sim design/crossed.toml BENCH --corner CORNER` runs as `make crossed` makes, on the committed design, three at a time. The testmode runs of `make crossed` (about 35 minutes each) were not repeated on this design, so the detector step is not given.
 
-| Crossing | What it stresses | Sdd21 (dB) | Sdd11 (dB) | least mu | least mu with gain | tone gain (dB) | stage currents (%) | tail Vds (mV) | sense 1, 2 full (mV) | buffer PM (deg) | detector step (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| cap_wcs_hbt_bcs | Cn high against Cbc low, fast_cold conditions | 26.32 | -15.75 | 1.023 | 1.062 | 26.30 | +2.2, +2.0 | 418 | 23.7, 23.6 | 65.7 | not run |
-| cap_bcs_hbt_wcs | Cn low against Cbc high, slow_hot conditions | 11.00 | -13.39 | 1.018 | 1.110 | 10.96 | -1.3, -2.0 | 206 | 26.5, 26.4 | 61.5 | 20.3 |
-| ss_high_cold | slow MOS, 1.32 V, 0 C, fast HBT | 26.59 | -15.29 | 1.019 | 1.045 | 26.52 | +1.7, +1.5 | 415 | 27.0, 26.8 | 61.5 | 715.9 |
-| ff_low_hot | fast MOS, 1.08 V, 70 C, slow HBT | 11.02 | -13.43 | 1.022 | 1.108 | 10.99 | -0.6, -1.3 | 209 | 23.2, 23.1 | 60.0 | 17.5 |
-| ss_res_bcs | slow MOS, low rppd, slow_cold conditions | 15.35 | -21.93 | 1.023 | 1.117 | 15.32 | -2.2, -3.1 | 156 | 23.7, 23.6 | 66.9 | not run |
-| ff_res_wcs | fast MOS, high rppd, fast_cold conditions | 26.71 | -15.11 | 1.019 | 1.045 | 26.64 | +3.3, +3.0 | 414 | 27.0, 26.8 | 60.5 | 718.1 |
+| Crossing | What it stresses | Sdd21 (dB) | Sdd11 (dB) | least mu | least mu with gain | tone gain (dB) | stage currents (%) | tail Vds (mV) | sense 1, 2 full (mV) | buffer PM (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cap_wcs_hbt_bcs | Cn high against Cbc low, fast_cold conditions | 25.57 | -13.09 | 1.023 | 1.061 | 25.54 | +2.2, +2.0 | 418 | 23.7, 23.6 | 65.7 |
+| cap_bcs_hbt_wcs | Cn low against Cbc high, slow_hot conditions | 10.28 | -15.06 | 1.018 | 1.113 | 10.23 | -1.3, -2.0 | 206 | 26.5, 26.4 | 61.5 |
+| ss_high_cold | slow MOS, 1.32 V, 0 C, fast HBT | 25.40 | -17.49 | 1.019 | 1.046 | 25.33 | +1.7, +1.5 | 415 | 27.0, 26.8 | 61.5 |
+| ff_low_hot | fast MOS, 1.08 V, 70 C, slow HBT | 10.34 | -15.06 | 1.022 | 1.110 | 10.30 | -0.6, -1.3 | 209 | 23.2, 23.1 | 60.0 |
+| ss_res_bcs | slow MOS, low rppd, slow_cold conditions | 14.29 | -20.92 | 1.023 | 1.118 | 14.24 | -2.2, -3.1 | 156 | 23.7, 23.6 | 66.9 |
+| ff_res_wcs | fast MOS, high rppd, fast_cold conditions | 25.51 | -17.34 | 1.019 | 1.046 | 25.43 | +3.3, +3.0 | 414 | 27.0, 26.8 | 60.5 |
 
-Every limit of the specification holds in every run that finished. The least gain is 11.0 dB at cap_bcs_hbt_wcs and ff_low_hot, only 1 dB above the limit. The crossing cap_wcs_hbt_bcs holds with the pair's Cbc as drawn, and `make gainplane` shows it fails once the pair's Cbc sits 15% low as well (listed in signoff/pending). The testmode bench took about 30 minutes a corner on the extracted stages, so it ran only at the four crossings where the detector step is least or its swing largest. Those runs used the earlier testmode deck, which drove the selects of towlna_analog directly, without the sequencer, and were not repeated on the present one. At ss_high_cold and ff_res_wcs the detector output reaches 1.19 V and 1.20 V with the tone, and test_out 0.96 V, far above the 0.40 V top of its range, so the buffer no longer follows (listed as det-range in signoff/pending). The step itself still meets the specification.
+Every limit of the specification holds in every run, but the least gain is 10.28 dB at cap_bcs_hbt_wcs and 10.34 dB at ff_low_hot, only 0.3 dB above the limit, where the previous design had 11.0 dB. The collector trap that lets the neutralization hold twice its drawn branch inductance costs about 0.5 dB of it. The stability at these crossings with the branch inductance included is in the next section.
 
 ## Branch inductance
 
@@ -129,8 +129,8 @@ These are the pins of the top `towlna` (circuits/towlna.spice). The analog top `
 | models/ | the Verilog-A model of the amplifier |
 | layout/ | the gdstk script that draws lna_stage1 and lna_stage2 |
 | benches/ | plain ngspice decks, one a bench |
-| towlna/ | the measurement code (network conversion, gain plane, noise figure, compression, tone amplitude, ngspice reader), the bench post scripts, the model's parameter extraction and bench, and the design runs |
-| design/ | the crossings of `make crossed` |
+| towlna/ | the measurement code (network conversion, gain plane, noise figure, compression, tone amplitude, partial inductance of a bar, ngspice reader), the bench post scripts, the model's parameter extraction and bench, and the design runs (gain plane, networks, branch netlists, crossings) |
+| design/ | the crossings of `make crossed`, and the branch budget that `make gainplane` writes |
 | signoff/ | the sign-off configurations (the whole circuit, the drawn stages alone, and the amplifier with the stages' branch inductance), the locked limits and the list of open items |
 | tests/ | pytest tests, their ngspice inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design review, design notes, test mode and plots |
@@ -147,9 +147,9 @@ The project needs ngspice 45 (with its d_cosim code model and the Icarus bridge 
 | `make cosim` | compiles towlna_seq with Icarus into build/towlna_seq.vvp for the testmode bench |
 | `make plots` | the datasheet's curves of gain, match and noise figure at each corner and one test-mode reading at tt, from the sparam, noise and testmode benches (the testmode run takes about half an hour) |
 | `make plots-model` | the model against the transistors at each corner, from the model bench |
-| `make layout` | build/gds/lna_stage1.gds and lna_stage2.gds, with their pictures in doc/plots/ |
+| `make layout` | build/gds/lna_stage1.gds and lna_stage2.gds with each one's branch estimates (CELL.branches.json) and their pictures in doc/plots/; fails on a branch over its budget in design/branch_budget.toml |
 | `make tables` | fT, fmax and NFmin of npn13G2 and gm/ID of sg13_lv against current density, into build/tables/ and doc/plots/tables.png |
-| `make gainplane` | the gain-plane embedding of both pairs on their extraction (build/extracted, from `signoff extract signoff/towlna_core.toml lna_stage1 lna_stage2`), with doc/plots/gainplane.png |
+| `make gainplane` | the gain-plane embedding of both pairs on their extraction (build/extracted, from `signoff extract signoff/towlna_core.toml lna_stage1 lna_stage2`) with the branch estimates of `make layout`, the back-off rule with twice each estimate, design/branch_budget.toml and doc/plots/gainplane.png; fails where the rule is not met |
 | `make crossed` | each block's shortest bench at the crossings of design/crossed.toml, with the table in build/crossed/table.md |
 | `make branches` | the extracted stages with twice each branch's estimated series inductance, into build/branches/ for signoff/towlna_crossed.toml |
 | `make branches-review` | 26 pH on each Cn and 13 pH on each Ce part, and the stability bench at cap_wcs_hbt_bcs on them, into build/branches_review/ |

@@ -111,24 +111,24 @@ The flow takes towlna_seq through the stock OpenROAD flow for ihp-sg13g2 with a 
 | pair | 2 x npn13G2 Nx 1 a half | 3 x npn13G2 Nx 1 a half |
 | current at tt | 3.03 mA | 5.03 mA |
 | density | 0.75 mA per Nx unit, NFmin within 0.2 dB of its least | 0.83 mA per Nx unit, headroom limited |
-| pair Cbc at tt, extracted | 3.51 fF | 5.30 fF |
-| Cn, cross-coupled cap_cmim | 3.39 fF (1.45 um) | 4.61 fF (1.70 um) |
-| drawn base to opposite collector coupling, a side | 0.38 fF | 0.38 fF |
-| Ce, cap_cmim between the emitters | 22 fF in 2 parts of 2.65 um | 176 fF in 3 parts of 6.2 um |
-| tail sinks | sg13_lv 48 um / 0.13 um, 16.7 ohm rppd | sg13_lv 80 um / 0.13 um, 10 ohm rppd |
-| optimum-load Q at the collector, slow_hot | 6.3 | 5.4 |
+| pair Cbc at tt, extracted | 3.59 fF | 5.32 fF |
+| Cn, cross-coupled cap_cmim, one part a side | 3.12 fF (1.39 um) | 4.35 fF (1.65 um) |
+| drawn base to opposite collector coupling, a side | 0.65 fF | 0.64 fF |
+| Ce, cap_cmim between the emitters | 34 fF in 2 parts of 3.31 um | 176 fF in 3 parts of 6.2 um |
+| series inductance estimate of a Cn and a Ce branch | 7.51 pH, 4.17 pH | 7.49 pH, 3.90 pH |
+| optimum-load Q at the collector, slow_hot | 6.6 | 5.5 |
 | drawn size | 27.4 um x 43.3 um | 43.4 um x 43.4 um |
-| extracted wiring capacitance | 106.0 fF | 139.1 fF |
+| extracted wiring capacitance | 109.4 fF | 142.7 fF |
 
-Stage currents from the tran bench at tt with the stages extracted. Cn, Ce, the pair Cbc and the load Q are from `make gainplane` on the extracted stages, which strips Cn and Ce from each extraction and puts them back in Python. The drawn pair adds its own coupling from each base to the opposite collector, so both stages sit with Cn below the pair Cbc, and stage 2 runs with weak emitter degeneration. The pick keeps mu above 1 for the amplifier and each stage in place at the four locked corners and both MIM-against-HBT crossings, with the pair Cbc moved by 15% either way (the kit's area mismatch) and with up to 13 pH in series with each Cn and each Ce part. The crossing cap wcs with hbt bcs with Cbc 15% low is not held (signoff/pending).
+Stage currents from the tran bench at tt with the stages extracted. Cn, Ce, the pair Cbc and the load Q are from `make gainplane` on the extracted stages, which strips Cn and Ce from each extraction and puts them back in Python, and the branch estimates from `make layout`. The wiring capacitance is the pex figure of `signoff run signoff/towlna_core.toml`. The drawn pair adds its own coupling from each base to the opposite collector, so both stages sit with Cn below the pair Cbc, and stage 2 runs with weak emitter degeneration. The pick keeps the back-off rule (each stage in place at least 1.05, the amplifier at least 1.02 where it has gain, mu above 1 everywhere) at the four locked corners with the pair Cbc moved by 15% either way (the kit's area mismatch), and at both MIM-against-HBT crossings with the drawn cross coupling moved by 20% either way, with none, once and twice each branch's estimated series inductance. It holds up to three times the estimates.
 
 ![U/A plane of both pairs](plots/gainplane.png)
 
 ![lna_stage1 layout](plots/lna_stage1.png) ![lna_stage2 layout](plots/lna_stage2.png)
 
-Each stage is drawn by layout/stages.py with the kit's npn13G2 cells in one row (P N N P and P N N P P N), the two Cn mirrored about the pair's axis with a cross-over of about 5.6 um, each Ce part between one adjacent pair of P and N emitters, and the tails beside their mirror device below the row. `make layout` writes the GDS and these pictures.
+Each stage is drawn by layout/stages.py with the kit's npn13G2 cells in one row (P N N P and P N N P P N), one Cn part a side below the row at the outer P and N pairs, each joining the base of one device straight to the collector of its neighbour in the other half, each Ce part between one adjacent pair of P and N emitters, and the tails beside their mirror device below the row. `make layout` writes the GDS, these pictures and the branch estimates.
 
-The matching networks are centre-tapped pairs of coupled inductor halves (k 0.5, Q 15 at 122.5 GHz) with series cap_cmim. Each centre tap is a differential virtual ground and carries an rppd that damps the common mode only: 20 ohm at the base taps, which also feed the base bias from vdd, and 3 ohm and 2 ohm at the collector taps. A 5 kohm rppd from each RF pad to vss keeps mu clear of 1 at the low end, where the AC-coupled pads are nearly lossless.
+The matching networks are centre-tapped pairs of coupled inductor halves (k 0.5, Q 15 at 122.5 GHz) with series cap_cmim. Each centre tap is a differential virtual ground and carries an rppd that damps the common mode only: 20 ohm at the base taps, which also feed the base bias from vdd, and 3 ohm and 2 ohm at the collector taps. A 5 kohm rppd from each RF pad to vss keeps mu clear of 1 at the low end, where the AC-coupled pads are nearly lossless. A trap of 125 ohm and the least cap_cmim a side loads the stage 1 collectors above the band, so that stage 1 in place keeps a mu of 1.06 near 300 GHz with twice its branch inductance at cap_wcs_hbt_bcs. It costs about 0.5 dB at 122.5 GHz.
 
 ## Device tables
 

@@ -37,7 +37,7 @@ The two items above were first judged against a guessed inductance (the kit's RF
 
 **4. Cn at the device pairs, two parts a side in stage 2.** Each Cn part was redrawn to join the base of one device straight to the collector of its neighbour, below the row, so that no branch runs on a bus (7.5 to 8.1 pH a Cn part, 4.2 to 4.7 pH a Ce part). In stage 2 both halves had a part at each outer pair, and each half's base plate then sat over the other part's collector run. The extracted own-half base-collector coupling rose from 0.13 to 0.74 fF a side and the cross coupling from 0.42 to 1.21 fF, the pair's Cbc from 5.30 to 5.91 fF, and with the networks as they were no pair of sides held even the locked corners without any series inductance (least mu -0.3 near 134 GHz at cap_wcs_hbt_bcs, `make gainplane`). Slow_hot fell to 10.9 dB on the assembled chain.
 
-**5. One Cn part a side in both stages.** Stage 2 now has one part a side at its outer pairs, the right one the mirror of the left, like stage 1. The own-half coupling came back to 0.16 fF and the cross coupling to 0.64 fF a side, and 4.10 to 4.35 fF a side would have made parts of 2.05 to 2.18 fF anyway, at or under the least MIM of 2.13 fF. Cn and Ce were scanned again on this extraction. The best pairs held the amplifier above 1.04 with twice the estimates at all six cases, but stage 1 in place read 1.036 to 1.048 at the 300 GHz end of the sweep at cap_wcs_hbt_bcs (1.047 even with no inductance), under the rule's 1.05, whatever its Cn and Ce (1.36 to 1.42 um, Ce 2.65 to 4 um). The least value sits at the edge of the sweep and falls toward it, so it was not left as it was.
+**5. One Cn part a side in both stages.** Stage 2 now has one part a side at its outer pairs, the right one the mirror of the left, like stage 1. The own-half coupling came back to 0.16 fF and the cross coupling to 0.64 fF a side. The 4.10 to 4.35 fF a side that the scans then picked would only just split into two parts above the least MIM of 2.13 fF. Cn and Ce were scanned again on this extraction. The best pairs held the amplifier above 1.04 with twice the estimates at all six cases, but stage 1 in place read 1.036 to 1.048 at the 300 GHz end of the sweep at cap_wcs_hbt_bcs (1.047 even with no inductance), under the rule's 1.05, whatever its Cn and Ce (1.36 to 1.42 um, Ce 2.65 to 4 um). The least value sits at the edge of the sweep and falls toward it, so it was not left as it was.
 
 **6. Loss across the stage 1 collectors above the band.** A series trap of 125 ohm and the least cap_cmim a side, from each stage 1 collector to a common centre, is placed in match_inter, and the networks were designed again on the new extraction with the trap in their model (`python -m towlna.design.matching`). It takes stage 1 in place to 1.06 near 300 GHz, and the rule now holds on all six cases with every branch at up to three times its estimate, so design/branch_budget.toml allows each branch half again its drawn estimate. It costs about 0.5 dB at 122.5 GHz after the new networks, and slow_hot is now 10.7 dB on the assembled chain, against 11.2 dB without the trap.
 
