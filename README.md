@@ -20,29 +20,29 @@ The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Ea
 
 ## Results
 
-Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the circuits as committed. The first figure of a cell simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The second figure, after the slash, simulates the stages from their schematics, without wire estimates. The networks and the neutralization are chosen on the extraction, so the schematic figures miss some rows (doc/notes.md). A cell with one figure was not repeated on the schematic. The rows of the testmode, model, sequencer and flow benches come from the `signoff run` of CI on commit 1187ab7, which also gave the first figure of every other row again, unchanged. The testmode runs took 31 to 34 minutes a corner there, four in parallel, and the benches of the test path read blocks that are not drawn. The model row compares the composed Verilog-A model with the transistors (extracted stages), and the input P1dB is the model's, a stretch row that is missed at fast_cold.
+Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the design of commit 2f3d147 (the later commits change no circuit, bench or drawn shape). Every figure simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The second Sdd21 figure, after the slash, simulates the stages from their schematics, without wire estimates. The networks and the neutralization are chosen on the extraction, so the schematic misses the gain row at slow_hot (doc/notes.md). The other rows were not repeated on the schematic. The mismatch row comes from `signoff sim signoff/towlna.toml stability --corner slow_hot --samples 20`. The benches of the test path read blocks that are not drawn. The model row compares the composed Verilog-A model with the transistors (extracted stages), and the input P1dB is the model's, a stretch row that is missed at fast_cold.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Sdd21 at 122.5 GHz (dB) | at least 10 | 19.32 / 14.56 | 11.83 / 8.35 | 15.46 / 11.62 | 26.62 / 18.47 | sparam |
-| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -19.76 / -6.50 | -21.59 / -11.12 | -21.75 / -9.81 | -15.26 / -1.00 | sparam |
-| NF at 122.5 GHz, from .noise (dB) | at most 9, stretch 7 at tt | 6.02 / 7.79 | 7.88 / 9.52 | 6.54 / 8.18 | 4.92 / 6.86 | noise |
-| least mu, 1 to 300 GHz, both modes, amplifier and each stage | above 1 | 1.0204 / 1.0204 | 1.0185 / 1.0185 | 1.0187 / 1.0187 | 1.0227 / 1.0227 | stability |
-| least mu where Sdd21 is above 0 dB, amplifier, differential | | 1.071 at 82.5 GHz | 1.179 at 90.5 GHz | 1.128 at 86 GHz | 1.044 at 80.5 GHz | stability |
-| least mu over 20 mismatch samples | above 1 | | 1.0182 to 1.0188 | | | stability, 20 samples |
-| tone gain in transient, -40 dBm (dB) | at least 10 | 19.28 / 14.64 | 11.80 / 8.39 | 15.42 / 11.67 | 26.54 / 18.58 | tran |
+| Sdd21 at 122.5 GHz (dB) | at least 10 | 18.21 / 13.34 | 10.78 / 7.20 | 14.33 | 25.48 / 17.88 | sparam |
+| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -20.35 | -21.94 | -20.67 | -17.63 | sparam |
+| NF at 122.5 GHz, from .noise (dB) | at most 9, stretch 7 at tt | 6.03 | 7.98 | 6.60 | 4.86 | noise |
+| least mu, 1 to 300 GHz, both modes, amplifier and each stage | above 1 | 1.0204 | 1.0185 | 1.0187 | 1.0227 | stability |
+| least mu where Sdd21 is above 0 dB, amplifier, differential | at least 1.02 (project row amp_mu_gain) | 1.101 at 85 GHz | 1.201 at 91.5 GHz | 1.155 at 87.5 GHz | 1.049 at 78.5 GHz | stability |
+| least mu over 20 mismatch samples | above 1 | | 1.0182 to 1.0188 (at 1 GHz); where it has gain, 1.187 or more | | | stability, 20 samples |
+| tone gain in transient, -40 dBm (dB) | at least 10 | 18.17 | 10.73 | 14.28 | 25.41 | tran |
 | stage 1 and stage 2 current (mA) | | 3.03, 5.03 | 2.96, 4.90 | 2.98, 4.93 | 3.07, 5.10 | tran |
 | stage current error against 3.0 and 5.0 mA (%) | | +0.9, +0.6 | -1.3, -2.0 | -0.5, -1.4 | +2.2, +2.0 | tran |
 | least tail Vds (mV) | | 306 | 206 | 151 | 418 | tran |
-| buffered detector step, -30 dBm, 24 ns of tone (mV) | at least 10 | 232.9 | 28.2 | 99.0 | 509.9 | testmode |
-| the same at the detector output (mV) | | 210.9 | 27.7 | 97.7 | 966.0 | testmode |
-| drift of test_out over the last 2 ns of tone (mV) | | -33.8 | -1.2 | -6.4 | +41.7 | testmode |
+| buffered detector step, -30 dBm, 24 ns of tone (mV) | at least 10 | 162.4 | 22.0 | 75.3 | 508.9 | testmode |
+| the same at the detector output (mV) | | 161.5 | 21.6 | 75.3 | 925.5 | testmode |
+| drift of test_out over the last 2 ns of tone (mV) | | -13.1 | -0.9 | -3.5 | +41.8 | testmode |
 | stage 1 and stage 2 sense minus REF (mV) | | 27.5, 27.3 | 28.2, 27.9 | 28.8, 28.4 | 26.4, 26.3 | testmode |
 | buffer error (mV) | | 0.46 | 0.63 | 0.19 | 0.48 | testmode |
 | select codes that did not arrive, of five states | | 0 | 0 | 0 | 0 | testmode |
 | supply power, normal operation (mW) | at most 24 at tt | 10.38 | | | | power |
-| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0083 | 0.0074 | 0.0077 | 0.0098 | model |
-| input P1dB of the model (dBm) | stretch, at least -25 | -22.76 | -17.44 | -19.78 | -28.88 | model |
+| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0080 | 0.0070 | 0.0073 | 0.0094 | model |
+| input P1dB of the model (dBm) | stretch, at least -25 | -21.93 | -16.82 | -19.03 | -27.83 | model |
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | sequencer |
 | flow slack at the slow and fast library corners, 5% derate (ns) | at least 0 | 0.372, 0.125 | | | | flow |
 | routing violations after detailed routing | 0 | 0 | | | | flow |
@@ -52,14 +52,16 @@ Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, 
 | start-up of the stage currents from the supply ramp, to 90% (ns) | at most 1000 | 646, 644 | 796, 793 | 814, 811 | 522, 520 | bias |
 | swing of the stage currents past their settled value after a 2% supply step, against the first jump (%) | at most 20 | 0.40, 0.37 | 0, 0 | 0, 0 | 2.3, 2.0 | bias |
 
-The drawn stages are also judged alone in `signoff/towlna_core.toml`, each between its shunt inductors with 50 ohm a side. Both pass DRC and LVS, and the planted layout fault (a neutralization capacitor wired to its own half) fails LVS.
+The gain spreads by 14.7 dB over the locked corners, from 10.78 dB at slow_hot to 25.48 dB at fast_cold. We aim at under 11 dB with slow_hot at 11.5 dB or more, and the design is not there: the drawn branch inductance asked for a little less Cn and a collector trap, which took slow_hot from 11.83 dB to 10.78 dB (doc/notes.md, Neutralization against its drawn branches). The least gain of the amplifier now sits 0.78 dB above the specification's 10 dB.
+
+The drawn stages are also judged alone in `signoff/towlna_core.toml`, each between its shunt inductors with 50 ohm a side. Both pass DRC and LVS, and the planted layout fault (a neutralization capacitor wired to its own half) fails LVS. These figures come from `signoff run signoff/towlna_core.toml` on the same design.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| lna_stage1 least mu, 1 to 300 GHz, both modes | above 1 | 1.0924 / 1.0693 | 1.0934 / 1.0887 | 1.0934 / 1.0864 | 1.0733 / 0.9969 | stage1 |
-| lna_stage2 the same | above 1 | 1.0851 / 1.0851 | 1.0851 / 1.0851 | 1.0851 / 1.0851 | 1.0851 / 1.0757 | stage2 |
+| lna_stage1 least mu, 1 to 300 GHz, both modes | above 1 | 1.0934 | 1.0934 | 1.0934 | 1.0864 at 72.5 GHz | stage1 |
+| lna_stage2 the same | above 1 | 1.0825 | 1.0825 | 1.0825 | 1.0825 | stage2 |
 
-The sense rows, their zero-current reading over 20 mismatch samples at tt (-0.30 to 0.86 mV, `signoff run`), and the bias rows are the project's own rows. The bias rows show that each tail loop starts from a supply ramp and settles without ringing, where a loop near 45 degrees of phase margin swings about 20% past its settled value. The sense and buffer benches simulate blocks that are not drawn. Three findings that no locked row sees stay open (signoff/pending), each after three recorded tries: the crossed process case cap wcs with hbt bcs holds only with the pair's Cbc as drawn, the back-off rule holds to 13 pH of series inductance in each Cn branch and Ce part but not to 26 pH, and at -30 dBm the detector output passes the 0.40 V top of the test_out range at tt (0.43 V) and fast_cold (1.17 V). doc/notes.md gives each with its figures and tries. A fourth open item concerns the sign-off command itself: its report calls every row of signoff/towlna.toml met "on the schematic", although both stages are simulated from their extraction there, which the pairs of figures in the table above show. The curves of gain, match and noise against frequency, the model against the transistors and a whole test-mode reading are in doc/datasheet.md.
+Both read their least at 1 GHz, set by the bench's inductors and ports, except stage 1 at fast_cold. The sense rows, their zero-current reading over 20 mismatch samples at tt, and the bias rows are the project's own rows. The bias rows show that each tail loop starts from a supply ramp and settles without ringing, where a loop near 45 degrees of phase margin swings about 20% past its settled value. The sense and buffer benches simulate blocks that are not drawn. Two findings stay open (signoff/pending): at -30 dBm the detector output passes the 0.40 V top of the test_out range at tt and fast_cold (det-range, after three recorded tries), and the gain spread misses its aim. A third open item concerns the sign-off command itself: its report calls every row of signoff/towlna.toml met "on the schematic", although both stages are simulated from their extraction there, which the pairs of Sdd21 figures above show. The neutralization now holds against its drawn branches, which closes the two items of the previous design on the crossed case and the series inductance (next sections). The curves of gain, match and noise against frequency, the model against the transistors and a whole test-mode reading are in doc/datasheet.md.
 
 ## Crossed corners
 

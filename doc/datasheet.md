@@ -6,20 +6,20 @@ towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a s
 
 | Row of the specification | Limit | tt | slow_hot | slow_cold | fast_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| differential gain Sdd21 at 122.5 GHz (dB) | at least 10 | 19.32 | 11.83 | 15.46 | 26.62 | extracted | sparam |
-| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -19.76 | -21.59 | -21.75 | -15.26 | extracted | sparam |
-| NF at 122.5 GHz, .noise estimate (dB) | at most 9 | 6.02 | 7.88 | 6.54 | 4.92 | extracted | noise |
-| NF at typical (dB) | stretch, at most 7 | 6.02 | | | | extracted | noise |
+| differential gain Sdd21 at 122.5 GHz (dB) | at least 10 | 18.21 | 10.78 | 14.33 | 25.48 | extracted | sparam |
+| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -20.35 | -21.94 | -20.67 | -17.63 | extracted | sparam |
+| NF at 122.5 GHz, .noise estimate (dB) | at most 9 | 6.03 | 7.98 | 6.60 | 4.86 | extracted | noise |
+| NF at typical (dB) | stretch, at most 7 | 6.03 | | | | extracted | noise |
 | least mu, 1 to 300 GHz, both modes, amplifier and each stage in place | above 1 | 1.0204 | 1.0185 | 1.0187 | 1.0227 | extracted | stability |
 | least mu over 20 fixed-seed mismatch samples at 1.08 V, ss, 70 C | above 1 | | 1.0182 | | | extracted | stability |
-| least mu of lna_stage1 alone, 1 to 300 GHz, both modes | above 1 | 1.0924 | 1.0934 | 1.0934 | 1.0733 | extracted | stage1 (towlna_core) |
-| least mu of lna_stage2 alone, the same | above 1 | 1.0851 | 1.0851 | 1.0851 | 1.0851 | extracted | stage2 (towlna_core) |
-| buffered detector step, -30 dBm against no tone (mV) | at least 10 | 232.9 | 28.2 | 99.0 | 509.9 | extracted | testmode |
+| least mu of lna_stage1 alone, 1 to 300 GHz, both modes | above 1 | 1.0934 | 1.0934 | 1.0934 | 1.0864 | extracted | stage1 (towlna_core) |
+| least mu of lna_stage2 alone, the same | above 1 | 1.0825 | 1.0825 | 1.0825 | 1.0825 | extracted | stage2 (towlna_core) |
+| buffered detector step, -30 dBm against no tone (mV) | at least 10 | 162.4 | 22.0 | 75.3 | 508.9 | extracted | testmode |
 | supply power in normal operation (mW) | at most 24 at tt | 10.38 | | | | extracted | power |
-| tone gain in transient, -40 dBm (dB) | at least 10 | 19.28 | 11.80 | 15.42 | 26.54 | extracted | tran |
+| tone gain in transient, -40 dBm (dB) | at least 10 | 18.17 | 10.73 | 14.28 | 25.41 | extracted | tran |
 | buffer phase margin with the pin load (deg) | at least 45 | 63.7 | 67.7 | 68.3 | 59.4 | schematic (testbuf) | buffer |
-| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0083 | 0.0074 | 0.0077 | 0.0098 | model against extracted | model |
-| input P1dB (dBm) | stretch, at least -25 | -22.76 | -17.44 | -19.78 | -28.88 | model | model |
+| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0080 | 0.0070 | 0.0073 | 0.0094 | model against extracted | model |
+| input P1dB (dBm) | stretch, at least -25 | -21.93 | -16.82 | -19.03 | -27.83 | model | model |
 | sequencer testbench failures | 0 | 0 | | | | RTL, Icarus | sequencer |
 | sequencer outputs unknown after reset | 0 | 0 | | | | RTL, Icarus | sequencer |
 | worst setup or hold slack, slow library, 5% derate (ns) | at least 0 | 0.372 | | | | routed netlist, OpenROAD | flow |
@@ -28,21 +28,21 @@ towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a s
 | DRC errors of lna_stage1 and lna_stage2 | 0 | 0, 0 | | | | layout, KLayout | towlna_core drc |
 | LVS of lna_stage1 and lna_stage2 | match | match | | | | layout, Netgen | towlna_core lvs |
 
-"Extracted" means both amplifier stages from their extraction and every other block from its schematic. The stage rows and the layout rows come from the `signoff run` of signoff/towlna_core.toml in the same CI run. The buffer row reads testbuf alone, which is not drawn.
+"Extracted" means both amplifier stages from their extraction and every other block from its schematic. The stage rows and the layout rows come from `signoff run signoff/towlna_core.toml`. The buffer row reads testbuf alone, which is not drawn.
 
-All figures in this table come from the `signoff run` of CI on commit 1187ab7 (`bash .ci/run` on a fresh clone). Each figure is the one `signoff run` judged, at each locked corner. A stretch row gates nothing.
+Every figure in this table comes from one `signoff sim signoff/towlna.toml BENCH --corner CORNER` run a bench and corner (the mismatch row with `--samples 20`) on the design of commit 2f3d147, which is what `signoff run` judges at each locked corner. The later commits change no circuit, bench or drawn shape. A stretch row gates nothing.
 
 ## Gain and match
 
 ![Sdd21 and Sdd11 against frequency at each corner](plots/sparam.png)
 
-From `make plots` (the sparam bench at each corner, `signoff sim`, extracted layout). The gain peaks between 119 and 122 GHz, close to the carrier, because the networks are designed on the extracted stages.
+From `make plots` (the sparam bench at each corner, `signoff sim`, extracted layout, commit 2f3d147). The gain peaks between 117.5 GHz (slow_hot) and 121.5 GHz (fast_cold), a little below the carrier, so slow_hot gives 0.46 dB less at 122.5 GHz than at its peak. Scaling every network inductor by 3% either way moved slow_hot by -0.34 and +0.06 dB at the carrier (sparam bench, a copy of the circuits), so the networks were left as designed.
 
 ## Noise
 
 ![NF against frequency at each corner](plots/noise.png)
 
-From `make plots` (the noise bench at each corner, `signoff sim`, extracted layout). ngspice's .noise gives the noise figure of the linearised circuit, so this is an estimate. The least noise figure sits between 127 and 135 GHz, above the carrier.
+From `make plots` (the noise bench at each corner, `signoff sim`, extracted layout, commit 2f3d147). ngspice's .noise gives the noise figure of the linearised circuit, so this is an estimate. The least noise figure sits between 127 and 135 GHz, above the carrier.
 
 ## Model
 
@@ -54,19 +54,19 @@ From `make plots-model` (the model bench at each corner, `signoff sim`, extracte
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Sdd21 at 122.5 GHz, model / transistors (dB) | 19.308 / 19.316 | 11.826 / 11.834 | 15.448 / 15.455 | 26.607 / 26.617 |
-| Sdd11 at 122.5 GHz, model / transistors (dB) | -21.29 / -21.29 | -23.53 / -23.53 | -24.30 / -24.28 | -15.37 / -15.37 |
-| NF at 122.5 GHz, model / transistors (dB) | 6.024 / 6.023 | 7.886 / 7.884 | 6.542 / 6.540 | 4.924 / 4.922 |
-| input P1dB, model (dBm) | -22.76 | -17.44 | -19.78 | -28.88 |
-| saturation current, stage 1 / stage 2 (mA) | 2.25 / 3.91 | 2.29 / 3.99 | 2.36 / 4.14 | 2.21 / 3.79 |
+| Sdd21 at 122.5 GHz, model / transistors (dB) | 18.205 / 18.213 | 10.773 / 10.780 | 14.324 / 14.332 | 25.471 / 25.480 |
+| Sdd11 at 122.5 GHz, model / transistors (dB) | -22.56 / -22.55 | -24.73 / -24.71 | -23.11 / -23.09 | -18.35 / -18.34 |
+| NF at 122.5 GHz, model / transistors (dB) | 6.032 / 6.030 | 7.983 / 7.981 | 6.601 / 6.599 | 4.858 / 4.856 |
+| input P1dB, model (dBm) | -21.93 | -16.82 | -19.03 | -27.83 |
+| saturation current, stage 1 / stage 2 (mA) | 2.27 / 3.93 | 2.31 / 4.00 | 2.38 / 4.15 | 2.24 / 3.81 |
 
-From the model bench in the `signoff run` of CI. The model's input P1dB misses the stretch row at fast_cold, where the highest gain drives stage 2 into compression first. Each stage's saturation current is fitted between 100 ohm differential loads, not its own, and only the forward current compresses in the model. One stepped-tone transient of the whole amplifier at tt, run by hand outside the bench, compressed at -21.9 dBm, where the model gives -22.8 dBm.
+From the model bench of `make plots-model` (one `signoff sim` a corner, extracted stages, on commit 2f3d147). The model's input P1dB misses the stretch row at fast_cold, where the highest gain drives stage 2 into compression first. Each stage's saturation current is fitted between 100 ohm differential loads, not its own, and only the forward current compresses in the model. One stepped-tone transient of the whole amplifier at tt, run by hand outside the bench on an earlier design, compressed at -21.9 dBm, where the model then gave -22.8 dBm; it was not repeated on this design.
 
 ## Test mode
 
 ![one wafer-test reading at tt](plots/testmode.png)
 
-The testmode bench at tt, extracted stages. The bench follows the test program of doc/test_mode.md: run and rst_n rise, the first tclk pulse steps to DET, the buffer comes up from OFF, the -30 dBm tone is on for 24 ns, and three more pulses step REF, SENSE1 and SENSE2. tclk, rst_n and run are driven through 1 kohm with 5 ns edges, and towlna_seq runs in Icarus through d_cosim. The picture is drawn by `towlna.design.plots` from the testmode run at tt of the CI run below. When test_sel1 and test_sel0 switch at the edge into REF, test_en dips by 75 mV and overshoots by 32 mV for a few ns, far from its switching threshold (read from the waveform; the coupling path was not traced).
+The testmode bench at tt, extracted stages. The bench follows the test program of doc/test_mode.md: run and rst_n rise, the first tclk pulse steps to DET, the buffer comes up from OFF, the -30 dBm tone is on for 24 ns, and three more pulses step REF, SENSE1 and SENSE2. tclk, rst_n and run are driven through 1 kohm with 5 ns edges, and towlna_seq runs in Icarus through d_cosim. The picture is drawn by `towlna.design.plots` from the testmode run at tt of `make plots`. When test_sel1 and test_sel0 switch at the edge into REF, test_en dips by 75 mV and overshoots by 32 mV for a few ns, far from its switching threshold (read from the waveform of the run on the previous design, not read again; the coupling path was not traced).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
@@ -74,14 +74,14 @@ The testmode bench at tt, extracted stages. The bench follows the test program o
 | DET without a tone (mV) | 216.4 | 228.3 | 229.3 | 202.6 |
 | REF (mV) | 208.4 | 229.3 | 224.2 | 188.6 |
 | SENSE1 and SENSE2 minus REF (mV) | 27.5, 27.3 | 28.2, 27.9 | 28.8, 28.4 | 26.4, 26.3 |
-| buffered detector step, -30 dBm (mV) | 232.9 | 28.2 | 99.0 | 509.9 |
-| the same at the detector output (mV) | 210.9 | 27.7 | 97.7 | 966.0 |
-| drift over the last 2 ns of tone (mV) | -33.8 | -1.2 | -6.4 | +41.7 |
+| buffered detector step, -30 dBm (mV) | 162.4 | 22.0 | 75.3 | 508.9 |
+| the same at the detector output (mV) | 161.5 | 21.6 | 75.3 | 925.5 |
+| drift over the last 2 ns of tone (mV) | -13.1 | -0.9 | -3.5 | +41.8 |
 | buffer error, DET and REF (mV) | 0.46 | 0.63 | 0.19 | 0.48 |
 | select codes that did not arrive | 0 | 0 | 0 | 0 |
-| longest step in the tone window (ps) | 0.1966 | 0.1966 | 0.1966 | 0.1966 |
+| longest step in the tone window (ps) | 0.1966 | 0.1966 | 0.1911 | 0.1966 |
 
-From the testmode bench in the `signoff run` of CI, extracted stages. The detector step is test_out in DET over the last 2 ns of the tone window minus test_out just before the tone. At tt and fast_cold the detector output passes the 0.40 V top of the test_out range, so test_out is still moving at the end of the window (the drift is the last 2 ns against the 2 ns before). At slow_hot, where the step is least, it has settled to about 1 mV.
+From the testmode bench, one `signoff sim` a corner (`make plots` at tt), extracted stages, commit 2f3d147. The detector step is test_out in DET over the last 2 ns of the tone window minus test_out just before the tone. At fast_cold the detector output passes the 0.40 V top of the test_out range, so test_out is still moving at the end of the window (the drift is the last 2 ns against the 2 ns before). At tt it now stays just under 0.40 V (about 0.38 V with the tone) and still drifts by 13 mV. At slow_hot, where the step is least, it has settled to under 1 mV.
 
 ## Sequencer
 

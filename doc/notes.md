@@ -39,7 +39,7 @@ The two items above were first judged against a guessed inductance (the kit's RF
 
 **5. One Cn part a side in both stages.** Stage 2 now has one part a side at its outer pairs, the right one the mirror of the left, like stage 1. The own-half coupling came back to 0.16 fF and the cross coupling to 0.64 fF a side. The 4.10 to 4.35 fF a side that the scans then picked would only just split into two parts above the least MIM of 2.13 fF. Cn and Ce were scanned again on this extraction. The best pairs held the amplifier above 1.04 with twice the estimates at all six cases, but stage 1 in place read 1.036 to 1.048 at the 300 GHz end of the sweep at cap_wcs_hbt_bcs (1.047 even with no inductance), under the rule's 1.05, whatever its Cn and Ce (1.36 to 1.42 um, Ce 2.65 to 4 um). The least value sits at the edge of the sweep and falls toward it, so it was not left as it was.
 
-**6. Loss across the stage 1 collectors above the band.** A series trap of 125 ohm and the least cap_cmim a side, from each stage 1 collector to a common centre, is placed in match_inter, and the networks were designed again on the new extraction with the trap in their model (`python -m towlna.design.matching`). It takes stage 1 in place to 1.06 near 300 GHz, and the rule now holds on all six cases with every branch at up to three times its estimate, so design/branch_budget.toml allows each branch half again its drawn estimate. It costs about 0.5 dB at 122.5 GHz after the new networks, and slow_hot is now 10.7 dB on the assembled chain, against 11.2 dB without the trap.
+**6. Loss across the stage 1 collectors above the band.** A series trap of 125 ohm and the least cap_cmim a side, from each stage 1 collector to a common centre, is placed in match_inter, and the networks were designed again on the new extraction with the trap in their model (`python -m towlna.design.matching`). It takes stage 1 in place to 1.06 near 300 GHz, and the rule now holds on all six cases with every branch at up to three times its estimate, so design/branch_budget.toml allows each branch half again its drawn estimate. It costs about 0.5 dB at 122.5 GHz after the new networks. Slow_hot is now 10.78 dB (sparam bench), against about 11.2 dB without the trap, and the least gain of the crossings is 10.28 dB at cap_bcs_hbt_wcs, so the gain margin to the specification is now under 1 dB. A lighter trap gives little back: 100 ohm a side keeps about 0.05 dB more and leaves stage 1 at 1.052, just over the rule.
 
 **Stage 1's Cn is not at the centre of its row.** In P N N P the two P devices sit at the row ends, so a part at the centre would reach them over 8.7 um of bus, about 5 pH more than a part at an outer pair. Each part sits at one outer pair instead, mirrored, and reaches the devices of the other pair over the buses, which carry the devices' own base and collector currents anyway.
 
