@@ -260,7 +260,7 @@ The complete design (both stages drawn and extracted, the model, the sequencer a
    * - D1
      - At cap_wcs_hbt_bcs, 26 pH in series with each Cn and 13 pH with each Ce part gave an amplifier differential mu of 0.052 at 140 GHz, and the drawn Cn reached its far devices over up to 20 um of bus.
      - high
-     - Each Cn part joins the base of one device straight to the collector of its neighbour at an outer P and N pair, so no branch runs on a bus. ``make layout`` estimates every branch (7.5 pH for each Cn part, 3.9 to 4.2 pH for each Ce part), and the checks below apply twice that.
+     - Each Cn part joins the base of one device straight to the collector of its neighbour at an outer P and N pair, so its branch to that pair runs on no bus. The devices of the other pairs still reach it over the buses (E1). ``make layout`` estimates every branch (7.5 pH for each Cn part, 3.9 to 4.2 pH for each Ce part), and the checks below apply twice that.
      - ``make gainplane`` (twice the estimates at the six process cases); ``make branches`` and signoff/towlna_crossed.toml in CI; ``make branches-review`` for the review's case (README)
    * - D2
      - At -30 dBm the detector output reaches 0.43 V at tt and 1.17 V at fast_cold, past the 0.40 V that the buffer follows, and the NMOS mux switch cannot pass it.
@@ -327,3 +327,28 @@ The complete design (both stages drawn and extracted, the model, the sequencer a
      - medium
      - Not built yet: the sleep mode, with iref switched through its real source impedance.
      - none yet
+
+Review of the drawn neutralization
+----------------------------------
+
+The change that redraws Cn at the outer P and N pairs, estimates every branch, adds the collector trap and the crossed configuration was read by a reviewer who saw only the specification, the plan, a description of the change and the changed files. It ran nine single-corner stability runs of the crossed configuration in a copy, one of them on branch netlists of its own in which each device sits on its own node of the pair buses. It did not run ``make gainplane``, the mismatch samples or the other benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With one Cn part a side at the outer pairs, the far devices reach it over the pair buses (17.4 um of Metal2 base bus to the far P device of stage 1, about 13 pH, and 23.2 um in stage 2), which the branch estimate, the budget, ``make gainplane`` and the crossed configuration do not see, because the extraction merges each half's bus into one node. With each device on its own bus node and twice the bus inductance from a straight-bar estimate, the amplifier at cap_wcs_hbt_bcs falls to a mu of 0.921 at 136.5 GHz and stage 2 in place to 0.931 at 266 GHz. With the bus once it holds (1.062, stage 2 at 1.030), and with the same bus but every Cn at the half's common node it holds 1.059, so the cause is where Cn sits, not the bus as such.
+     - high
+     - Not fixed yet. A Cn part at every P and N pair, as Ce has, gives every device its own neutralization, but stage 2's 4.35 fF in three parts a side is under the least MIM, so the parts must be stacked in series or the halves' parts drawn at one pair without the own-half coupling of attempt 4 (doc/notes.md). Until then the estimate follows a part to its nearest device only, and the false claims that no Cn branch runs on a bus were taken out.
+     - none in CI; cn-bus in signoff/pending with the review's figures
+   * - E2
+     - No row of the crossed configuration held the stage half of the back-off rule (each stage in place at least 1.05). With the bus once, stage 2 in place read 1.030 while both rows printed met.
+     - low
+     - Rows on the least differential and common-mode mu of each stage in place, at least 1.05, at every corner of the crossed configuration, and the differential ones over the 20 samples at cap_wcs_hbt_bcs.
+     - signoff/towlna_crossed.toml (stage1_mu_dd, stage1_mu_cc, stage2_mu_dd, stage2_mu_cc and their mismatch rows)

@@ -15,8 +15,9 @@ except ImportError:
     gdstk = inductance = None
 
 # Capacitor part sides in um, as in the schematic. Ce is split in equal parts, one on each
-# adjacent P and N pair. Cn is split in parts that each join the base of one device to the
-# collector of its neighbour in the same pair, below the row, so that no Cn branch runs on a bus.
+# adjacent P and N pair. Each Cn part joins the base of one device to the collector of its
+# neighbour in the same pair, below the row, and the devices of the other pairs reach it over
+# the pair buses, which no branch estimate counts.
 CAPS = {
     "lna_stage1": {"cn": 1.39, "ce": 3.31, "ce_parts": 2},
     "lna_stage2": {"cn": 1.65, "ce": 6.2, "ce_parts": 3},

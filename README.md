@@ -61,7 +61,7 @@ The drawn stages are also judged alone in `signoff/towlna_core.toml`, each betwe
 | lna_stage1 least mu, 1 to 300 GHz, both modes | above 1 | 1.0934 | 1.0934 | 1.0934 | 1.0864 at 72.5 GHz | stage1 |
 | lna_stage2 the same | above 1 | 1.0825 | 1.0825 | 1.0825 | 1.0825 | stage2 |
 
-Both read their least at 1 GHz, set by the bench's inductors and ports, except stage 1 at fast_cold. The sense rows, their zero-current reading over 20 mismatch samples at tt, and the bias rows are the project's own rows. The bias rows show that each tail loop starts from a supply ramp and settles without ringing, where a loop near 45 degrees of phase margin swings about 20% past its settled value. The sense and buffer benches simulate blocks that are not drawn. Two findings stay open (signoff/pending): at -30 dBm the detector output passes the 0.40 V top of the test_out range at tt and fast_cold (det-range, after three recorded tries), and the gain spread misses its aim. A third open item concerns the sign-off command itself: its report calls every row of signoff/towlna.toml met "on the schematic", although both stages are simulated from their extraction there, which the pairs of Sdd21 figures above show. The neutralization now holds against its drawn branches, which closes the two items of the previous design on the crossed case and the series inductance (next sections). The curves of gain, match and noise against frequency, the model against the transistors and a whole test-mode reading are in doc/datasheet.md.
+Both read their least at 1 GHz, set by the bench's inductors and ports, except stage 1 at fast_cold. The sense rows, their zero-current reading over 20 mismatch samples at tt, and the bias rows are the project's own rows. The bias rows show that each tail loop starts from a supply ramp and settles without ringing, where a loop near 45 degrees of phase margin swings about 20% past its settled value. The sense and buffer benches simulate blocks that are not drawn. Three findings stay open (signoff/pending): at -30 dBm the detector output passes the 0.40 V top of the test_out range at fast_cold (det-range, after three recorded tries), the gain spread misses its aim, and the devices far from their Cn part reach it over the pair buses, which no check models yet (cn-bus, next sections). A third open item concerns the sign-off command itself: its report calls every row of signoff/towlna.toml met "on the schematic", although both stages are simulated from their extraction there, which the pairs of Sdd21 figures above show. The neutralization now holds against its drawn branches as estimated, which closes the two items of the previous design on the crossed case and the series inductance (next sections). The curves of gain, match and noise against frequency, the model against the transistors and a whole test-mode reading are in doc/datasheet.md.
 
 ## Crossed corners
 
@@ -99,10 +99,15 @@ Magic extracts capacitance only, so the extraction cannot see the series inducta
 | the same, 20 mismatch samples at cap_wcs_hbt_bcs | above 1 | 1.0224 | sample 16, at 1 GHz |
 | amplifier's least differential mu where Sdd21 is above 0 dB | at least 1.02 | 1.0468 | ff_res_wcs |
 | the same, 20 mismatch samples at cap_wcs_hbt_bcs | at least 1.02 | 1.0443 | sample 18, at 139.5 GHz |
+| stage 1 in place, least differential and common-mode mu | at least 1.05 | 1.0639, 1.3463 | cap_wcs_hbt_bcs, ff_res_wcs |
+| stage 2 in place, the same | at least 1.05 | 1.0825, 1.1963 | every corner at 1 GHz, cap_wcs_hbt_bcs |
+| stage 1 and stage 2 in place, differential, 20 mismatch samples at cap_wcs_hbt_bcs | at least 1.05 | 1.0615, 1.0777 | samples 7 and 3 |
 
-The amplifier's least mu where it has gain at each corner: tt 1.103, slow_hot 1.199, slow_cold 1.153, fast_cold 1.050, cap_wcs_hbt_bcs 1.062, cap_bcs_hbt_wcs 1.207, ss_high_cold 1.047, ff_low_hot 1.209, ss_res_bcs 1.155 and ff_res_wcs 1.047. These come from `signoff run signoff/towlna_crossed.toml` on the committed design (SIGNOFF PASS, 7.5 minutes with four jobs).
+The amplifier's least mu where it has gain at each corner: tt 1.103, slow_hot 1.199, slow_cold 1.153, fast_cold 1.050, cap_wcs_hbt_bcs 1.062, cap_bcs_hbt_wcs 1.207, ss_high_cold 1.047, ff_low_hot 1.209, ss_res_bcs 1.155 and ff_res_wcs 1.047. These come from `signoff run signoff/towlna_crossed.toml` on the committed design (SIGNOFF PASS, 5 minutes on 8 cores).
 
-`make branches-review` runs the review's case once, outside CI: 26 pH in series with each Cn and 13 pH with each Ce part, the stability bench at cap_wcs_hbt_bcs (build/branches_review). The first drawing, with Cn reaching its far devices over the buses, gave an amplifier mu of 0.052 at 140 GHz there. The present drawing gives 1.063 where the amplifier has gain (75.5 GHz) and 1.0227 over the whole sweep (at 1 GHz), with stage 1 and stage 2 in place at 1.053 and 1.055 near 300 GHz.
+The estimate follows each Cn part to its nearest devices only. With one part a side at the outer pairs, the devices of the other pairs reach it over up to 23 um of the pair buses, which the extraction merges into one node a half, so no check above sees that path. A review run that put each device on its own bus node, with twice a straight-bar estimate of the bus, took the amplifier at cap_wcs_hbt_bcs to a mu of 0.921 at 136.5 GHz (doc/design_review.rst, E1). It is open as cn-bus in signoff/pending.
+
+`make branches-review` runs the review's case once, outside CI: 26 pH in series with each Cn and 13 pH with each Ce part, the stability bench at cap_wcs_hbt_bcs (build/branches_review). The first drawing, with each Cn away from the devices and reaching all of them over the buses, gave an amplifier mu of 0.052 at 140 GHz there. The present drawing gives 1.063 where the amplifier has gain (75.5 GHz) and 1.0227 over the whole sweep (at 1 GHz), with stage 1 and stage 2 in place at 1.053 and 1.055 near 300 GHz.
 
 ## Ports
 

@@ -35,11 +35,13 @@ The failure sits at 140 to 250 GHz. There the pair's effective Cbc falls with fr
 
 The two items above were first judged against a guessed inductance (the kit's RF MIM model, 13 pH, outside its valid plate sizes) and with Cbc moved 15% at the crossings as well, which counts the HBT area spread twice. They are now judged against the drawing. `make layout` estimates every Cn and Ce branch from its drawn runs and via stacks, and `make gainplane` holds the back-off rule (each stage in place at least 1.05 and the amplifier at least 1.02 where it has gain, from 1 to 300 GHz, both modes) with none, once and twice each estimate, at the four locked corners with Cbc moved 15% either way and at the two crossings with the drawn cross coupling moved 20% either way. The attempts under this rule follow, numbered on from the three above.
 
-**4. Cn at the device pairs, two parts a side in stage 2.** Each Cn part was redrawn to join the base of one device straight to the collector of its neighbour, below the row, so that no branch runs on a bus (7.5 to 8.1 pH a Cn part, 4.2 to 4.7 pH a Ce part). In stage 2 both halves had a part at each outer pair, and each half's base plate then sat over the other part's collector run. The extracted own-half base-collector coupling rose from 0.13 to 0.74 fF a side and the cross coupling from 0.42 to 1.21 fF, the pair's Cbc from 5.30 to 5.91 fF, and with the networks as they were no pair of sides held even the locked corners without any series inductance (least mu -0.3 near 134 GHz at cap_wcs_hbt_bcs, `make gainplane`). Slow_hot fell to 10.9 dB on the assembled chain.
+**4. Cn at the device pairs, two parts a side in stage 2.** Each Cn part was redrawn to join the base of one device straight to the collector of its neighbour, below the row, so that its branch to that pair runs on no bus (7.5 to 8.1 pH a Cn part, 4.2 to 4.7 pH a Ce part). In stage 2 both halves had a part at each outer pair, and each half's base plate then sat over the other part's collector run. The extracted own-half base-collector coupling rose from 0.13 to 0.74 fF a side and the cross coupling from 0.42 to 1.21 fF, the pair's Cbc from 5.30 to 5.91 fF, and with the networks as they were no pair of sides held even the locked corners without any series inductance (least mu -0.3 near 134 GHz at cap_wcs_hbt_bcs, `make gainplane`). Slow_hot fell to 10.9 dB on the assembled chain.
 
 **5. One Cn part a side in both stages.** Stage 2 now has one part a side at its outer pairs, the right one the mirror of the left, like stage 1. The own-half coupling came back to 0.16 fF and the cross coupling to 0.64 fF a side. The 4.10 to 4.35 fF a side that the scans then picked would only just split into two parts above the least MIM of 2.13 fF. Cn and Ce were scanned again on this extraction. The best pairs held the amplifier above 1.04 with twice the estimates at all six cases, but stage 1 in place read 1.036 to 1.048 at the 300 GHz end of the sweep at cap_wcs_hbt_bcs (1.047 even with no inductance), under the rule's 1.05, whatever its Cn and Ce (1.36 to 1.42 um, Ce 2.65 to 4 um). The least value sits at the edge of the sweep and falls toward it, so it was not left as it was.
 
 **6. Loss across the stage 1 collectors above the band.** A series trap of 125 ohm and the least cap_cmim a side, from each stage 1 collector to a common centre, is placed in match_inter, and the networks were designed again on the new extraction with the trap in their model (`python -m towlna.design.matching`). It takes stage 1 in place to 1.06 near 300 GHz, and the rule now holds on all six cases with every branch at up to three times its estimate, so design/branch_budget.toml allows each branch half again its drawn estimate. It costs about 0.5 dB at 122.5 GHz after the new networks. Slow_hot is now 10.78 dB (sparam bench), against about 11.2 dB without the trap, and the least gain of the crossings is 10.28 dB at cap_bcs_hbt_wcs, so the gain margin to the specification is now under 1 dB. A lighter trap gives little back: 100 ohm a side keeps about 0.05 dB more and leaves stage 1 at 1.052, just over the rule.
+
+**One Cn part a side leaves the far devices on the buses.** A review run put each device on its own node of the pair buses, with twice a straight-bar estimate of the bus from the port at the axis, in the crossed configuration's branch netlists. At cap_wcs_hbt_bcs the amplifier fell to a mu of 0.921 at 136.5 GHz and stage 2 in place to 0.931 at 266 GHz, while the same bus with every Cn at its half's common node held 1.059. The devices next to a part are neutralized over a short branch and the far ones over up to 23 um of bus, and that imbalance, not the bus itself, is what fails. The branch estimate follows a part to its nearest device only, so neither make layout nor the crossed configuration sees it. It stays open as cn-bus in signoff/pending. The fix is a part at every P and N pair, which for stage 2 needs parts under the least MIM, so stacked in series, or both halves' parts at each pair without the own-half coupling of attempt 4.
 
 **Stage 1's Cn is not at the centre of its row.** In P N N P the two P devices sit at the row ends, so a part at the centre would reach them over 8.7 um of bus, about 5 pH more than a part at an outer pair. Each part sits at one outer pair instead, mirrored, and reaches the devices of the other pair over the buses, which carry the devices' own base and collector currents anyway.
 
