@@ -14,9 +14,9 @@ KC LCP LCN 0.5
 XRCT ctap vdd vss rppd w=66u l=0.5u
 
 * collector trap, 125 ohm and the least cap_cmim a side to a common centre
-* It loads the stage 1 collectors above the band, where stage 1 in place came within 1.04 of
-* mu = 1 near 300 GHz with twice the drawn branch inductance (make gainplane), and costs about
-* 0.5 dB at 122.5 GHz. The 5 kohm bleed only gives the centre a DC path.
+* It loads the stage 1 collectors above the band, where stage 1 in place fell to a mu of 1.04
+* near 300 GHz with twice the drawn branch inductance (make gainplane), and costs about 0.5 dB
+* at 122.5 GHz. The 5 kohm bleed only gives the centre a DC path.
 XRTRP cp trp vss rppd w=2u l=0.7u
 XCTRP trp trc cap_cmim w=1.14u l=1.14u
 XCTRN trn trc cap_cmim w=1.14u l=1.14u
