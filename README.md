@@ -20,7 +20,7 @@ The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Ea
 
 ## Results
 
-Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the design of commit 2f3d147 (the later commits change no circuit, bench or drawn shape). Every figure simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The second Sdd21 figure, after the slash, simulates the stages from their schematics, without wire estimates. The networks and the neutralization are chosen on the extraction, so the schematic misses the gain row at slow_hot (doc/notes.md). The other rows were not repeated on the schematic. The mismatch row comes from `signoff sim signoff/towlna.toml stability --corner slow_hot --samples 20`. The benches of the test path read blocks that are not drawn. The model row compares the composed Verilog-A model with the transistors (extracted stages), and the input P1dB is the model's, a stretch row that is missed at fast_cold.
+Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the design of commit 2f3d147 (the later commits change no circuit, bench or drawn shape), and the `signoff run` of CI on commit 595bb1d gave every judged figure again, unchanged. Every figure simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The second Sdd21 figure, after the slash, simulates the stages from their schematics, without wire estimates. The networks and the neutralization are chosen on the extraction, so the schematic misses the gain row at slow_hot (doc/notes.md). The other rows were not repeated on the schematic. The mismatch row comes from `signoff sim signoff/towlna.toml stability --corner slow_hot --samples 20`. The benches of the test path read blocks that are not drawn. The model row compares the composed Verilog-A model with the transistors (extracted stages), and the input P1dB is the model's, a stretch row that is missed at fast_cold.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -161,4 +161,4 @@ The project needs ngspice 45 (with its d_cosim code model and the Icarus bridge 
 | `make branches` | the extracted stages with twice each branch's estimated series inductance, into build/branches/ for signoff/towlna_crossed.toml |
 | `make branches-review` | 26 pH on each Cn and 13 pH on each Ce part, and the stability bench at cap_wcs_hbt_bcs on them, into build/branches_review/ |
 
-The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone took 41 and 48 minutes on 8 cores in two runs, over the 30 minutes we aim at. Most of it is the four testmode runs (31 to 42 minutes each, in parallel), whose 24 ns tone window at 0.2 ps steps cannot be shorter (doc/design_review.rst, T1 and T2). The layout, its DRC, LVS and extraction take under a minute, the flow about a minute, and the model bench about 2 minutes a corner.
+The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone beside the project took 54 minutes on 8 cores (commit 595bb1d, exit 0, every configuration SIGNOFF PASS), over the 30 minutes we aim at. Most of it is the spec check of signoff/towlna.toml (45 minutes), set by the four testmode runs in parallel, whose 24 ns tone window at 0.2 ps steps cannot be shorter yet (doc/design_review.rst, T1, T2 and D6). Its faults take 4 minutes, signoff/towlna_crossed.toml 4 minutes, and the layout, its DRC, LVS and extraction under a minute.
