@@ -120,7 +120,7 @@ The flow takes towlna_seq through the stock OpenROAD flow for ihp-sg13g2 with a 
 | drawn size | 27.4 um x 43.3 um | 43.4 um x 43.4 um |
 | extracted wiring capacitance | 109.4 fF | 142.7 fF |
 
-Stage currents from the tran bench at tt with the stages extracted. Cn, Ce, the pair Cbc and the load Q are from `make gainplane` on the extracted stages, which strips Cn and Ce from each extraction and puts them back in Python, and the branch estimates from `make layout`. The wiring capacitance is the pex figure of `signoff run signoff/towlna_core.toml`. The drawn pair adds its own coupling from each base to the opposite collector, so both stages sit with Cn below the pair Cbc, and stage 2 runs with weak emitter degeneration. The pick keeps the back-off rule (each stage in place at least 1.05, the amplifier at least 1.02 where it has gain, mu above 1 everywhere) at the four locked corners with the pair Cbc moved by 15% either way (the kit's area mismatch), and at both MIM-against-HBT crossings with the drawn cross coupling moved by 20% either way, with none, once and twice each branch's estimated series inductance. It holds up to three times the estimates.
+Stage currents from the tran bench at tt with the stages extracted. Cn, Ce, the pair Cbc and the load Q are from `make gainplane` on the extracted stages, which strips Cn and Ce from each extraction and puts them back in Python, and the branch estimates from `make layout`. The wiring capacitance is the pex figure of `signoff run signoff/towlna_core.toml`. The drawn pair adds its own coupling from each base to the opposite collector, so both stages sit with Cn below the pair Cbc, and stage 2 runs with weak emitter degeneration. The pick keeps the back-off rule (each stage in place at least 1.05, the amplifier at least 1.02 where it has gain, mu above 1 everywhere) at the four locked corners with the pair Cbc moved by 15% either way (the kit's area mismatch), and at both MIM-against-HBT crossings with the drawn cross coupling moved by 20% either way, with none, once and twice each branch's estimated series inductance. It holds up to three times the estimates. The estimate follows each Cn part to its nearest devices only, and the devices of the other pairs reach it over the pair buses, which no check models yet (cn-bus in signoff/pending, doc/design_review.rst E1).
 
 ![U/A plane of both pairs](plots/gainplane.png)
 
