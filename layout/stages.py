@@ -257,12 +257,12 @@ def draw_pair(d, npn, order, lengths):
     return xs, row
 
 
-def draw_buses(d, row_end, inner_end):
+def draw_buses(d, row_end):
     """Base and collector buses along the row, inner and outer swapping at the axis.
 
     One bus of each kind stays on Metal2 and jogs beside the axis, the other climbs to Metal3 to
-    cross it. The collector crossing is the base crossing mirrored, so that each Cn branch has
-    one jog of each kind.
+    cross it. The collector crossing is the base crossing mirrored, so that each half has one jog
+    of each kind between its devices on either side of the axis.
     """
     for kind, table, flip in BUSES:
         inner, outer = table["inner"], table["outer"]
@@ -275,7 +275,7 @@ def draw_buses(d, row_end, inner_end):
             d.stack(1, 2, flip * x0, y0, flip * x1, y1)
 
         # west inner to east outer, on Metal2
-        box(M2, -inner_end, inner[0], -0.4, inner[1])
+        box(M2, -row_end, inner[0], -0.4, inner[1])
         box(M2, -1.2, span[0], -0.4, span[1])
         box(M2, -1.2, outer[0], row_end, outer[1])
 
@@ -285,7 +285,7 @@ def draw_buses(d, row_end, inner_end):
         box(M3, -CROSSING, outer[0], 2.0, outer[1])
         box(M3, 1.2, span[0], 2.0, span[1])
         stack(1.2, inner[0], 2.0, inner[1])
-        box(M2, 1.2, inner[0], inner_end, inner[1])
+        box(M2, 1.2, inner[0], row_end, inner[1])
 
         # ports at the axis
         on_metal2 = inner_half(kind, -flip)
@@ -588,7 +588,7 @@ def draw_stage(name, devices, npn):
                                   xs, stage["order"], branches)
     cn_stacks = draw_neutralization(d, devices[name_of("cmim", caps["cn"])], caps["cn"], CN_PARTS[name],
                                     xs, stage["order"], branches)
-    draw_buses(d, row[1], row[1])
+    draw_buses(d, row[1])
     draw_bias(d, devices, stage, row, ce_stacks + cn_stacks, lengths)
 
     # vdd has no device here

@@ -9,7 +9,6 @@ a change of the pair's own Cbc are then added in Python, so a scan costs no furt
 simulation. The chain of the drawn cells is run once at tt to check the sum.
 """
 
-import json
 import sys
 
 import matplotlib
@@ -19,7 +18,7 @@ import matplotlib.pyplot as plt
 
 import numpy as np
 
-from towlna.design import embedding, kit
+from towlna.design import branches, embedding, kit
 from towlna.gain import gain_bound, gmax, mason_u, mu_min, rollett_k, u_over_a
 from towlna.network import mixed_mode, y_to_s
 from towlna.spice import port_matrix, read_raw
@@ -67,7 +66,7 @@ DETECTOR_F = 5e-15
 
 PRIMARY = ("tt", "slow_hot", "fast_cold", "slow_cold")
 CROSSED = ("fast_cold_cap_wcs", "slow_hot_cap_bcs")
-BRANCH_NETS = {("bp", "cn"): "cnp", ("bn", "cp"): "cnn", ("ep", "en"): "ce"}
+BRANCH_NETS = {frozenset(("bp", "cn")): "cnp", frozenset(("bn", "cp")): "cnn", frozenset(("ep", "en")): "ce"}
 
 
 def cases():
@@ -201,15 +200,12 @@ def branch_estimates():
     """
     result = {}
     for stage in STAGES:
-        path = BRANCHES / f"{stage}.branches.json"
-        if not path.exists():
-            raise RuntimeError(f"no {path.relative_to(kit.ROOT)}; run make layout first")
         kinds = {kind: [] for kind in BRANCH_NETS.values()}
-        for branch in json.loads(path.read_text())["branches"]:
-            kind = BRANCH_NETS.get(tuple(branch["nets"]))
-            if kind is None or branch["kind"] != kind[:2]:
-                raise RuntimeError(f"{path.name}: branch {branch['name']} joins {branch['nets']}")
-            kinds[kind].append(float(branch["inductance_ph"]) * 1e-12)
+        for branch in branches.read_branches(branches.estimates_path(stage, BRANCHES), stage):
+            kind = BRANCH_NETS.get(branch.nets)
+            if kind is None or branch.kind != kind[:2]:
+                raise RuntimeError(f"{stage}: branch {branch.name} joins {sorted(branch.nets)}")
+            kinds[kind].append(branch.inductance_ph * 1e-12)
         counts = part_counts(stage)
         found = {kind: len(values) for kind, values in kinds.items()}
         if found != counts:
