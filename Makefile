@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 SIM_BENCHES := sparam noise stability tran power buffer sense bias testmode
 
-.PHONY: all venv test sim tables gainplane crossed plots plots-model layout extract branches branches-review model cosim check clean
+.PHONY: all venv test sim tables gainplane crossed plots plots-model layout extract branches model cosim check clean
 
 all: venv
 
@@ -53,17 +53,11 @@ STAGES := lna_stage1 lna_stage2
 extract: layout
 	signoff extract signoff/towlna_core.toml $(STAGES)
 
-# extracted stages with twice each Cn and Ce branch's estimated series inductance, build/branches/CELL.spice
-# It reads the branch estimates of each stage from build/gds/CELL.branches.json.
+# extracted stages with every npn13G2 on its own base, collector and emitter node, joined through
+# twice the drawn pieces' estimated inductance, build/branches/CELL.spice
+# It reads build/gds/CELL.branches.json and the placements of Magic's extraction.
 branches: $(STAMP) extract
 	$(PY) -m towlna.design.branches --factor 2 --out $(BUILD)/branches $(STAGES)
-
-# 26 pH on each Cn and 13 pH on each Ce part, the stability bench at cap_wcs_hbt_bcs, outside CI
-REVIEW := $(BUILD)/branches_review
-branches-review: $(STAMP) extract
-	$(PY) -m towlna.design.branches --fixed 26 13 --out $(REVIEW) $(STAGES)
-	signoff sim signoff/towlna_crossed.toml stability --corner cap_wcs_hbt_bcs --samples 0 \
-		-D branches=$(REVIEW) --out $(REVIEW)/sim
 
 # datasheet plots: S-parameters and noise figure at each corner, and one test-mode reading at tt
 # The testmode run takes about half an hour.
