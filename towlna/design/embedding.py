@@ -24,8 +24,9 @@ def extracted_path(stage):
 
 
 def embedding_device(name):
-    """True for the parts XCNP1, XCNN1 ... of Cn (or a single XCNP and XCNN) and XCE1, XCE2 ... of Ce."""
-    return re.fullmatch(r"XCN[PN]\d*|XCE\d+", name.upper()) is not None
+    """True for the parts XCNP1, XCNN1 ... of Cn (or a single XCNP and XCNN), the caps XCNP1A and
+    XCNP1B ... of a stacked part, and XCE1, XCE2 ... of Ce."""
+    return re.fullmatch(r"XCN[PN]\d*[AB]?|XCE\d+", name.upper()) is not None
 
 
 def _capacitor_lines(stage):
@@ -49,8 +50,11 @@ def capacitor_parts(stage):
     Cached, because every embedding of a scan asks for it and the file does not change in a run.
     """
     sides = _capacitor_lines(stage)
-    groups = {kind: {name: side for name, side in sides.items() if re.fullmatch(kind + r"\d*", name)}
+    groups = {kind: {name: side for name, side in sides.items() if re.fullmatch(kind + r"\d*[AB]?", name)}
               for kind in ("XCNP", "XCNN", "XCE")}
+    neutralization_stack(stage)
+    groups = {kind: {re.sub(r"[AB]$", "", name): side for name, side in group.items()} if kind != "XCE" else group
+              for kind, group in groups.items()}
     if not all(groups.values()):
         raise ValueError(f"{stage}: needs XCNP, XCNN and XCE parts, found {sorted(sides)}")
     if len(groups["XCNP"]) != len(groups["XCNN"]):
@@ -61,6 +65,28 @@ def capacitor_parts(stage):
         raise ValueError(f"{stage}: the parts of Ce differ in size")
     return (next(iter(groups["XCNP"].values())), len(groups["XCNP"]),
             next(iter(groups["XCE"].values())), len(groups["XCE"]))
+
+
+@functools.lru_cache(maxsize=None)
+def neutralization_stack(stage):
+    """2 where every Cn part is two equal cap_cmim in series (XCNP1A and XCNP1B), else 1."""
+    sides = _capacitor_lines(stage)
+    names = [name for name in sides if re.fullmatch(r"XCN[PN]\d*[AB]?", name)]
+    stacked = {name[-1] in "AB" for name in names}
+    if len(stacked) != 1:
+        raise ValueError(f"{stage}: some Cn parts are stacked and some are not")
+    if True not in stacked:
+        return 1
+    for name in names:
+        twin = name[:-1] + ("B" if name.endswith("A") else "A")
+        if twin not in sides or sides[twin] != sides[name]:
+            raise ValueError(f"{stage}: {name} has no equal twin {twin}")
+    return 2
+
+
+def part_capacitance(stage, side, cap_section="typ"):
+    """Capacitance of one Cn part of the given cap side, a stack counting as its series value."""
+    return kit.mim_capacitance(side, cap_section) / neutralization_stack(stage)
 
 
 def capacitor_sides(stage):
@@ -106,14 +132,24 @@ def core_lines(stage, text):
         raise ValueError(f"{stage}: cannot tell the pair's emitter nets ({emitters})")
     ep, en = emitters["bp"].pop(), emitters["bn"].pop()
 
+    # a stack's middle net joins its two caps, one on a base and one on the opposite collector
+    caps = [(index, nodes[:2]) for index, nodes, model in instances if model == "cap_cmim"]
+    middles = {}
+    for index, nodes in caps:
+        for near, far in (nodes, nodes[::-1]):
+            if near not in ("bp", "bn", "cp", "cn", ep, en):
+                middles.setdefault(near, []).append((index, far))
     drop = set()
-    for index, nodes, model in instances:
-        pair = set(nodes[:2])
-        if model == "cap_cmim" and pair in ({"bp", "cn"}, {"bn", "cp"}, {ep, en}):
+    for index, nodes in caps:
+        if set(nodes) in ({"bp", "cn"}, {"bn", "cp"}, {ep, en}):
             drop.add(index)
-    expected = 2 * neutralization_parts(stage) + emitter_parts(stage)
+    for found in middles.values():
+        if len(found) == 2 and {far for _, far in found} in ({"bp", "cn"}, {"bn", "cp"}):
+            drop.update(index for index, _ in found)
+    expected = 2 * neutralization_parts(stage) * neutralization_stack(stage) + emitter_parts(stage)
     if len(drop) != expected:
-        raise ValueError(f"{stage}: expected {neutralization_parts(stage)} Cn parts on each half and "
+        raise ValueError(f"{stage}: expected {neutralization_parts(stage)} Cn parts on each half "
+                         f"({neutralization_stack(stage)} caps each) and "
                          f"{emitter_parts(stage)} parts of Ce, found {len(drop)} capacitors")
 
     lines = []

@@ -265,7 +265,7 @@ def embedded_chain(chain, omega, design, cap_section, change, inductance):
         bp, bn, cp, cn, ep, en = STAGE_NODES[stage]
         cn_side, ce_side = design[stage]
         parts = inductance[stage]
-        neutral = kit.mim_capacitance(cn_side, cap_section)
+        neutral = embedding.part_capacitance(stage, cn_side, cap_section)
         stamp(y, bp, cn, parallel_parts(neutral, omega, parts["cnp"]))
         stamp(y, bn, cp, parallel_parts(neutral, omega, parts["cnn"]))
         stamp(y, ep, en, parallel_parts(kit.mim_capacitance(ce_side, cap_section), omega, parts["ce"]))
@@ -305,7 +305,12 @@ def chain_figures(chain, corner, design, change, inductance):
     """
     frequency = chain[0]
     omega = 2 * np.pi * frequency
-    s4 = networks(embedded_chain(chain, omega, design, corner["cap"], change, inductance))
+    return twelve_port_figures(frequency, embedded_chain(chain, omega, design, corner["cap"], change, inductance))
+
+
+def twelve_port_figures(frequency, y12):
+    """chain_figures of a chain already reduced to its pads and the stage ports."""
+    s4 = networks(y12)
     amp = mixed_mode(s4["amp"])["dd"]
     active = np.abs(amp[:, 1, 0]) > 1
     design = int(np.argmin(np.abs(frequency - F_DESIGN)))
@@ -342,6 +347,93 @@ class Chains:
                 for name in names for shift in SHIFTS for factor in factors}
 
 
+# every device on its own node
+
+DEVICE_PORTS = ("bp", "bn", "cp", "cn")
+
+
+def device_stage_deck(stage, corner, factor):
+    """Four-port .sp run of a drawn stage as make branches builds it, Cn and Ce included, with
+    every device joined to its parts and ports through factor times the drawn pieces."""
+    text, _ = branches.branch_netlist(stage, branches.extracted_path(stage), branches.estimates_path(stage, BRANCHES),
+                                      branches.ext_path(stage), factor)
+    vdd = corner["vdd"]
+    return "\n".join([
+        f"* {stage} with every device on its own node, four-port",
+        kit.header(corner),
+        text,
+        f"Vdd vdd 0 dc {vdd}",
+        f"Vbias bias_b 0 dc {vdd - embedding.BASE_FEED_DROP}",
+        "Iref vdd ib dc 50u",
+        "Lbp bias_b bp 1",
+        "Lbn bias_b bn 1",
+        "Lcp vdd cp 1",
+        "Lcn vdd cn 1",
+        *[f"Cport{index + 1} port{index + 1} {node} 1" for index, node in enumerate(DEVICE_PORTS)],
+        *[f"Vport{index + 1} port{index + 1} 0 dc 0 ac 1 portnum {index + 1} z0 50"
+          for index in range(len(DEVICE_PORTS))],
+        f"X1 bp bn cp cn ib isense vdd 0 {stage}",
+        "Rsense isense 0 1g",
+        # the middle plates of the Cn stacks and the inner nodes of the sense chain have no DC
+        # path of their own, and one Tohm from every node is invisible at these frequencies
+        ".option rshunt=1e12",
+        ".control",
+        "set num_threads=1",
+        f"sp {SWEEP}",
+        "write stage.raw " + " ".join(f"y_{i}_{j}" for i in range(1, 5) for j in range(1, 5)),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+class DeviceChains:
+    """The chain with each drawn stage as its four-port on the device model, at each multiple of
+    the drawn pieces' inductance, and the pair's Cbc moved at the stage ports."""
+
+    def __init__(self, chains, cores, all_cases, cbc, coupling, factors):
+        self.cases, self.cbc, self.coupling, self.factors = all_cases, cbc, coupling, factors
+        self.frequency, self.matches, self.stages = {}, {}, {}
+        for name in all_cases:
+            frequency, y16 = chains[name]
+            matches = np.array(y16, dtype=complex, copy=True)
+            for stage in STAGES:
+                nodes = np.array(STAGE_NODES[stage])
+                matches[:, nodes[:, None], nodes[None, :]] -= cores[stage, name][1]
+            self.frequency[name], self.matches[name] = frequency, matches[:, :12, :12]
+
+        jobs, keys = [], []
+        for name, corner in all_cases.items():
+            for stage in STAGES:
+                for factor in factors:
+                    folder = OUT / f"device_{stage}_{name}_x{factor:g}"
+                    jobs.append((folder, device_stage_deck(stage, corner, factor), ["stage.raw"]))
+                    keys.append((stage, name, factor, folder))
+        kit.run_decks(jobs)
+        for stage, name, factor, folder in keys:
+            plot = read_raw(folder / "stage.raw")[0]
+            if not np.allclose(plot.get("frequency").real, self.frequency[name]):
+                raise RuntimeError(f"{stage} at {name} was swept on other frequencies")
+            self.stages[stage, name, factor] = port_matrix(plot, "y")
+
+    def figures(self, name, shift=0, factor=0.0):
+        frequency = self.frequency[name]
+        omega = 2 * np.pi * frequency
+        y = np.array(self.matches[name], dtype=complex, copy=True)
+        change = cbc_change(name, self.cbc[name], self.coupling, shift)
+        for stage in STAGES:
+            nodes = np.array(STAGE_NODES[stage][:4])
+            y[:, nodes[:, None], nodes[None, :]] += self.stages[stage, name, factor]
+            if change[stage]:
+                bp, bn, cp, cn = nodes
+                stamp(y, bp, cp, 1j * omega * change[stage])
+                stamp(y, bn, cn, 1j * omega * change[stage])
+        return twelve_port_figures(frequency, y)
+
+    def sweep(self, names, factors):
+        return {(name, shift, factor): self.figures(name, shift, factor)
+                for name in names for shift in SHIFTS for factor in factors}
+
+
 def margins(figures, names, networks_kept=("amp", "stage1", "stage2")):
     """Least mu over 1 to 300 GHz and least mu where the chain has gain, with where each occurs."""
     overall, active = (np.inf, ""), (np.inf, "")
@@ -373,7 +465,7 @@ def emitter_capacitance(stage, side, cap_section="typ"):
 
 def neutralization_capacitance(stage, side, cap_section="typ"):
     """Cn of one half, all its parts together."""
-    return part_counts(stage)["cnp"] * kit.mim_capacitance(side, cap_section)
+    return part_counts(stage)["cnp"] * embedding.part_capacitance(stage, side, cap_section)
 
 
 def pair_modes(core, stage, side_n, side_e, cap_section, shift=0.0, cn=None, ce=None):
@@ -510,22 +602,19 @@ def held(limit):
     return "no" if limit is None else f"to {limit:g} times the estimates"
 
 
-def budget(chained, design):
-    """The largest multiple of the estimates at which the rule still holds on all six cases, and the
-    per-branch budget: half that multiple times each estimate, so each budget is covered twice.
+def budget(reached, estimates):
+    """The per-branch budget from the largest multiple of the estimates at which the rule still
+    holds on all six cases: half that multiple times each estimate, so each budget is covered twice.
 
     Where the rule does not hold with twice the estimates, the budget is the drawn estimates
     themselves, so that a longer branch still fails make layout, and the file says it is not proven.
     """
-    names = tuple(chained.cases)
-    factors = FACTORS + BUDGET_FACTORS
-    reached = reach(chained.sweep(design, names, factors), names, factors)
     scale = reached / COVER if reached is not None and reached >= COVER else 1.0
     limits = {}
-    for stage, kinds in chained.estimates.items():
+    for stage, kinds in estimates.items():
         limits[stage] = {"cn_ph": scale * max(kinds["cnp"] + kinds["cnn"]) * 1e12,
                          "ce_ph": scale * max(kinds["ce"]) * 1e12}
-    return reached, limits
+    return limits
 
 
 def write_budget(reached, limits):
@@ -667,21 +756,40 @@ def main():
                       f"Sdd11 {figures['s11']:6.2f} dB, {mus}")
 
     graded = grade(chained, design)
-    passed, overall, stages, amplifier = graded["rule"]
-    print(f"back-off rule on the drawn design with up to twice the estimates: {'met' if passed else 'NOT MET'}; "
-          f"held on the locked corners {held(graded['locked'])}, on all six cases {held(graded['six'])}")
+    print(f"lumped model, each part at the stage ports: the rule with up to twice the estimates is "
+          f"{'met' if graded['rule'][0] else 'not met'}; held on the locked corners {held(graded['locked'])}, "
+          f"on all six cases {held(graded['six'])}")
+
+    # The verdict and the budget come from the drawn stages with every device on its own node.
+    names = tuple(all_cases)
+    factors = FACTORS + BUDGET_FACTORS
+    print("\nDrawn stages with every device on its own node (make branches at each multiple of the drawn")
+    print("pieces' inductance), Cbc moved at the stage ports")
+    devices = DeviceChains(chains, cores, all_cases, cbc, coupling, factors)
+    figures = devices.sweep(names, factors)
+    for name in names:
+        for factor in (0.0, 1.0, COVER):
+            values = devices.figures(name, 0, factor)
+            mus = " ".join(f"{network}.{mode} {values[network, mode][0]:.3f}/{values[network, mode][2]:.3f}"
+                           for network in ("amp", "stage1", "stage2") for mode in ("dd", "cc"))
+            print(f"  {name:<18} L x{factor:g}: Sdd21 {values['gain']:5.2f} dB, Sdd11 {values['s11']:6.2f} dB, {mus}")
+    kept = {key: value for key, value in figures.items() if key[2] <= COVER}
+    passed, overall, stages, amplifier = rule(kept, names)
+    reached = reach(figures, names, factors)
+    print(f"back-off rule on the drawn design, every device on its own node, up to twice the estimates: "
+          f"{'met' if passed else 'NOT MET'}; held on the locked corners {held(reach(figures, PRIMARY, factors))}, "
+          f"on all six cases {held(reached)}")
     print(f"  least mu {overall[0]:.4f} ({overall[1]})")
     print(f"  stages in place {stages[0]:.3f} ({stages[1]})")
     print(f"  amplifier where it has gain {amplifier[0]:.3f} ({amplifier[1]})")
-    figures = chained.sweep(design, tuple(all_cases))
     for network in ("amp", "stage1", "stage2"):
-        _, active = margins(figures, all_cases, networks_kept=(network,))
+        _, active = margins(kept, names, networks_kept=(network,))
         print(f"  least mu where the chain has gain, {network}: {active[0]:.3f} ({active[1]})")
-    gains = [chained.figures(name, design)["gain"] for name in PRIMARY]
+    gains = [devices.figures(name)["gain"] for name in PRIMARY]
     print(f"gain spread over the locked corners: {min(gains):.2f} to {max(gains):.2f} dB, "
-          f"{max(gains) - min(gains):.2f} dB (assembled chain)")
+          f"{max(gains) - min(gains):.2f} dB (assembled chain, no inductance)")
 
-    reached, limits = budget(chained, design)
+    limits = budget(reached, estimates)
     write_budget(reached, limits)
     print(f"budget: the rule holds {held(reached)}; wrote {BUDGET.relative_to(kit.ROOT)}"
           f"{'' if reached is not None and reached >= COVER else ' with the drawn estimates, not proven'}")
