@@ -70,3 +70,29 @@ def stack_height(stack, low, high):
     if not height > 0:
         raise ValueError(f"{high} does not lie above {low}")
     return height
+
+
+def parallel_mutual(length, distance):
+    """Mutual inductance (pH) of two parallel bars of equal length at a centre distance, in um.
+
+    Grover's formula for two filaments side by side:
+    M = (mu0 l / 2 pi) [ln(l/d + sqrt(1 + (l/d)^2)) - sqrt(1 + (d/l)^2) + d/l].
+    """
+    if not all(math.isfinite(size) and size > 0 for size in (length, distance)):
+        raise ValueError(f"parallel bars need positive sizes, got l={length} d={distance}")
+    ratio = length / distance
+    return MU0_OVER_2PI_PH_PER_UM * length * (
+        math.log(ratio + math.sqrt(1 + ratio**2)) - math.sqrt(1 + 1 / ratio**2) + 1 / ratio)
+
+
+def overlap_mutual(first, second, distance):
+    """Mutual inductance (pH) of two parallel runs, each a (start, end) span along their common
+    direction in um, taken as that of two bars over their overlap; zero where they do not overlap."""
+    for span in (first, second):
+        if len(span) != 2 or not all(math.isfinite(end) for end in span) or span[0] == span[1]:
+            raise ValueError(f"run span {span} is not two different finite ends")
+    low = max(min(first), min(second))
+    high = min(max(first), max(second))
+    if high <= low:
+        return 0.0
+    return parallel_mutual(high - low, distance)
