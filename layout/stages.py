@@ -204,8 +204,9 @@ class Drawing:
             space = array_space
             nx, ny = count(width), count(height)
         pitch = size + space
-        left = snap((x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2)
-        bottom = snap((y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2)
+        # centred on the grid, so that a mirrored box gets mirrored cuts
+        left = snap((x0 + x1) / 2) - snap(((nx - 1) * pitch + size) / 2)
+        bottom = snap((y0 + y1) / 2) - snap(((ny - 1) * pitch + size) / 2)
         for i in range(nx):
             for j in range(ny):
                 x, y = left + i * pitch, bottom + j * pitch
