@@ -64,14 +64,16 @@ def test_gain_mask_follows_sdd21_not_its_inverse():
     assert result["mu_min"] == pytest.approx(min(result["mu_dd"], result["mu_cc"]))
 
 
-def test_missing_output_fails(tmp_path, monkeypatch):
+def test_missing_output_fails(tmp_path, monkeypatch, cases):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    shutil.copy(cases / "settled_op.log", tmp_path / "run.log")
     with pytest.raises(SpiceOutputError):
         stage.main()
 
 
 def test_garbled_and_short_outputs_fail(tmp_path, monkeypatch, cases):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    shutil.copy(cases / "settled_op.log", tmp_path / "run.log")
     (tmp_path / "stage.raw").write_text("Title: stage\nPlotname: SP Analysis\nNo. Variables: 17\n")
     with pytest.raises(SpiceOutputError):
         stage.main()

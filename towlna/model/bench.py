@@ -17,7 +17,7 @@ from towlna.model.fit import (BLOCK_KEYS, DIFFERENTIAL_Z0, differential_y, forwa
                               tanh_ratio)
 from towlna.network import mixed_mode
 from towlna.noise import noise_figure_from_plot
-from towlna.post import BenchError, corner_temperature_k, figure
+from towlna.post import BenchError, check_operating_point, corner_temperature_k, figure
 from towlna.spice import SpiceOutputError, port_matrix, read_plot
 from towlna.tone import load_power_w, w_to_dbm
 
@@ -49,6 +49,7 @@ def simulate(folder, name, deck):
     if done.returncode != 0 or failures:
         reason = failures[0] if failures else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed on {path}: {reason}")
+    check_operating_point(log)
 
 
 def db(value):

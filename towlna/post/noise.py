@@ -1,13 +1,14 @@
 """noise bench: noise figure at 122.5 GHz, estimated from .noise."""
 
 from towlna.noise import noise_figure_from_plot
-from towlna.post import BenchError, corner_temperature_k, figure, run_dir
+from towlna.post import BenchError, check_run, corner_temperature_k, figure, run_dir
 from towlna.spice import read_raw
 
 SOURCE_RESISTANCE = 100.0
 
 
 def main():
+    check_run()
     plot = read_raw(run_dir() / "noise.raw")[0]
     if plot.points != 1:
         raise BenchError(f"noise run has {plot.points} points, expected one at 122.5 GHz")

@@ -5,7 +5,7 @@ import numpy as np
 
 from towlna.gain import least_mu
 from towlna.network import mixed_mode, z_to_s
-from towlna.post import BenchError, figure, run_dir
+from towlna.post import BenchError, check_run, figure, run_dir
 from towlna.spice import port_matrix, read_raw
 
 DRIVEN = ["b1p", "b1n", "c1p", "c1n", "b2p", "b2n", "c2p", "c2n"]
@@ -46,6 +46,7 @@ def report(network, modes, frequency, gain):
 
 
 def main():
+    check_run()
     folder = run_dir()
 
     amplifier = read_raw(folder / "stability.raw")[0]

@@ -4,7 +4,7 @@ import numpy as np
 
 from towlna.gain import least_mu
 from towlna.network import mixed_mode
-from towlna.post import BenchError, figure, run_dir
+from towlna.post import BenchError, check_run, figure, run_dir
 from towlna.spice import port_matrix, read_raw
 
 
@@ -29,6 +29,7 @@ def stage_figures(frequency, s4):
 
 
 def main():
+    check_run()
     plot = read_raw(run_dir() / "stage.raw")[0]
     frequency = plot.get("frequency").real
     if frequency[0] > 1.001e9 or frequency[-1] < 0.999 * 300e9:

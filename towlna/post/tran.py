@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from towlna.post import figure, run_dir
+from towlna.post import check_run, figure, run_dir
 from towlna.spice import read_raw
 from towlna.tone import tone_amplitude
 
@@ -11,6 +11,7 @@ CYCLES = 100
 
 
 def main():
+    check_run()
     plot = read_raw(run_dir() / "tran.raw")[0]
     time = plot.get("time").real
     output = plot.get("v(rfout_p)").real - plot.get("v(rfout_n)").real
