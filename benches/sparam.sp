@@ -1,10 +1,11 @@
 towlna sparam: single-ended 4-port S-parameters of the whole amplifier, 100 to 150 GHz
 .include circuits/towlna_analog.spice
 
-* supply and reference
+* supply and reference, 100 uA unless a row sets iref
+.param iref=100u
 Vdd vdd 0 {vdd}
 Vref refsup 0 {vdd}
-Iref refsup iref 100u
+Iref refsup iref {iref}
 
 * test controls held in normal operation
 Vlow low 0 0
