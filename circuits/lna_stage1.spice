@@ -8,29 +8,30 @@ XQP2 cp bp ep vss npn13G2 Nx=1
 XQN1 cn bn en vss npn13G2 Nx=1
 XQN2 cn bn en vss npn13G2 Nx=1
 
-* neutralization, cross-coupled, 3.12 fF a side against a pair Cbc of 3.59 fF at 122.5 GHz
-* Picked with one part a side on the previous extraction (make gainplane) and kept until it is
-* picked again on this drawing. Each P and N pair has two parts, from each device's base to the
-* other device's collector, 1.56 fF each. That is under the least MIM (1.14 um, about 2.1 fF),
-* so a part is two 1.39 um cap_cmim in series on one Metal5 plate, the A side on the base.
+* neutralization, cross-coupled, 2.31 fF a side against a pair Cbc of 3.62 fF at 122.5 GHz
+* Picked with Ce below on this extraction (make gainplane), whose drawn coupling of 0.70 fF from
+* each base to the opposite collector, and about 0.6 fF from each middle plate to its base and
+* to its collector, add to it. Each P and N pair has two parts, from each device's base to the
+* other device's collector, 1.16 fF each. That is under the least MIM (1.14 um, about 2.1 fF),
+* so a part is two 1.19 um cap_cmim in series on one Metal5 plate, the A side on the base.
 * The plate between them has no DC path, as in silicon, where it settles through the dielectric.
 * The simulator needs one for its operating point, so every configuration sets rshunt=1e12, whose
 * 1 Tohm to ground moves no RF figure.
-XCNP1A bp mp1 cap_cmim w=1.39u l=1.39u
-XCNP1B cn mp1 cap_cmim w=1.39u l=1.39u
-XCNN1A bn mn1 cap_cmim w=1.39u l=1.39u
-XCNN1B cp mn1 cap_cmim w=1.39u l=1.39u
-XCNP2A bp mp2 cap_cmim w=1.39u l=1.39u
-XCNP2B cn mp2 cap_cmim w=1.39u l=1.39u
-XCNN2A bn mn2 cap_cmim w=1.39u l=1.39u
-XCNN2B cp mn2 cap_cmim w=1.39u l=1.39u
+XCNP1A bp mp1 cap_cmim w=1.19u l=1.19u
+XCNP1B cn mp1 cap_cmim w=1.19u l=1.19u
+XCNN1A bn mn1 cap_cmim w=1.19u l=1.19u
+XCNN1B cp mn1 cap_cmim w=1.19u l=1.19u
+XCNP2A bp mp2 cap_cmim w=1.19u l=1.19u
+XCNP2B cn mp2 cap_cmim w=1.19u l=1.19u
+XCNN2A bn mn2 cap_cmim w=1.19u l=1.19u
+XCNN2B cp mn2 cap_cmim w=1.19u l=1.19u
 
-* emitter embedding, 34 fF in two parts, one at each pair (make gainplane)
+* emitter embedding, 24.6 fF in two parts, one at each pair (make gainplane)
 * Series inductance in one long Ce connection turns the degeneration inductive above the band.
 * The top plate sits on the device that meets its emitter line high, so the two halves' parts
 * are of opposite orientation.
-XCE1 en ep cap_cmim w=3.31u l=3.31u
-XCE2 ep en cap_cmim w=3.31u l=3.31u
+XCE1 en ep cap_cmim w=2.81u l=2.81u
+XCE2 ep en cap_cmim w=2.81u l=2.81u
 
 * tail sinks, 20 fingers of 2.4 um, 30 times the mirror
 * At slow_cold the tails see 0.16 V against a PSP vdss near 0.2 V, so they run slightly

@@ -10,37 +10,38 @@ XQN1 cn bn en vss npn13G2 Nx=1
 XQN2 cn bn en vss npn13G2 Nx=1
 XQN3 cn bn en vss npn13G2 Nx=1
 
-* neutralization, cross-coupled, 4.35 fF a side against a pair Cbc of 5.32 fF at 122.5 GHz
-* Picked with one part a side on the previous extraction (make gainplane) and kept until it is
-* picked again on this drawing. Each P and N pair has two parts, from each device's base to the
-* other device's collector, 1.45 fF each. That is under the least MIM (1.14 um, about 2.1 fF),
-* so a part is two 1.34 um cap_cmim in series on one Metal5 plate, the A side on the base.
+* neutralization, cross-coupled, 3.76 fF a side against a pair Cbc of 5.43 fF at 122.5 GHz
+* Picked with Ce below on this extraction (make gainplane), whose drawn coupling of 1.04 fF from
+* each base to the opposite collector, and about 0.6 fF from each middle plate to its base and
+* to its collector, add to it. Each P and N pair has two parts, from each device's base to the
+* other device's collector, 1.25 fF each. That is under the least MIM (1.14 um, about 2.1 fF),
+* so a part is two 1.24 um cap_cmim in series on one Metal5 plate, the A side on the base.
 * The plate between them has no DC path, as in silicon, where it settles through the dielectric.
 * The simulator needs one for its operating point, so every configuration sets rshunt=1e12, whose
 * 1 Tohm to ground moves no RF figure.
-XCNP1A bp mp1 cap_cmim w=1.34u l=1.34u
-XCNP1B cn mp1 cap_cmim w=1.34u l=1.34u
-XCNN1A bn mn1 cap_cmim w=1.34u l=1.34u
-XCNN1B cp mn1 cap_cmim w=1.34u l=1.34u
-XCNN2A bn mn2 cap_cmim w=1.34u l=1.34u
-XCNN2B cp mn2 cap_cmim w=1.34u l=1.34u
-XCNP2A bp mp2 cap_cmim w=1.34u l=1.34u
-XCNP2B cn mp2 cap_cmim w=1.34u l=1.34u
-XCNP3A bp mp3 cap_cmim w=1.34u l=1.34u
-XCNP3B cn mp3 cap_cmim w=1.34u l=1.34u
-XCNN3A bn mn3 cap_cmim w=1.34u l=1.34u
-XCNN3B cp mn3 cap_cmim w=1.34u l=1.34u
+XCNP1A bp mp1 cap_cmim w=1.24u l=1.24u
+XCNP1B cn mp1 cap_cmim w=1.24u l=1.24u
+XCNN1A bn mn1 cap_cmim w=1.24u l=1.24u
+XCNN1B cp mn1 cap_cmim w=1.24u l=1.24u
+XCNN2A bn mn2 cap_cmim w=1.24u l=1.24u
+XCNN2B cp mn2 cap_cmim w=1.24u l=1.24u
+XCNP2A bp mp2 cap_cmim w=1.24u l=1.24u
+XCNP2B cn mp2 cap_cmim w=1.24u l=1.24u
+XCNP3A bp mp3 cap_cmim w=1.24u l=1.24u
+XCNP3B cn mp3 cap_cmim w=1.24u l=1.24u
+XCNN3A bn mn3 cap_cmim w=1.24u l=1.24u
+XCNN3B cp mn3 cap_cmim w=1.24u l=1.24u
 
-* emitter embedding, 176 fF in four parts (make gainplane)
-* One part at each outer pair, and at the pair on the row's axis two parts of half the size
-* and opposite orientation, 4.37 um each, so that the halves are images of each other. Each
-* top plate sits on the device that meets its emitter line high. With 13 pH in series with one
-* Ce of 176 fF, the degeneration turns inductive above 105 GHz and the stage has mu -0.75 near
-* 250 GHz at fast_cold.
-XCE1 en ep cap_cmim w=6.2u l=6.2u
-XCE2 en ep cap_cmim w=4.37u l=4.37u
-XCE3 ep en cap_cmim w=4.37u l=4.37u
-XCE4 ep en cap_cmim w=6.2u l=6.2u
+* emitter embedding, 97 fF in four parts (make gainplane)
+* One part at each outer pair, and at the pair on the row's axis two parts of half the area
+* and opposite orientation, so that the halves are images of each other. Each top plate sits
+* on the device that meets its emitter line high. A part of 88 fF with twice its drawn branch
+* resonates near 160 GHz and takes stage 2 in place under the rule near 250 GHz, so Ce is
+* smaller than the gain alone would pick.
+XCE1 en ep cap_cmim w=4.6u l=4.6u
+XCE2 en ep cap_cmim w=3.24u l=3.24u
+XCE3 ep en cap_cmim w=3.24u l=3.24u
+XCE4 ep en cap_cmim w=4.6u l=4.6u
 
 * tail sinks, 32 fingers of 2.5 um with shared drains, 50 times the mirror (about 33 fF on each emitter)
 * At slow_cold the tails see 0.16 V against a PSP vdss near 0.2 V, so they run slightly

@@ -3,11 +3,11 @@
 
 .subckt match_inter cp cn bp bn vdd vss
 
-* collector shunt inductor, coupled halves of 33.0 pH (49.5 pH a side in differential mode)
-LCP cp xcp 33.0p
-RCP xcp ctap 2.54
-RCN ctap xcn 2.54
-LCN xcn cn 33.0p
+* collector shunt inductor, coupled halves of 28.5 pH (42.7 pH a side in differential mode)
+LCP cp xcp 28.5p
+RCP xcp ctap 2.19
+RCN ctap xcn 2.19
+LCN xcn cn 28.5p
 KC LCP LCN 0.5
 
 * collector feed and common-mode damping, 3 ohm (9 mV at 3 mA)
@@ -23,15 +23,15 @@ XCTRN trn trc cap_cmim w=1.14u l=1.14u
 XRTRN cn trn vss rppd w=2u l=0.7u
 XRTRC trc vss vss rppd w=0.5u l=9.46u
 
-* interstage coupling, series element of the match (19.3 fF)
-XCP cp bp cap_cmim w=3.53u l=3.53u
-XCN cn bn cap_cmim w=3.53u l=3.53u
+* interstage coupling, series element of the match (21.9 fF)
+XCP cp bp cap_cmim w=3.77u l=3.77u
+XCN cn bn cap_cmim w=3.77u l=3.77u
 
-* stage 2 base shunt inductor, coupled halves of 39.0 pH (58.6 pH a side)
-LBP bp xbp 39.0p
-RBP xbp btap 3.01
-RBN btap xbn 3.01
-LBN xbn bn 39.0p
+* stage 2 base shunt inductor, coupled halves of 34.2 pH (51.4 pH a side)
+LBP bp xbp 34.2p
+RBP xbp btap 2.64
+RBN btap xbn 2.64
+LBN xbn bn 34.2p
 KB LBP LBN 0.5
 
 * base feed and common-mode damping, 20 ohm

@@ -25,8 +25,8 @@ except ImportError:
 # the least MIM, so it is two cap_cmim in series on one Metal5 plate, "cn" giving the side on the
 # base and the side on the collector. The axis pair of lna_stage2 has two Ce parts of "ce_axis".
 CAPS = {
-    "lna_stage1": {"cn": (1.39, 1.39), "ce": 3.31},
-    "lna_stage2": {"cn": (1.34, 1.34), "ce": 6.2, "ce_axis": 4.37},
+    "lna_stage1": {"cn": (1.19, 1.19), "ce": 2.81},
+    "lna_stage2": {"cn": (1.24, 1.24), "ce": 4.6, "ce_axis": 3.24},
 }
 LEAST_MIM_SIDE = 1.14
 BUDGET = Path(__file__).resolve().parent.parent / "design" / "branch_budget.toml"

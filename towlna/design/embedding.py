@@ -45,7 +45,7 @@ def _capacitor_lines(stage):
 
 @functools.lru_cache(maxsize=None)
 def capacitor_parts(stage):
-    """(Cn part side, Cn parts a side, Ce part side, Ce parts) of a stage file, sides in um.
+    """(Cn part side, Cn parts a side, largest Ce part side, Ce parts) of a stage file, sides in um.
 
     Cached, because every embedding of a scan asks for it and the file does not change in a run.
     """
@@ -61,10 +61,20 @@ def capacitor_parts(stage):
         raise ValueError(f"{stage}: {len(groups['XCNP'])} XCNP parts against {len(groups['XCNN'])} XCNN parts")
     if len(set(groups["XCNP"].values()) | set(groups["XCNN"].values())) != 1:
         raise ValueError(f"{stage}: the neutralization parts differ in size")
-    if len(set(groups["XCE"].values())) != 1:
-        raise ValueError(f"{stage}: the parts of Ce differ in size")
     return (next(iter(groups["XCNP"].values())), len(groups["XCNP"]),
-            next(iter(groups["XCE"].values())), len(groups["XCE"]))
+            max(groups["XCE"].values()), len(groups["XCE"]))
+
+
+def emitter_ratios(stage):
+    """Side of each Ce part, in instance order, against the largest one's.
+
+    Parts on the row's axis may be drawn smaller, split in two of opposite orientation, so a
+    scan of Ce moves every part's side by the same factor.
+    """
+    sides = _capacitor_lines(stage)
+    names = sorted((name for name in sides if re.fullmatch(r"XCE\d+", name)), key=lambda name: int(name[3:]))
+    largest = max(sides[name] for name in names)
+    return tuple(sides[name] / largest for name in names)
 
 
 @functools.lru_cache(maxsize=None)

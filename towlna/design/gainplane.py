@@ -175,6 +175,8 @@ def verify(all_cases, chained, design, extracted):
         f"CDN outn 0 {DETECTOR_F}",
         *[f"Vport{index} {node} 0 dc 0 ac 1 portnum {index} z0 50"
           for index, node in enumerate(("inp", "inn", "outp", "outn"), start=1)],
+        # the middle plates of the Cn stacks have no DC path of their own
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         f"sp lin 3 {BAND[0]:g} {BAND[1]:g}",
@@ -268,7 +270,10 @@ def embedded_chain(chain, omega, design, cap_section, change, inductance):
         neutral = embedding.part_capacitance(stage, cn_side, cap_section)
         stamp(y, bp, cn, parallel_parts(neutral, omega, parts["cnp"]))
         stamp(y, bn, cp, parallel_parts(neutral, omega, parts["cnn"]))
-        stamp(y, ep, en, parallel_parts(kit.mim_capacitance(ce_side, cap_section), omega, parts["ce"]))
+        ratios = embedding.emitter_ratios(stage)
+        stamp(y, ep, en, sum(embedding.capacitor_admittance(kit.mim_capacitance(ce_side * ratio, cap_section), omega,
+                                                             inductance)
+                             for ratio, inductance in zip(ratios, parts["ce"], strict=True)))
         if change[stage]:
             stamp(y, bp, cp, 1j * omega * change[stage])
             stamp(y, bn, cn, 1j * omega * change[stage])
@@ -460,7 +465,7 @@ def shift_text(name, shift):
 # bare pair on the gain plane
 
 def emitter_capacitance(stage, side, cap_section="typ"):
-    return part_counts(stage)["ce"] * kit.mim_capacitance(side, cap_section)
+    return sum(kit.mim_capacitance(side * ratio, cap_section) for ratio in embedding.emitter_ratios(stage))
 
 
 def neutralization_capacitance(stage, side, cap_section="typ"):
@@ -722,7 +727,7 @@ def main():
     picks = dict(design)
     for stage in reversed(STAGES):
         side_n, side_e = design[stage]
-        cn_steps = [side for side in np.round(side_n + np.arange(-0.1, 0.101, 0.025), 3) if side >= MIN_MIM_SIDE]
+        cn_steps = [side for side in np.round(side_n + np.arange(-0.25, 0.101, 0.025), 3) if side >= MIN_MIM_SIDE]
         ce_steps = np.round(side_e * np.array([0.85, 1.0, 1.25]), 2)
         rows, pick = scan(chained, picks, stage, cn_steps, ce_steps)
         shown = rows[:SHOWN] + [row for row in rows[SHOWN:] if np.allclose(row[0], design[stage])]
