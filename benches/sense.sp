@@ -21,16 +21,16 @@ Cpin test_out 0 10p
 Rpin test_out 0 1meg
 
 * stage 1 sense network, zero, half and full tail current
-Itail1a vdd deg1a pwl(0 0 3u 0 3.001u 0.75m 6u 0.75m 6.001u 1.5m)
-Itail1b vdd deg1b pwl(0 0 3u 0 3.001u 0.75m 6u 0.75m 6.001u 1.5m)
+Itail1a vdd deg1a pwl(0 0 3u 0 3.001u 0.8m 6u 0.8m 6.001u 1.6m)
+Itail1b vdd deg1b pwl(0 0 3u 0 3.001u 0.8m 6u 0.8m 6.001u 1.6m)
 Xdeg1a deg1a 0 0 rppd w=12u l=0.5u
 Xdeg1b deg1b 0 0 rppd w=12u l=0.5u
 Xavg1a deg1a isense1 0 rppd w=2u l=77u
 Xavg1b deg1b isense1 0 rppd w=2u l=77u
 
 * stage 2 sense network
-Itail2a vdd deg2a pwl(0 0 3u 0 3.001u 1.25m 6u 1.25m 6.001u 2.5m)
-Itail2b vdd deg2b pwl(0 0 3u 0 3.001u 1.25m 6u 1.25m 6.001u 2.5m)
+Itail2a vdd deg2a pwl(0 0 3u 0 3.001u 1.35m 6u 1.35m 6.001u 2.7m)
+Itail2b vdd deg2b pwl(0 0 3u 0 3.001u 1.35m 6u 1.35m 6.001u 2.7m)
 Xdeg2a deg2a 0 0 rppd w=20u l=0.5u
 Xdeg2b deg2b 0 0 rppd w=20u l=0.5u
 Xavg2a deg2a isense2 0 rppd w=2u l=77u

@@ -20,10 +20,12 @@ Xmfeed sfeed gref vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52
 Xmpd1 pgate pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 Xmpd2 pgate pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
-* stage mirrors, 25 uA fixed and about 25 uA from each tail loop
-Xmib1a ib1 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+* stage mirrors, about 28 uA fixed and 25 uA from each tail loop
+* The fixed part grows with the stage current, so that each loop tops up the same 25 uA
+* as before and keeps its gain and phase margin.
+Xmib1a ib1 pgate vdd vdd sg13_lv_pmos w=45u l=2u ng=4 ad=8.55p as=11.93p pd=46.52u ps=69.62u
 Xmib1b ib1 gloop1 vdd vdd sg13_lv_pmos w=14u l=2u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
-Xmib2a ib2 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+Xmib2a ib2 pgate vdd vdd sg13_lv_pmos w=46u l=2u ng=4 ad=8.74p as=12.19p pd=47.52u ps=71.12u
 Xmib2b ib2 gloop2 vdd vdd sg13_lv_pmos w=14u l=2u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
 
 * tail loops
@@ -33,16 +35,20 @@ Xmib2b ib2 gloop2 vdd vdd sg13_lv_pmos w=14u l=2u ng=2 ad=2.66p as=4.76p pd=14.7
 * level, at the tail's current a finger, and tops up its ib pin until the finger carries it.
 
 * emitter level of the pairs
-* An npn13G2 at 75 uA runs at a tenth of the pairs' density, and xrhb drops the 60 mV of Vbe
-* that it lacks, plus the 5 mV of the base feeds.
-Xrhb vdd hb vss rppd w=0.5u l=1.7u
+* An npn13G2 at 75 uA runs at about a tenth of the pairs' density, and xrhb drops the 62 mV of
+* Vbe that it lacks, plus the 5 mV of the base feeds.
+Xrhb vdd hb vss rppd w=0.5u l=1.76u
 Xqhb hb hb he vss npn13G2 Nx=1
 Xmhb he gref vss vss sg13_lv_nmos w=60u l=2u ng=6 ad=11.4p as=15.9p pd=62.28u ps=93.18u
 
-* stage 1 finger, 75 uA with 25 mV of degeneration like the tail
+* stage 1 finger, 80 uA with 27 mV of degeneration like the tail
+* The finger current sets the stage current, 1.6 mA a half or 0.8 mA per Nx unit. More current
+* raises the gain (0.34 dB at slow_hot with stage 2 below), but the tail drop then lifts the
+* full-current sense reading toward its 30 mV top (29 mV at the wcs rppd corner), and the tail
+* Vds at slow_cold falls by about 6 mV.
 Xmt1a rd1 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 Xmt1b rd1 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-Xmt1c rd1 pgate vdd vdd sg13_lv_pmos w=38u l=2u ng=4 ad=7.22p as=10.07p pd=39.52u ps=59.12u
+Xmt1c rd1 pgate vdd vdd sg13_lv_pmos w=46u l=2u ng=4 ad=8.74p as=12.19p pd=47.52u ps=71.12u
 Xmrep1 rd1 ib1 rs1 vss sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
 Xrrep1 rs1 vss vss rppd w=0.75u l=0.7u
 
@@ -58,10 +64,10 @@ Xma1m gloop1 ad1 vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.
 * drain, so 3 pF left 29 degrees of margin at 1.32 V and 0 C (0.6 pF oscillated near 43 MHz).
 Xcl1 gloop1 vdd cap_cmim w=78u l=78u
 
-* stage 2 finger, 78 uA
+* stage 2 finger, 84 uA, 2.7 mA a half or 0.9 mA per Nx unit, for the same reasons
 Xmt2a rd2 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 Xmt2b rd2 pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-Xmt2c rd2 pgate vdd vdd sg13_lv_pmos w=43u l=2u ng=4 ad=8.17p as=11.4p pd=44.52u ps=66.62u
+Xmt2c rd2 pgate vdd vdd sg13_lv_pmos w=53u l=2u ng=4 ad=10.07p as=14.04p pd=54.52u ps=81.62u
 Xmrep2 rd2 ib2 rs2 vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
 Xrrep2 rs2 vss vss rppd w=0.78u l=0.7u
 

@@ -3,9 +3,9 @@
 
 .subckt match_in rfp rfn bp bn vdd vss
 
-* pad coupling, series element of the match (20.8 fF)
-XCP rfp bp cap_cmim w=3.67u l=3.67u
-XCN rfn bn cap_cmim w=3.67u l=3.67u
+* pad coupling, series element of the match (22.0 fF)
+XCP rfp bp cap_cmim w=3.78u l=3.78u
+XCN rfn bn cap_cmim w=3.78u l=3.78u
 
 * pad bleed, 5 kohm to vss
 * It gives the pads a DC path and a little loss at the low end, where the coupling
@@ -13,12 +13,12 @@ XCN rfn bn cap_cmim w=3.67u l=3.67u
 XRLP rfp vss vss rppd w=0.5u l=9.46u
 XRLN rfn vss vss rppd w=0.5u l=9.46u
 
-* base shunt inductor, coupled halves of 28.9 pH (43.4 pH a side in differential mode)
+* base shunt inductor, coupled halves of 28.6 pH (42.9 pH a side in differential mode)
 * The series R gives the pair a differential Q of 15 at 122.5 GHz.
-LBP bp xbp 28.9p
-RBP xbp tap 2.23
-RBN tap xbn 2.23
-LBN xbn bn 28.9p
+LBP bp xbp 28.6p
+RBP xbp tap 2.20
+RBN tap xbn 2.20
+LBN xbn bn 28.6p
 KB LBP LBN 0.5
 
 * base feed and common-mode damping, 20 ohm

@@ -14,24 +14,25 @@ KC LCP LCN 0.5
 XRCT ctap vdd vss rppd w=66u l=0.5u
 
 * collector trap, 125 ohm and the least cap_cmim a side to a common centre
-* It loads the stage 1 collectors above the band, where stage 1 in place fell to a mu of 1.04
-* near 300 GHz with twice the drawn branch inductance (make gainplane), and costs about 0.5 dB
-* at 122.5 GHz. The 5 kohm bleed only gives the centre a DC path.
+* It loads the stage 1 collectors above the band. Without it, stage 1 in place falls to a mu
+* of 1.047 at 298.5 GHz (cap_wcs_hbt_bcs, twice the drawn branch inductance, make gainplane at
+* the stage currents of lna_bias), under the 1.05 of the back-off rule. It costs about 0.35 dB
+* at slow_hot. The 5 kohm bleed only gives the centre a DC path.
 XRTRP cp trp vss rppd w=2u l=0.7u
 XCTRP trp trc cap_cmim w=1.14u l=1.14u
 XCTRN trn trc cap_cmim w=1.14u l=1.14u
 XRTRN cn trn vss rppd w=2u l=0.7u
 XRTRC trc vss vss rppd w=0.5u l=9.46u
 
-* interstage coupling, series element of the match (19.3 fF)
-XCP cp bp cap_cmim w=3.53u l=3.53u
-XCN cn bn cap_cmim w=3.53u l=3.53u
+* interstage coupling, series element of the match (20.8 fF)
+XCP cp bp cap_cmim w=3.67u l=3.67u
+XCN cn bn cap_cmim w=3.67u l=3.67u
 
-* stage 2 base shunt inductor, coupled halves of 39.0 pH (58.6 pH a side)
-LBP bp xbp 39.0p
-RBP xbp btap 3.01
-RBN btap xbn 3.01
-LBN xbn bn 39.0p
+* stage 2 base shunt inductor, coupled halves of 36.4 pH (54.5 pH a side)
+LBP bp xbp 36.4p
+RBP xbp btap 2.80
+RBN btap xbn 2.80
+LBN xbn bn 36.4p
 KB LBP LBN 0.5
 
 * base feed and common-mode damping, 20 ohm

@@ -3,20 +3,20 @@
 
 .subckt match_out cp cn rfp rfn vdd vss
 
-* collector shunt inductor, coupled halves of 25.7 pH (38.6 pH a side in differential mode)
-LCP cp xcp 25.7p
-RCP xcp ctap 1.98
-RCN ctap xcn 1.98
-LCN xcn cn 25.7p
+* collector shunt inductor, coupled halves of 25.8 pH (38.7 pH a side in differential mode)
+LCP cp xcp 25.8p
+RCP xcp ctap 1.99
+RCN ctap xcn 1.99
+LCN xcn cn 25.8p
 KC LCP LCN 0.5
 
 * collector feed and common-mode damping, 2 ohm (10 mV at 5 mA)
 XRCT ctap vdd vss rppd w=100u l=0.5u
 XCD vdd vss cap_cmim w=25.77u l=25.77u
 
-* output coupling, series element of the match (22.6 fF)
-XCP cp rfp cap_cmim w=3.83u l=3.83u
-XCN cn rfn cap_cmim w=3.83u l=3.83u
+* output coupling, series element of the match (26.8 fF)
+XCP cp rfp cap_cmim w=4.17u l=4.17u
+XCN cn rfn cap_cmim w=4.17u l=4.17u
 
 * pad bleed, 5 kohm to vss, for the same reason as at the input
 XRLP rfp vss vss rppd w=0.5u l=9.46u
