@@ -9,16 +9,32 @@ per side in differential mode and Lh(1-k) in common mode, where the centre-tap
 resistor adds twice its value per side.
 """
 
+import argparse
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import minimize
 
 from towlna.design import embedding, gainplane, kit
+from towlna.spice import read_raw, port_matrix
 
 F_DESIGN = 122.5e9
 INDUCTOR_Q = 15
 COUPLING = 0.5
+OUT = kit.ROOT / "build" / "matching"
+CIRCUITS = kit.ROOT / "circuits"
+
+# mirror current into each stage's ib pin, as the tail loops of lna_bias set it
+# The core decks of make gainplane feed 50 uA, the mirror current of the earlier 0.75 and
+# 0.83 mA per Nx unit. The tails are 30 and 50 times the mirror device.
+STAGE_IB = {"lna_stage1": 53.3e-6, "lna_stage2": 54.0e-6}
+
+# corners of the tune
+# The gain cases are the slow corner and its crossing with the MIM at bcs, where the networks'
+# capacitors move the other way. The match is held at every case with margin to the -7 dB row.
+GAIN_CASES = ("slow_hot", "slow_hot_cap_bcs")
+MATCH_CASES = ("tt", "slow_hot", "fast_cold", "slow_cold", "fast_cold_cap_wcs", "slow_hot_cap_bcs")
+MATCH_LIMIT_DB = -12.0
 
 # loss across the stage 1 collectors above the band, per side: an rppd and the least cap_cmim
 # in series to a centre node, whose 5 kohm bleed is left out here
@@ -95,25 +111,34 @@ def side_series(z_side, mode):
     return 2 * z_side if mode == "dd" else z_side / 2
 
 
-def trap(omega, mode):
+def mim(capacitance, cap_section):
+    """A cap_cmim drawn for a typical capacitance, at another MIM corner."""
+    return kit.mim_capacitance(kit.mim_side(capacitance), cap_section)
+
+
+def trap(omega, mode, cap_section="typ", present=True):
     """Port admittance of the collector trap in one mode; in common mode only its bleed would carry current."""
-    if mode != "dd":
+    if mode != "dd" or not present:
         return np.zeros_like(omega, dtype=complex)
-    return side_shunt(1 / (TRAP_OHM + 1 / (1j * omega * TRAP_F)), mode)
+    return side_shunt(1 / (TRAP_OHM + 1 / (1j * omega * mim(TRAP_F, cap_section))), mode)
 
 
-def blocks(net, omega, mode):
-    """ABCD of each network in one mode: input, interstage, output."""
+def blocks(net, omega, mode, cap_section="typ", with_trap=True):
+    """ABCD of each network in one mode: input, interstage, output.
+
+    The series capacitors and the trap are cap_cmim and follow the case's MIM corner,
+    which moves the centre of the networks by about 5%.
+    """
     def cap(c):
         return side_shunt(1j * omega * c, mode)
 
     def coupling(c):
-        return series(side_series(1 / (1j * omega * c), mode))
+        return series(side_series(1 / (1j * omega * mim(c, cap_section)), mode))
 
     net_in = (shunt(cap(net.c_pad)) @ coupling(net.c_in)
               @ shunt(shunt_inductor(omega, net.l_base1, net.r_base_tap, mode) + cap(net.c_node)))
     net_inter = (shunt(shunt_inductor(omega, net.l_collector1, net.r_collector_tap, mode) + cap(net.c_node)
-                       + trap(omega, mode))
+                       + trap(omega, mode, cap_section, with_trap))
                  @ coupling(net.c_inter)
                  @ shunt(shunt_inductor(omega, net.l_base2, net.r_base_tap, mode) + cap(net.c_node)))
     net_out = (shunt(shunt_inductor(omega, net.l_collector2, net.r_collector_tap, mode) + cap(net.c_node))
@@ -142,14 +167,14 @@ def in_place(stage_y, z_base, z_collector, z0):
     return np.linalg.solve(unit + z0 * y, unit - z0 * y)
 
 
-def chain(net, omega, stage1_y, stage2_y, mode):
+def chain(net, omega, stage1_y, stage2_y, mode, cap_section="typ", with_trap=True):
     """S of the whole amplifier, and of each stage in place, in one mode.
 
     In place means between the stage's base and collector nodes, with the
     networks, the other stage and the port terminations attached, as the
     stability testbench taps them.
     """
-    net_in, net_inter, net_out = blocks(net, omega, mode)
+    net_in, net_inter, net_out = blocks(net, omega, mode, cap_section, with_trap)
     first, second = y_to_abcd(stage1_y), y_to_abcd(stage2_y)
     z0 = REFERENCE[mode]
     return {
@@ -161,27 +186,28 @@ def chain(net, omega, stage1_y, stage2_y, mode):
     }
 
 
-def design(stage_modes, corners=("tt", "slow_hot", "fast_cold"), trials=8, seed=1):
-    """Element values that give the most slow_hot gain with Sdd11 under -10 dB at each corner.
+def decibels(value):
+    return 20 * np.log10(np.abs(value))
 
-    stage_modes maps a corner to (omega, stage 1 Ydd, stage 2 Ydd) over the band.
-    Nelder-Mead from a fixed start and seeded restarts; values are per side.
+
+def design(stage_modes, with_trap=True, trials=8, seed=1):
+    """Element values that give the most gain at 122.5 GHz at the worse gain case, with the match held.
+
+    stage_modes maps a case to (MIM corner, omega, stage 1 Ydd, stage 2 Ydd) over the band,
+    whose middle point is 122.5 GHz. Nelder-Mead from a fixed start and seeded restarts;
+    values are per side.
     """
-    def decibels(value):
-        return 20 * np.log10(np.abs(value))
-
     def cost(log_values):
         net = Networks(*np.exp(log_values))
-        total = 0.0
-        for corner in corners:
-            omega, first, second = stage_modes[corner]
-            s = chain(net, omega, first, second, "dd")["amp"]
-            if corner == "slow_hot":
-                total -= decibels(s[:, 1, 0]).min()
-            if corner == "tt":
-                total -= 0.3 * decibels(s[:, 1, 0]).min()
-            total += 3 * np.sum(np.maximum(decibels(s[:, 0, 0]) + 10, 0))
-        return total
+        gains, total = [], 0.0
+        for name, (cap_section, omega, first, second) in stage_modes.items():
+            s = chain(net, omega, first, second, "dd", cap_section, with_trap)["amp"]
+            if name in GAIN_CASES:
+                gains.append(decibels(s[len(omega) // 2, 1, 0]))
+            if name == "tt":
+                total -= 0.1 * decibels(s[:, 1, 0]).min()
+            total += 3 * np.sum(np.maximum(decibels(s[:, 0, 0]) - MATCH_LIMIT_DB, 0))
+        return total - min(gains)
 
     start = np.log([27e-15, 41e-12, 68e-12, 20e-15, 100e-12, 62e-12, 17e-15])
     generator = np.random.default_rng(seed)
@@ -194,20 +220,51 @@ def design(stage_modes, corners=("tt", "slow_hot", "fast_cold"), trials=8, seed=
     return Networks(*np.exp(best.x))
 
 
-def main():
-    all_cases = gainplane.cases()
-    cores, _ = gainplane.simulate(all_cases, gainplane.core_source())
+def core_deck(stage, corner, sweep, extracted):
+    """The gain-plane core deck with the stage's own mirror current."""
+    deck = embedding.core_deck(stage, corner, sweep, extracted)
+    fed = deck.replace("Iref vdd ib dc 50u", f"Iref vdd ib dc {STAGE_IB[stage]:g}")
+    if fed == deck:
+        raise RuntimeError(f"no 50 uA mirror feed in the core deck of {stage}")
+    return fed
+
+
+def stage_modes(all_cases, extracted):
+    """Differential Y of both embedded stages over the band at every case, cores at their own current."""
     sides = {stage: embedding.capacitor_sides(stage) for stage in gainplane.STAGES}
-    stage_modes = {}
-    for corner in ("tt", "slow_hot", "fast_cold"):
+    sweep = f"lin 21 {gainplane.BAND[0]:g} {gainplane.BAND[1]:g}"
+    jobs = [(OUT / f"core_{stage}_{name}", core_deck(stage, corner, sweep, extracted), ["core.raw"])
+            for name, corner in all_cases.items() for stage in gainplane.STAGES]
+    kit.run_decks(jobs)
+    result = {}
+    for name, corner in all_cases.items():
         ydd = []
         for stage in gainplane.STAGES:
-            frequency, modes = gainplane.pair_modes(cores[stage, corner], stage, *sides[stage], all_cases[corner]["cap"])
-            band = (frequency >= gainplane.BAND[0]) & (frequency <= gainplane.BAND[1])
-            ydd.append(modes["ydd"][band])
-        stage_modes[corner] = (2 * np.pi * frequency[band], *ydd)
+            plot = read_raw(OUT / f"core_{stage}_{name}" / "core.raw")[0]
+            core = (plot.get("frequency").real, port_matrix(plot, "y"))
+            frequency, modes = gainplane.pair_modes(core, stage, *sides[stage], corner["cap"])
+            ydd.append(modes["ydd"])
+        if abs(frequency[len(frequency) // 2] - F_DESIGN) > 1e6:
+            raise RuntimeError("the band sweep has no point at 122.5 GHz")
+        result[name] = (corner["cap"], 2 * np.pi * frequency, *ydd)
+    return result
 
-    net = design(stage_modes)
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m towlna.design.matching")
+    parser.add_argument("--no-trap", action="store_true", help="tune without the stage 1 collector trap")
+    parser.add_argument("--schematic", action="store_true", help="stages from their schematics")
+    args = parser.parse_args()
+    with_trap = not args.no_trap
+
+    all_cases = gainplane.cases()
+    extracted = not args.schematic and all(embedding.extracted_path(stage).exists() for stage in gainplane.STAGES)
+    modes = stage_modes({name: all_cases[name] for name in MATCH_CASES}, extracted)
+    net = design(modes, with_trap)
+
+    print(f"stages from their {'extraction' if extracted else 'schematics'}, "
+          f"ib {', '.join(f'{value * 1e6:.1f} uA' for value in STAGE_IB.values())}, "
+          f"trap {'in' if with_trap else 'out'}")
     for name in ("c_in", "c_inter", "c_out"):
         value = getattr(net, name)
         print(f"{name}: {value * 1e15:.2f} fF, cap_cmim side {kit.mim_side(value):.2f} um")
@@ -215,10 +272,11 @@ def main():
         value = getattr(net, name)
         print(f"{name}: {value * 1e12:.1f} pH a side, halves of {value / (1 + COUPLING) * 1e12:.1f} pH "
               f"with {inductor_series_r(value):.2f} ohm")
-    for corner, (omega, first, second) in stage_modes.items():
-        s = chain(net, omega, first, second, "dd")["amp"]
-        print(f"{corner}: Sdd21 {20 * np.log10(np.abs(s[:, 1, 0])).min():.2f} dB, "
-              f"Sdd11 {20 * np.log10(np.abs(s[:, 0, 0])).max():.2f} dB (model, band edges)")
+    for name, (cap_section, omega, first, second) in modes.items():
+        s = chain(net, omega, first, second, "dd", cap_section, with_trap)["amp"]
+        print(f"{name}: Sdd21 {decibels(s[len(omega) // 2, 1, 0]):.2f} dB at 122.5 GHz, "
+              f"{decibels(s[:, 1, 0]).min():.2f} dB least in the band, "
+              f"Sdd11 {decibels(s[:, 0, 0]).max():.2f} dB (model)")
 
 
 if __name__ == "__main__":
