@@ -3,20 +3,20 @@
 
 .subckt match_out cp cn rfp rfn vdd vss
 
-* collector shunt inductor, coupled halves of 21.2 pH (31.7 pH a side in differential mode)
-LCP cp xcp 21.2p
-RCP xcp ctap 1.63
-RCN ctap xcn 1.63
-LCN xcn cn 21.2p
+* collector shunt inductor, coupled halves of 20.9 pH (31.3 pH a side in differential mode)
+LCP cp xcp 20.9p
+RCP xcp ctap 1.61
+RCN ctap xcn 1.61
+LCN xcn cn 20.9p
 KC LCP LCN 0.5
 
 * collector feed and common-mode damping, 2 ohm (10 mV at 5 mA)
 XRCT ctap vdd vss rppd w=100u l=0.5u
 XCD vdd vss cap_cmim w=25.77u l=25.77u
 
-* output coupling, series element of the match (20.4 fF)
-XCP cp rfp cap_cmim w=3.64u l=3.64u
-XCN cn rfn cap_cmim w=3.64u l=3.64u
+* output coupling, series element of the match (29.4 fF)
+XCP cp rfp cap_cmim w=4.37u l=4.37u
+XCN cn rfn cap_cmim w=4.37u l=4.37u
 
 * pad bleed, 5 kohm to vss, for the same reason as at the input
 XRLP rfp vss vss rppd w=0.5u l=9.46u

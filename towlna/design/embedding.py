@@ -14,6 +14,10 @@ MIM_SERIES_OHM = 55e-3
 BASE_FEED_DROP = 0.005
 EXTRACTED = kit.ROOT / "build" / "extracted"
 
+# mirror current into each stage's ib pin, as the tail loops of lna_bias set it
+# The tails are 30 and 50 times the mirror device, for 0.8 and 0.9 mA per Nx unit.
+STAGE_IB = {"lna_stage1": 53.3e-6, "lna_stage2": 54.0e-6}
+
 
 def stage_text(stage):
     return (kit.ROOT / "circuits" / f"{stage}.spice").read_text()
@@ -206,7 +210,7 @@ def core_deck(stage, corner, sweep, extracted=None):
         core_text(stage, extracted),
         f"Vdd vdd 0 dc {vdd}",
         f"Vbias bias_b 0 dc {vdd - BASE_FEED_DROP}",
-        "Iref vdd ib dc 50u",
+        f"Iref vdd ib dc {STAGE_IB[stage]:g}",
         "Lbp bias_b bp 1",
         "Lbn bias_b bn 1",
         "Lcp vdd cp 1",
