@@ -42,9 +42,9 @@ let tail2_mv = min(v(xdut.xstage2.ep) - v(xdut.xstage2.sp), v(xdut.xstage2.en) -
 let tail_vds_mv = min(tail1_mv, tail2_mv)
 print stage1_ma stage2_ma tail_vds_mv
 
-* current error against the nominal 3.0 mA and 5.0 mA
-let stage1_error_pct = (stage1_ma / 3.0 - 1) * 100
-let stage2_error_pct = (stage2_ma / 5.0 - 1) * 100
+* current error against the nominal 3.2 mA and 5.4 mA
+let stage1_error_pct = (stage1_ma / 3.2 - 1) * 100
+let stage2_error_pct = (stage2_ma / 5.4 - 1) * 100
 print stage1_error_pct stage2_error_pct
 
 * AC gain at the tone, 1 V differential EMF

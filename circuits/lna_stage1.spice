@@ -2,7 +2,7 @@
 
 .subckt lna_stage1 bp bn cp cn ib isense vdd vss
 
-* pair, two Nx 1 instances a half, 1.5 mA a half (0.75 mA per Nx unit, NFmin within 0.2 dB of its least)
+* pair, two Nx 1 instances a half, 1.6 mA a half (0.8 mA per Nx unit, NFmin within 0.2 dB of its least)
 XQP1 cp bp ep vss npn13G2 Nx=1
 XQP2 cp bp ep vss npn13G2 Nx=1
 XQN1 cn bn en vss npn13G2 Nx=1
@@ -34,18 +34,18 @@ XCE1 en ep cap_cmim w=2.81u l=2.81u
 XCE2 ep en cap_cmim w=2.81u l=2.81u
 
 * tail sinks, 20 fingers of 2.4 um, 30 times the mirror
-* At slow_cold the tails see 0.16 V against a PSP vdss near 0.2 V, so they run slightly
-* linear and the stage current drops by about 9% there. A saturated sink would need
-* several times the width and drain capacitance on the emitters.
+* At slow_cold the tails see about 0.145 V against a PSP vdss near 0.2 V, so they run
+* slightly linear, and the tail loop in lna_bias tops up ib to hold the current within 2%.
+* A saturated sink would need several times the width and drain capacitance on the emitters.
 XMTP ep ib sp vss sg13_lv_nmos w=48u l=0.13u ng=20 ad=9.12p as=9.84p pd=55.6u ps=61u
 XMTN en ib sn vss sg13_lv_nmos w=48u l=0.13u ng=20 ad=9.12p as=9.84p pd=55.6u ps=61u
-* 16.7 ohm, 25 mV at 1.5 mA
+* 16.7 ohm, 27 mV at 1.6 mA
 XRTP sp vss vss rppd w=12u l=0.5u
 XRTN sn vss vss rppd w=12u l=0.5u
 
-* mirror device, drain is the pin; 50 uA sets its Vgs, so the pin sits near 0.76 V at slow_cold
+* mirror device, drain is the pin; 53 uA sets its Vgs, so the pin sits near 0.76 V at slow_cold
 XMM ib ib sm vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u
-* 500 ohm, 25 mV at 50 uA like the tails
+* 500 ohm, 27 mV at 53 uA like the tails
 XRM sm vss vss rppd w=0.5u l=0.7u
 
 * current sense, mean of the two degeneration drops

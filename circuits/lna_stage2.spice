@@ -2,7 +2,7 @@
 
 .subckt lna_stage2 bp bn cp cn ib isense vdd vss
 
-* pair, three Nx 1 instances a half, 2.5 mA a half (0.83 mA per Nx unit, headroom cap)
+* pair, three Nx 1 instances a half, 2.7 mA a half (0.9 mA per Nx unit, held by the sense range)
 XQP1 cp bp ep vss npn13G2 Nx=1
 XQP2 cp bp ep vss npn13G2 Nx=1
 XQP3 cp bp ep vss npn13G2 Nx=1
@@ -44,18 +44,18 @@ XCE3 ep en cap_cmim w=3.24u l=3.24u
 XCE4 ep en cap_cmim w=4.6u l=4.6u
 
 * tail sinks, 32 fingers of 2.5 um with shared drains, 50 times the mirror (about 33 fF on each emitter)
-* At slow_cold the tails see 0.16 V against a PSP vdss near 0.2 V, so they run slightly
-* linear and the stage current drops by about 11% there. A saturated sink would need
-* several times the width and drain capacitance on the emitters.
+* At slow_cold the tails see about 0.145 V against a PSP vdss near 0.2 V, so they run
+* slightly linear, and the tail loop in lna_bias tops up ib to hold the current within 2%.
+* A saturated sink would need several times the width and drain capacitance on the emitters.
 XMTP ep ib sp vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=15.2p as=15.95p pd=92.16u ps=97.76u
 XMTN en ib sn vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=15.2p as=15.95p pd=92.16u ps=97.76u
-* 10 ohm, 25 mV at 2.5 mA
+* 10 ohm, 27 mV at 2.7 mA
 XRTP sp vss vss rppd w=20u l=0.5u
 XRTN sn vss vss rppd w=20u l=0.5u
 
-* mirror device, drain is the pin; 50 uA sets its Vgs, so the pin sits near 0.76 V at slow_cold
+* mirror device, drain is the pin; 54 uA sets its Vgs, so the pin sits near 0.76 V at slow_cold
 XMM ib ib sm vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u
-* 500 ohm, 25 mV at 50 uA like the tails
+* 500 ohm, 27 mV at 54 uA like the tails
 XRM sm vss vss rppd w=0.5u l=0.7u
 
 * current sense, mean of the two degeneration drops

@@ -3,9 +3,9 @@
 
 .subckt match_in rfp rfn bp bn vdd vss
 
-* pad coupling, series element of the match (20.2 fF)
-XCP rfp bp cap_cmim w=3.62u l=3.62u
-XCN rfn bn cap_cmim w=3.62u l=3.62u
+* pad coupling, series element of the match (21.3 fF)
+XCP rfp bp cap_cmim w=3.72u l=3.72u
+XCN rfn bn cap_cmim w=3.72u l=3.72u
 
 * pad bleed, 5 kohm to vss
 * It gives the pads a DC path and a little loss at the low end, where the coupling
@@ -13,12 +13,12 @@ XCN rfn bn cap_cmim w=3.62u l=3.62u
 XRLP rfp vss vss rppd w=0.5u l=9.46u
 XRLN rfn vss vss rppd w=0.5u l=9.46u
 
-* base shunt inductor, coupled halves of 25.9 pH (38.8 pH a side in differential mode)
+* base shunt inductor, coupled halves of 26.0 pH (39.0 pH a side in differential mode)
 * The series R gives the pair a differential Q of 15 at 122.5 GHz.
-LBP bp xbp 25.9p
-RBP xbp tap 1.99
-RBN tap xbn 1.99
-LBN xbn bn 25.9p
+LBP bp xbp 26.0p
+RBP xbp tap 2.00
+RBN tap xbn 2.00
+LBN xbn bn 26.0p
 KB LBP LBN 0.5
 
 * base feed and common-mode damping, 20 ohm

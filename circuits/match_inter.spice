@@ -3,36 +3,28 @@
 
 .subckt match_inter cp cn bp bn vdd vss
 
-* collector shunt inductor, coupled halves of 27.1 pH (40.7 pH a side in differential mode)
-LCP cp xcp 27.1p
-RCP xcp ctap 2.09
-RCN ctap xcn 2.09
-LCN xcn cn 27.1p
+* collector shunt inductor, coupled halves of 27.8 pH (41.7 pH a side in differential mode)
+LCP cp xcp 27.8p
+RCP xcp ctap 2.14
+RCN ctap xcn 2.14
+LCN xcn cn 27.8p
 KC LCP LCN 0.5
 
-* collector feed and common-mode damping, 3 ohm (9 mV at 3 mA)
+* collector feed and common-mode damping, 3 ohm (10 mV at 3.2 mA)
 XRCT ctap vdd vss rppd w=66u l=0.5u
 
-* collector trap, 125 ohm and the least cap_cmim a side to a common centre
-* It loads the stage 1 collectors above the band. Without it, stage 1 in place falls to a mu
-* of 1.047 at 298.5 GHz (cap_wcs_hbt_bcs, twice the drawn branch inductance, make gainplane at
-* the stage currents of lna_bias), under the 1.05 of the back-off rule. It costs about 0.35 dB
-* at slow_hot. The 5 kohm bleed only gives the centre a DC path.
-XRTRP cp trp vss rppd w=2u l=0.7u
-XCTRP trp trc cap_cmim w=1.14u l=1.14u
-XCTRN trn trc cap_cmim w=1.14u l=1.14u
-XRTRN cn trn vss rppd w=2u l=0.7u
-XRTRC trc vss vss rppd w=0.5u l=9.46u
+* No collector trap. With every device of stage 1 on its own short Cn branch, stage 1 in place
+* holds the back-off rule near 300 GHz without one (make gainplane), so its 0.4 dB goes to gain.
 
-* interstage coupling, series element of the match (34.0 fF)
-XCP cp bp cap_cmim w=4.71u l=4.71u
-XCN cn bn cap_cmim w=4.71u l=4.71u
+* interstage coupling, series element of the match (33.7 fF)
+XCP cp bp cap_cmim w=4.69u l=4.69u
+XCN cn bn cap_cmim w=4.69u l=4.69u
 
-* stage 2 base shunt inductor, coupled halves of 34.3 pH (51.5 pH a side)
-LBP bp xbp 34.3p
-RBP xbp btap 2.64
-RBN btap xbn 2.64
-LBN xbn bn 34.3p
+* stage 2 base shunt inductor, coupled halves of 37.4 pH (56.1 pH a side)
+LBP bp xbp 37.4p
+RBP xbp btap 2.88
+RBN btap xbn 2.88
+LBN xbn bn 37.4p
 KB LBP LBN 0.5
 
 * base feed and common-mode damping, 20 ohm

@@ -10,13 +10,16 @@ RCN ctap xcn 1.61
 LCN xcn cn 20.9p
 KC LCP LCN 0.5
 
-* collector feed and common-mode damping, 2 ohm (10 mV at 5 mA)
-XRCT ctap vdd vss rppd w=100u l=0.5u
+* collector feed and common-mode damping, about 5 ohm (27 mV at 5.4 mA)
+* Half this held stage 2 in place in common mode only to 1.04 near 245 GHz at cap_wcs_hbt_bcs
+* with twice the drawn bus and branch inductance (make gainplane). The drop moves the collectors
+* 17 mV closer to the bases.
+XRCT ctap vdd vss rppd w=40u l=0.5u
 XCD vdd vss cap_cmim w=25.77u l=25.77u
 
-* output coupling, series element of the match (29.4 fF)
-XCP cp rfp cap_cmim w=4.37u l=4.37u
-XCN cn rfn cap_cmim w=4.37u l=4.37u
+* output coupling, series element of the match (29.1 fF)
+XCP cp rfp cap_cmim w=4.35u l=4.35u
+XCN cn rfn cap_cmim w=4.35u l=4.35u
 
 * pad bleed, 5 kohm to vss, for the same reason as at the input
 XRLP rfp vss vss rppd w=0.5u l=9.46u

@@ -7,8 +7,8 @@ CARRIER = 122.5e9
 # match_inter and match_out, so keep them with those), but over 1 uH chokes, so that at the
 # carrier the ports see the stage alone.
 _STAGE_FEEDS = {
-    "lna_stage1": {"base": ("w=10u l=0.5u", 2.23), "collector": ("w=66u l=0.5u", 2.54)},
-    "lna_stage2": {"base": ("w=10u l=0.5u", 3.01), "collector": ("w=100u l=0.5u", 1.98)},
+    "lna_stage1": {"base": ("w=10u l=0.5u", 2.00), "collector": ("w=66u l=0.5u", 2.14)},
+    "lna_stage2": {"base": ("w=10u l=0.5u", 2.88), "collector": ("w=40u l=0.5u", 1.61)},
 }
 
 # the nodes of each block in the block runs, in the order of its two differential ports
