@@ -741,12 +741,12 @@ def main():
                   f"least mu {least[0]:6.3f} ({least[1]})"
                   f"{'  drawn' if np.allclose((cn_side, ce_side), design[stage]) else ''}")
         if pick is None:
-            print(f"pick {stage}: no pair of sides meets the rule on the locked corners; keeping the drawn one")
+            print(f"lumped scan, {stage}: no pair of sides meets the rule on the locked corners")
         else:
             picks[stage] = pick[0]
             cn_side, ce_side = pick[0]
             note = "as drawn" if np.allclose(pick[0], design[stage]) else f"drawn {design[stage][0]} and {design[stage][1]} um"
-            print(f"pick {stage}: Cn {neutralization_capacitance(stage, cn_side) * 1e15:.2f} fF (side {cn_side} um a part), "
+            print(f"lumped scan, best for {stage}: Cn {neutralization_capacitance(stage, cn_side) * 1e15:.2f} fF (side {cn_side} um a part), "
                   f"Ce {emitter_capacitance(stage, ce_side) * 1e15:.1f} fF (side {ce_side} um a part) ({note})")
 
     print("\nDrawn design, whole chain, none and twice the estimated inductance: least mu from 1 to 300 GHz /")
