@@ -47,6 +47,24 @@ The two items above were first judged against a guessed inductance (the kit's RF
 
 **A wider Cn base stack raised the estimates.** A 1.64 um base stack needed more TopMetal1 around its TopVia1 cuts (TV1.d), which pushed the base buses down 0.65 um and lengthened the Metal1 run from the base and the Metal2 run to the collector by as much as the stack gained (7.53 and 8.15 pH against 7.50 and 8.14 pH), and raised the couplings. It was taken back. Only the emitter stubs (1.4 um) and the Ce stacks on the N emitter line (1.5 um) are wider, which took the Ce parts from 4.2 and 4.7 pH to 3.9 and 4.2 pH.
 
+## Every device on its own branch
+
+The drawing above neutralized the far devices over the pair buses. Each stage is now drawn with a Cn part at every P and N pair, two cap_cmim in series on one Metal5 plate, stage 1 as P N P N and both stages' halves as mirror images. `make layout` describes the drawing as a graph of pieces, and `make branches` and `make gainplane` put every npn13G2 on its own base, collector and emitter node, joined through that graph. The attempts under this model are numbered on from those above. Each figure is from `make gainplane` (build/gainplane_run.log, device model, twice the estimates) or from `signoff sim signoff/towlna.toml sparam --corner CORNER` on the extracted stages.
+
+**7. The old Cn and Ce on the new drawing.** Each stack's middle plate has about 0.6 fF to its own base and to its own far collector, and stage 2's cross coupling rose from 0.64 to 1.04 fF, so the pair was over-neutralized: with the old networks the amplifier read mu 0.64 at 121.5 GHz at cap_wcs_hbt_bcs with the coupling 20% low, and slow_hot fell to 6.4 dB on the assembled chain. The networks were tuned again on the new extraction and Cn and Ce picked smaller (stage 1 parts of 1.19 um, 2.31 fF a half, Ce 24.6 fF; stage 2 parts of 1.24 um, 3.76 fF a half, Ce 97 fF). With the collector trap kept, the rule held except for stage 2 in place in common mode, 1.041 at 246 GHz at cap_wcs_hbt_bcs, and slow_hot gave 10.22 dB.
+
+**8. Stage 2's Ce parts resonated inside the sweep.** A Ce part of 88 fF with twice its drawn branch (about 12 pH) resonates near 160 GHz, and stage 2 in place fell to 1.03 near 250 GHz at fast_cold in the lumped scan whatever its Cn. Ce was cut to 97 fF (outer parts of 4.6 um, axis parts of 3.24 um), which held stage 2 in differential mode.
+
+**9. Common-mode damping at stage 2's collectors instead of the trap.** Raising stage 2's collector tap feed from about 2 to about 5 ohm (rppd 40 um wide) lifted stage 2 in place in common mode to 1.072 at cap_wcs_hbt_bcs, and moves no differential figure. With every device on its own branch, stage 1 in place held the rule without the collector trap (1.051 at 298.5 GHz, the edge of the sweep), so the trap was removed and the networks tuned again, which gave slow_hot 10.70 dB and the slow crossings 10.42 and 10.45 dB. The rule holds to twice the estimates but fails at two and a half (stage 2 in place in common mode, 1.004 at 230 GHz), so design/branch_budget.toml gives each branch exactly its drawn estimate.
+
+**The gain over mismatch misses by a few hundredths.** Twenty samples at slow_hot with iref at 95 uA give 9.95 to 10.70 dB (sample 14 under 10 dB). The three attempts under this rule are the stage currents raised from 0.75 and 0.83 to 0.8 and 0.9 mA per Nx unit with networks tuned for the worse of slow_hot and its crossing (on the previous drawing, 10.13 dB least over the crossings' samples), attempt 7 with the trap (10.22 dB nominal at slow_hot) and attempt 9 without it. More current is held by the sense rows, which read 28.6 to 28.9 mV at full current against 30 mV at slow_cold and the wcs-rppd crossings, not by the tail headroom (145 mV at slow_cold). The item stays open in signoff/pending.
+
+**An operating point failed on one mismatch sample.** Sample 5 at cap_bcs_hbt_wcs with iref at 95 uA never converged, every gmin and source step failed, and the transient fallback stopped on a too-small timestep. rshunt=1e12 in every configuration, which the stacks' middle plates need anyway, makes it converge. Every bench now fails when ngspice falls back to a transient operating point, which it otherwise reports only in a note.
+
+**The gain-plane core decks fed the old mirror current.** The cores took 50 uA at their ib pin while lna_bias gives 53.3 and 54 uA at the new currents, so the rule was judged at the old stage currents. Each stage's mirror current now sits in one table in towlna/design/embedding.py.
+
+**The crossed layout fault is refused by the branch budget first.** The planted fault draws stage 2's axis Cn parts beyond the row's end, so two devices reach them over the pair buses. Their own branches grow from 12.3 to 14.1 pH against a budget of 13.6 pH, so `make layout` refuses the drawing and no crossed row gets to run. With the budget raised in a copy, the crossed configuration caught it on stage2_mu_cc (1.012 at cap_wcs_hbt_bcs).
+
 ## Layout
 
 **Neighbouring rppd segments failed spacing rules** (EXTB.b, pSD.b, Sal.b). The PCells extend their blocking layers 0.2 um past the body, so the sense resistor segments are drawn at least 0.9 um apart.
@@ -67,6 +85,10 @@ The two items above were first judged against a guessed inductance (the kit's RF
 
 **The planted layout fault stopped being caught.** Swapping the collector buses at the axis still matched LVS once no Cn used the buses. The fault now gives stage 1's XCNN1 the collector of the other N device, beside its base device, which joins bn to the collector of its own half.
 
+**The stacked Cn parts met three drawing faults.** A Ce strap left a narrow gap beside its own MIM (MIM and TopMetal1 space), so one TopMetal1 box now runs from the stack to the MIM. Via3 arrays overlapped where the N emitter line climbs on a Ce stack, so the climb moved to -1.95 to -1.55 um. The two collector taps of a pair's Cn parts 0.2 um apart more than tripled the cp to cn coupling (1.46 to 4.95 fF in stage 1), so they sit 0.6 um apart, at about 0.3 pH.
+
+**A mirror-symmetric drawing differs from its image at the axis.** An XOR of each layer against its mirror image finds differences only within 1.95 um of the axis in stage 1 and 3.6 um in stage 2, where the bus and emitter-line crossings, stage 2's two axis Cn collector taps and its two axis Ce bottom plates sit. Any two mirrored paths that cross the axis meet there. This check was run by hand and is not in CI.
+
 ## Bias
 
 **The stage currents followed the supply.** At l=0.13u the tail current follows its Vds, which is about vdd less Vbe less 30 mV, so the stages ran about 9% low at 1.08 V and 7.5% high at 1.32 V whatever the MOS corner (11.5% low at slow_cold). Restoring the currents in a copy of the schematic was worth 0.40 dB at slow_hot and 0.63 dB at slow_cold. A resistor sinking a supply-proportional current from ib only swapped the supply error for a process and rppd error (-19% to -4%). Each stage now has a loop in lna_bias: a replica finger drawn like its tail, with its drain held at the pair's emitter level, tops up the stage's ib pin through a 10 uA error amplifier. The error is now -3.1% to +3.3% over the locked and crossed corners.
@@ -78,6 +100,10 @@ The two items above were first judged against a guessed inductance (the kit's RF
 **One loop for both stages raised stage 2's current mismatch** from 6.1% to 6.9% sigma over 20 samples at tt. Each stage now has its own loop, and the sigma is 4.9% and 4.4% at tt, 4.2% and 4.7% at slow_hot, so the loop is about 3% accurate over corners but not over mismatch.
 
 **The tran bench named devices that extraction renumbers.** It read the stage currents from the npn13G2 instances, which an extracted stage does not have under those names. It now reads the currents of the collector inductors in the networks.
+
+**The tail loops read low at 1.0 mA per Nx unit.** The emitter-level reference in lna_bias sat 7 to 9 mV above the pairs' emitters there, so its replica saw more Vds than the tails and the stages ran 7% and 4% low at slow_cold. At 0.8 and 0.9 mA per unit, Xrhb lengthened from 1.7 to 1.76 um brings the error to -0.8% and -2.0%.
+
+**The matching model held the network capacitors at typical.** At the wcs and bcs MIM corners the series capacitors move by about 10%, which moved the networks' centre by about 5%, and the tune looked at slow_hot alone. The model now takes each case's MIM corner, tunes for the worse of slow_hot and its crossing at 122.5 GHz, and holds Sdd11 at -12 dB at all six cases.
 
 ## Schematic against extraction
 
@@ -112,6 +138,8 @@ The two items above were first judged against a guessed inductance (the kit's RF
 3. With 1.56 kohm the steps were 7.2 mV and 202 mV, 28-fold. In this range the degeneration lowers the whole curve and leaves the law square, and a resistor large enough to make the rectifier linear would lift the base bus by about 0.3 V, which the 1.08 V supply cannot carry.
 
 So a squaring detector behind this amplifier reads outside 0.02 to 0.40 V at some locked corner, unless the gain spread shrinks below about 13 dB. The detector is left as it was, the test-mode row holds at every corner, and the finding stays open (det-range in signoff/pending).
+
+**The current-reading formula left out half the shift current.** It also took the shift current as 40 uA where it is 41.7 uA, and it ignored the rppd end resistance, which is 35% of the tail degeneration and follows neither the sheet corner nor its temperature. doc/test_mode.md now gives the formula with both terms and its residual error from the sense bench.
 
 ## Top and test-mode bench
 
