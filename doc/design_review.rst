@@ -261,7 +261,7 @@ The complete design (both stages drawn and extracted, the model, the sequencer a
      - At cap_wcs_hbt_bcs, 26 pH in series with each Cn and 13 pH with each Ce part gave an amplifier differential mu of 0.052 at 140 GHz, and the drawn Cn reached its far devices over up to 20 um of bus.
      - high
      - Each Cn part joins the base of one device straight to the collector of its neighbour at an outer P and N pair, so its branch to that pair runs on no bus. The devices of the other pairs still reach it over the buses (E1). ``make layout`` estimates every branch (7.5 pH for each Cn part, 3.9 to 4.2 pH for each Ce part), and the checks below apply twice that.
-     - ``make gainplane`` (twice the estimates at the six process cases); ``make branches`` and signoff/towlna_crossed.toml in CI; ``make branches-review`` for the review's case (README)
+     - ``make gainplane`` (twice the estimates at the six process cases); ``make branches`` and signoff/towlna_crossed.toml in CI
    * - D2
      - At -30 dBm the detector output reaches 0.43 V at tt and 1.17 V at fast_cold, past the 0.40 V that the buffer follows, and the NMOS mux switch cannot pass it.
      - high
@@ -345,10 +345,100 @@ The change that redraws Cn at the outer P and N pairs, estimates every branch, a
    * - E1
      - With one Cn part a side at the outer pairs, the far devices reach it over the pair buses (17.4 um of Metal2 base bus to the far P device of stage 1, about 13 pH, and 23.2 um in stage 2), which the branch estimate, the budget, ``make gainplane`` and the crossed configuration do not see, because the extraction merges each half's bus into one node. With each device on its own bus node and twice the bus inductance from a straight-bar estimate, the amplifier at cap_wcs_hbt_bcs falls to a mu of 0.921 at 136.5 GHz and stage 2 in place to 0.931 at 266 GHz. With the bus once it holds (1.062, stage 2 at 1.030), and with the same bus but every Cn at the half's common node it holds 1.059, so the cause is where Cn sits, not the bus as such.
      - high
-     - Not fixed yet. A Cn part at every P and N pair, as Ce has, gives every device its own neutralization, but stage 2's 4.35 fF in three parts a side is under the least MIM, so the parts must be stacked in series or the halves' parts drawn at one pair without the own-half coupling of attempt 4 (doc/notes.md). Until then the estimate follows a part to its nearest device only, and the false claims that no Cn branch runs on a bus were taken out.
-     - none in CI; cn-bus in signoff/pending with the review's figures
+     - Fixed as F1 below. Each stage has a Cn part at every P and N pair, and since a part is under the least MIM it is two cap_cmim in series (doc/notes.md, Every device on its own branch).
+     - answered by F1 below: a Cn part at every P and N pair, and ``make branches`` with every device on its own node in signoff/towlna_crossed.toml
    * - E2
      - No row of the crossed configuration held the stage half of the back-off rule (each stage in place at least 1.05). With the bus once, stage 2 in place read 1.030 while both rows printed met.
      - low
      - Rows on the least differential and common-mode mu of each stage in place, at least 1.05, at every corner of the crossed configuration, and the differential ones over the 20 samples at cap_wcs_hbt_bcs.
      - signoff/towlna_crossed.toml (stage1_mu_dd, stage1_mu_cc, stage2_mu_dd, stage2_mu_cc and their mismatch rows)
+
+Review of the drawn neutralization and the margins, and of the plans that answer it
+-----------------------------------------------------------------------------------
+
+The design with the neutralization drawn against its branches was read by a reviewer who had no part in it, hunting faults at limits and mode changes and against the budgets, who showed each case with single ``signoff sim`` runs in a copy. A separate bus model of the drawing, written from the layout alone, gave F1 and F2. The plan for the mixer was read by a reviewer who worked cases by hand (G1 to G5), and the plan for the robust core by another who worked cases by hand and with small decks of single kit devices (H1 to H5). F1 to F4 and H1 to H5 are answered by the present drawing and checks. F5 belongs to the sleep mode and G1 to G5 to the mixer, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With one Cn part a side at the outer pairs, the far devices reach it over the pair buses. With every device on its own node and the bus estimated, stage 2 in place reads 1.019 at 300 GHz with the estimate once at cap_wcs_hbt_bcs, and with it twice the amplifier reads 0.965 at 137.5 GHz.
+     - high
+     - A Cn part at every P and N pair, each a series stack of two cap_cmim, so every device reaches its parts on its own short branch. ``make layout`` describes the drawing as a graph of pieces with their estimated inductance, and ``make branches`` puts every npn13G2 on its own base, collector and emitter node, joined through twice that graph, after checking every drawn place against Magic's extraction.
+     - ``make branches`` and signoff/towlna_crossed.toml in CI (stability and sparam benches at four locked corners and six crossings, every device on its own node); ``make gainplane`` (its verdict and design/branch_budget.toml from the same model); the planted fault layout_cn_at_one_pair, caught by the branch budget in ``make layout``, and by stage2_mu_cc only with the budget raised (fault-crossed-row in signoff/pending)
+   * - F2
+     - Stage 1's halves are not images of each other, so its P half's far device is 17.4 um from its part and the N half's 5.8 um, and the mode conversion rises to -10.6 dB with the bus estimate twice.
+     - medium
+     - Stage 1 drawn as P N P N and both stages' halves as images under the row's mirror, Ce parts included, with stage 2's middle Ce part split in two of opposite orientation. A row holds the amplifier's conversion at 122.5 GHz at least 30 dB below its Sdd21.
+     - row conversion_margin of signoff/towlna_crossed.toml (every corner and crossing, 49.0 dB or more); ``make branches`` checks every drawn place against the extraction
+   * - F3
+     - 20 fixed-seed samples give Sdd21 of 9.88 to 10.73 dB at cap_bcs_hbt_wcs and 9.94 to 10.80 dB at ff_low_hot, and no gain row runs samples or states an iref tolerance.
+     - high
+     - Stage currents raised to 0.8 and 0.9 mA per Nx unit, the collector trap removed where the new drawing lets stage 1 hold the rule without it, and the networks tuned at each case's MIM corner for the worse of slow_hot and its crossing. The iref tolerance is stated as plus or minus 5%, and the sampled rows run at 95 uA. The rows are still missed by up to 0.6 dB.
+     - rows gain_mismatch_iref_low of signoff/towlna.toml (slow_hot) and signoff/towlna_crossed.toml (cap_bcs_hbt_wcs, ff_low_hot), both in signoff/pending with their figures
+   * - F4
+     - The rppd end resistance is 35% of the tail degeneration but 0.35% of the sense reference, so the ratiometric reading errs by -4.3% at slow_hot and +4.2% at fast_cold.
+     - low
+     - The test program's formula carries each resistor's body and end resistance, with the end at the chuck temperature, and half the shift current.
+     - sense bench at tt, slow_hot and fast_cold, with the residual error stated in doc/test_mode.md
+   * - F5
+     - With iref off and no node held, the tail loops' outputs float and the IP still draws 124 uA at slow_cold.
+     - medium
+     - Not built yet. The sleep mode holds every loop output and bias node, and its bench runs at the crossings too.
+     - none yet; sleep-mode in signoff/pending
+   * - G1
+     - 6 dB of conversion gain at 1 dB of compression needs 0.448 V peak at IF, which the quad's collectors cannot swing at the planned load drop.
+     - high
+     - Not built yet. The mixer's input P1dB row is at least -10 dBm, the receiver's P1dB is stated from the chain, and the amplifier's gain step is the lever for strong leakage.
+     - none yet; the mixer is not built
+   * - G2
+     - A 10 MHz IF pole needs about 110 ns of RF transient for a DC reading, and self-heating drifts a run whose dissipation changes.
+     - high
+     - Not built yet. An IF pole of at least 300 MHz, the IF response from .ac with the quad held, and every transient reading checked for drift.
+     - none yet; the mixer is not built
+   * - G3
+     - .noise with the quad frozen sees neither the source nor the transconductor at baseband, so it gives no noise figure.
+     - high
+     - Not built yet. The estimate is an explicit sum of the RF section's noise carried by the double-sideband conversion and the baseband sources over the held states, tested on a hand case.
+     - none yet; the mixer is not built
+   * - G4
+     - The noise row sat at 1 MHz, outside the IF band, and a power average over held states mishandles flicker noise.
+     - medium
+     - Not built yet. The row at 100 kHz with the 1 kHz value stated, white sources averaged by power and slow ones by amplitude.
+     - none yet; the mixer is not built
+   * - G5
+     - With matched devices and a balanced LO the differential LO leak is exactly zero on the schematic.
+     - medium
+     - Not built yet. The leak read over 20 mismatch samples with a stated LO imbalance, and a DC offset row for the receiver.
+     - none yet; the mixer is not built
+   * - H1
+     - The mirror of the row P N N P maps each half onto itself, so stage 1 converts modes with the bus model whatever its Cn parts.
+     - high
+     - Stage 1 drawn as P N P N, whose mirror swaps the halves.
+     - the layout script (stage 1 order P N P N); row conversion_margin of signoff/towlna_crossed.toml
+   * - H2
+     - A series stack's middle node has no DC path, so the operating point fails and ngspice quietly falls back to a transient one.
+     - medium
+     - rshunt=1e12 in every configuration, with the reason beside the stacks in the stage schematics, because a floating plate between two MIMs has no DC path in silicon either. itl1=500 and abstol=1e-11 for mismatch samples whose operating point did not converge. Every bench fails when ngspice falls back to a transient operating point, and Cn is picked on the extraction with the stack drawn.
+     - towlna.post.check_operating_point and its tests, called by every bench's post script and by the model bench
+   * - H3
+     - Fewer, wider devices a half would make each half a single area draw.
+     - medium
+     - Dropped. Each half keeps two (stage 1) or three (stage 2) Nx 1 instances, each with its own Cn and Ce parts.
+     - LVS of signoff/towlna_core.toml against the schematics, which keep the instances
+   * - H4
+     - The power lever is held by the tail headroom at slow_cold, where more current per Nx unit takes the tails to about 0.13 V.
+     - medium
+     - Row tail_headroom, the least tail Vds at least 130 mV at every corner (145 mV at slow_cold). The stage current is held by the full-current sense row before the tail headroom.
+     - row tail_headroom of signoff/towlna.toml (tran bench, every locked corner, and ss_res_bcs in ``make crossed``)
+   * - H5
+     - With halves that are true images the nominal conversion is zero, an absolute limit reads about 15 dB harsher at fast_cold than at slow_hot, and the worst over the sweep is not the carrier's.
+     - medium
+     - The row holds the conversion at 122.5 GHz at least 30 dB below Sdd21 there, on the nominal corners and crossings with the bus model, and prints the samples' conversion without gating.
+     - rows conversion_margin (gating, nominal) and conversion_margin_mismatch (stretch, 20 samples at the two slow crossings) of signoff/towlna_crossed.toml
