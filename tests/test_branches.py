@@ -36,8 +36,13 @@ def lines_of(text):
 
 
 def graph(text):
-    """Inductor values (pH) between node pairs of a written netlist."""
-    return {frozenset(words[1:3]): float(words[3][:-1]) for words in lines_of(text) if words[0].startswith("L")}
+    """Inductor values (pH) between node pairs of a written netlist, each through its 1 mohm resistor."""
+    words = lines_of(text)
+    series = [line for line in words if line[0].startswith("R") and line[1].startswith("br_l_")]
+    assert series and all(line[3] == "0.001" for line in series)
+    resistors = {line[1]: line[2] for line in series}
+    return {frozenset((line[1], resistors[line[2]])): float(line[3][:-1])
+            for line in words if line[0].startswith("L")}
 
 
 # own nodes
@@ -187,4 +192,6 @@ def test_main_writes_nothing_when_a_cell_fails(cases, tmp_path):
     assert not out.exists()
 
     branches.main([CELL, "--factor", "1", *common])
-    assert "Lq0e br_q0_e ep 1.5p" in (out / f"{CELL}.spice").read_text().splitlines()
+    written = (out / f"{CELL}.spice").read_text().splitlines()
+    assert "Lq0e br_q0_e br_l_q0e 1.5p" in written
+    assert "Rq0e br_l_q0e ep 0.001" in written

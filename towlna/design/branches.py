@@ -37,6 +37,7 @@ FACTOR = 2.0
 MODEL = "cap_cmim"
 DEVICE = "npn13g2"
 MID = "mid"
+SERIES_OHM = 1e-3
 
 # drawn places and extracted ones agree to a few grid steps
 PLACE_TOLERANCE_UM = 0.02
@@ -547,16 +548,19 @@ def assign(drawing, instances, where):
     return mapping
 
 
+def unique(name, taken):
+    while name.lower() in taken:
+        name += "_"
+    taken.add(name.lower())
+    return name
+
+
 def spice_node(node, taken, names):
     """A SPICE node for a graph node: pair nets keep their name, the others get a fresh one."""
     if node in PAIR_NETS:
         return node
     if node not in names:
-        name = "br_" + re.sub(r"[^A-Za-z0-9]", "_", node)
-        while name.lower() in taken:
-            name += "_"
-        taken.add(name.lower())
-        names[node] = name
+        names[node] = unique("br_" + re.sub(r"[^A-Za-z0-9]", "_", node), taken)
     return names[node]
 
 
@@ -583,14 +587,14 @@ def branch_netlist(cell, extracted, estimates, ext, factor=FACTOR):
                      for node in item.nodes]
         replaced[item.line] = " ".join([item.name, *nodes, item.model, *item.rest])
 
+    # Each piece also carries 1 mohm, far under its metal's own resistance, because with bare
+    # inductors, which are zero-volt branches at DC, the operating point took three times as long.
     inductors = []
     for piece in drawing.pieces:
-        name = "L" + re.sub(r"[^A-Za-z0-9]", "_", piece.name)
-        while name.lower() in taken:
-            name += "_"
-        taken.add(name.lower())
-        inductors.append(f"{name} {spice_node(piece.start, taken, names)} {spice_node(piece.end, taken, names)} "
-                         f"{factor * piece.inductance_ph:.4g}p")
+        base = re.sub(r"[^A-Za-z0-9]", "_", piece.name)
+        inductor, resistor, inner = (unique(prefix + base, taken) for prefix in ("L", "R", "br_l_"))
+        inductors += [f"{inductor} {spice_node(piece.start, taken, names)} {inner} {factor * piece.inductance_ph:.4g}p",
+                      f"{resistor} {inner} {spice_node(piece.end, taken, names)} {SERIES_OHM:g}"]
 
     header = [
         f"* {cell}: extraction with each device and capacitor plate on its own node, joined",

@@ -108,27 +108,25 @@ The flow takes towlna_seq through the stock OpenROAD flow for ihp-sg13g2 with a 
 
 | | lna_stage1 | lna_stage2 |
 |---|---|---|
-| pair | 2 x npn13G2 Nx 1 a half | 3 x npn13G2 Nx 1 a half |
-| current at tt | 3.03 mA | 5.03 mA |
-| density | 0.75 mA per Nx unit, NFmin within 0.2 dB of its least | 0.83 mA per Nx unit, headroom limited |
-| pair Cbc at tt, extracted | 3.59 fF | 5.32 fF |
-| Cn, cross-coupled cap_cmim, one part a side | 3.12 fF (1.39 um) | 4.35 fF (1.65 um) |
-| drawn base to opposite collector coupling, a side | 0.65 fF | 0.64 fF |
-| Ce, cap_cmim between the emitters | 34 fF in 2 parts of 3.31 um | 176 fF in 3 parts of 6.2 um |
-| series inductance estimate of a Cn and a Ce branch | 7.51 pH, 4.17 pH | 7.49 pH, 3.90 pH |
-| optimum-load Q at the collector, slow_hot | 6.6 | 5.5 |
-| drawn size | 27.4 um x 43.3 um | 43.4 um x 43.4 um |
-| extracted wiring capacitance | 109.4 fF | 142.7 fF |
+| pair | 2 x npn13G2 Nx 1 a half, row P N P N | 3 x npn13G2 Nx 1 a half, row P N N P P N |
+| current at tt | 3.22 mA | 5.42 mA |
+| density | 0.8 mA per Nx unit, NFmin within 0.2 dB of its least | 0.9 mA per Nx unit, held by the sense range |
+| pair Cbc at tt, extracted | 3.62 fF | 5.43 fF |
+| Cn, cross-coupled, a part at every P and N pair | 2.31 fF a half, 2 parts, each two 1.19 um cap_cmim in series | 3.76 fF a half, 3 parts, each two 1.24 um cap_cmim in series |
+| drawn base to opposite collector coupling, a half | 0.70 fF | 1.04 fF |
+| Ce, cap_cmim between the emitters, a part at every pair | 24.6 fF in 2 parts of 2.81 um | 97 fF in 2 parts of 4.6 um and 2 of 3.24 um on the axis |
+| inductance estimate of a Cn part's and a Ce part's own branch | 12.3 or 13.6 pH, 6.0 pH | 12.3 or 13.6 pH, 6.0 to 6.5 pH |
+| drawn size | 27.4 um x 43.3 um | 43.4 um x 44.3 um |
 
-Stage currents from the tran bench at tt with the stages extracted. Cn, Ce, the pair Cbc and the load Q are from `make gainplane` on the extracted stages, which strips Cn and Ce from each extraction and puts them back in Python, and the branch estimates from `make layout`. The wiring capacitance is the pex figure of `signoff run signoff/towlna_core.toml`. The drawn pair adds its own coupling from each base to the opposite collector, so both stages sit with Cn below the pair Cbc, and stage 2 runs with weak emitter degeneration. The pick keeps the back-off rule (each stage in place at least 1.05, the amplifier at least 1.02 where it has gain, mu above 1 everywhere) at the four locked corners with the pair Cbc moved by 15% either way (the kit's area mismatch), and at both MIM-against-HBT crossings with the drawn cross coupling moved by 20% either way, with none, once and twice each branch's estimated series inductance. It holds up to three times the estimates. The estimate follows each Cn part to its nearest devices only, and the devices of the other pairs reach it over the pair buses, which no check models yet (cn-bus in signoff/pending, doc/design_review.rst E1).
+Stage currents from the tran bench at tt with the stages extracted (`signoff sim signoff/towlna.toml tran --corner tt`, commit e62582c). Cn, Ce and the pair Cbc are from `make gainplane` on the extracted stages, which strips Cn and Ce from each extraction and puts them back in Python for its scans, and the branch estimates from `make layout`. Each stack's middle plate adds about 0.6 fF to its own base and to its own collector, on top of the cross coupling in the table.
 
 ![U/A plane of both pairs](plots/gainplane.png)
 
 ![lna_stage1 layout](plots/lna_stage1.png) ![lna_stage2 layout](plots/lna_stage2.png)
 
-Each stage is drawn by layout/stages.py with the kit's npn13G2 cells in one row (P N N P and P N N P P N), one Cn part a side below the row at the outer P and N pairs, each joining the base of one device straight to the collector of its neighbour in the other half, each Ce part between one adjacent pair of P and N emitters, and the tails beside their mirror device below the row. `make layout` writes the GDS, these pictures and the branch estimates.
+Each stage is drawn by layout/stages.py with the kit's npn13G2 cells in one row, stage 1 as P N P N and stage 2 as P N N P P N, so that the row's mirror maps each half onto the other. Every adjacent P and N pair has a Ce part between its emitters and two Cn parts below the row, one from each device's base stub to the other device's collector leg, so that every device reaches its parts on its own short branch. Each Cn part is two cap_cmim in series on one Metal5 plate, because a part is under the least MIM. The tails sit beside their mirror device below the row. `make layout` writes the GDS, these pictures and the graph of every device's path to its parts and ports.
 
-The matching networks are centre-tapped pairs of coupled inductor halves (k 0.5, Q 15 at 122.5 GHz) with series cap_cmim. Each centre tap is a differential virtual ground and carries an rppd that damps the common mode only: 20 ohm at the base taps, which also feed the base bias from vdd, and 3 ohm and 2 ohm at the collector taps. A 5 kohm rppd from each RF pad to vss keeps mu clear of 1 at the low end, where the AC-coupled pads are nearly lossless. A trap of 125 ohm and the least cap_cmim a side loads the stage 1 collectors above the band, so that stage 1 in place keeps a mu of 1.06 near 300 GHz with twice its branch inductance at cap_wcs_hbt_bcs. It costs about 0.5 dB at 122.5 GHz.
+The matching networks are centre-tapped pairs of coupled inductor halves (k 0.5, Q 15 at 122.5 GHz) with series cap_cmim. Each centre tap is a differential virtual ground and carries an rppd that damps the common mode only: 20 ohm at the base taps, which also feed the base bias from vdd, and 3 ohm and about 5 ohm at the collector taps. A 5 kohm rppd from each RF pad to vss keeps mu clear of 1 at the low end, where the AC-coupled pads are nearly lossless. Stage 2's collector tap has about 5 ohm, more than its bias needs, because with half that stage 2 in place held a common-mode mu of only 1.04 near 245 GHz at cap_wcs_hbt_bcs with twice the drawn inductance. There is no collector trap: with every device on its own short branch, stage 1 in place keeps 1.051 near 300 GHz without one.
 
 ## Device tables
 
