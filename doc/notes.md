@@ -41,7 +41,7 @@ The two items above were first judged against a guessed inductance (the kit's RF
 
 **6. Loss across the stage 1 collectors above the band.** A series trap of 125 ohm and the least cap_cmim a side, from each stage 1 collector to a common centre, is placed in match_inter, and the networks were designed again on the new extraction with the trap in their model (`python -m towlna.design.matching`). It takes stage 1 in place to 1.06 near 300 GHz, and the rule now holds on all six cases with every branch at up to three times its estimate, so design/branch_budget.toml allows each branch half again its drawn estimate. It costs about 0.5 dB at 122.5 GHz after the new networks. Slow_hot is now 10.78 dB (sparam bench), against about 11.2 dB without the trap, and the least gain of the crossings is 10.28 dB at cap_bcs_hbt_wcs, so the gain margin to the specification is now under 1 dB. A lighter trap gives little back: 100 ohm a side keeps about 0.05 dB more and leaves stage 1 at 1.052, just over the rule.
 
-**One Cn part a side leaves the far devices on the buses.** A review run put each device on its own node of the pair buses, with twice a straight-bar estimate of the bus from the port at the axis, in the crossed configuration's branch netlists. At cap_wcs_hbt_bcs the amplifier fell to a mu of 0.921 at 136.5 GHz and stage 2 in place to 0.931 at 266 GHz, while the same bus with every Cn at its half's common node held 1.059. The devices next to a part are neutralized over a short branch and the far ones over up to 23 um of bus, and that imbalance, not the bus itself, is what fails. The branch estimate follows a part to its nearest device only, so neither make layout nor the crossed configuration sees it. It stays open as cn-bus in signoff/pending. The fix is a part at every P and N pair, which for stage 2 needs parts under the least MIM, so stacked in series, or both halves' parts at each pair without the own-half coupling of attempt 4.
+**One Cn part a side leaves the far devices on the buses.** A review run put each device on its own node of the pair buses, with twice a straight-bar estimate of the bus from the port at the axis, in the crossed configuration's branch netlists. At cap_wcs_hbt_bcs the amplifier fell to a mu of 0.921 at 136.5 GHz and stage 2 in place to 0.931 at 266 GHz, while the same bus with every Cn at its half's common node held 1.059. The devices next to a part are neutralized over a short branch and the far ones over up to 23 um of bus, and that imbalance, not the bus itself, is what fails. The branch estimate follows a part to its nearest device only, so neither make layout nor the crossed configuration sees it. It stayed open as cn-bus until the drawing of the next section closed it. The fix is a part at every P and N pair, which for stage 2 needs parts under the least MIM, so stacked in series, or both halves' parts at each pair without the own-half coupling of attempt 4.
 
 **Stage 1's Cn is not at the centre of its row.** In P N N P the two P devices sit at the row ends, so a part at the centre would reach them over 8.7 um of bus, about 5 pH more than a part at an outer pair. Each part sits at one outer pair instead, mirrored, and reaches the devices of the other pair over the buses, which carry the devices' own base and collector currents anyway.
 
