@@ -59,6 +59,8 @@ The drawing above neutralized the far devices over the pair buses. Each stage is
 
 **The gain over mismatch misses by a few hundredths.** Twenty samples at slow_hot with iref at 95 uA give 9.95 to 10.70 dB (sample 14 under 10 dB). The three attempts under this rule are the stage currents raised from 0.75 and 0.83 to 0.8 and 0.9 mA per Nx unit with networks tuned for the worse of slow_hot and its crossing (on the previous drawing, 10.13 dB least over the crossings' samples), attempt 7 with the trap (10.22 dB nominal at slow_hot) and attempt 9 without it. More current is held by the sense rows, which read 28.6 to 28.9 mV at full current against 30 mV at slow_cold and the wcs-rppd crossings, not by the tail headroom (145 mV at slow_cold). The item stays open in signoff/pending.
 
+**The gain peaks 4 GHz below the carrier.** In the sparam bench the gain peaks near 118.5 GHz at every locked corner (doc/plots/sparam.png, from the CI run of commit c97a02e), while the matching model of `python -m towlna.design.matching` tunes the networks at 122.5 GHz, and slow_hot sits about 0.5 dB under its peak at the carrier. The model leaves out something that pulls the networks low, and closing that gap is the next lever for the gain over mismatch. It was not traced in this design.
+
 **An operating point failed on one mismatch sample.** Sample 5 at cap_bcs_hbt_wcs with iref at 95 uA never converged, every gmin and source step failed, and the transient fallback stopped on a too-small timestep. rshunt=1e12 in every configuration, which the stacks' middle plates need anyway, makes it converge. Every bench now fails when ngspice falls back to a transient operating point, which it otherwise reports only in a note.
 
 **The gain-plane core decks fed the old mirror current.** The cores took 50 uA at their ib pin while lna_bias gives 53.3 and 54 uA at the new currents, so the rule was judged at the old stage currents. Each stage's mirror current now sits in one table in towlna/design/embedding.py.
