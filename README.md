@@ -20,7 +20,7 @@ The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Ea
 
 ## Results
 
-Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the design of commit e62582c, and simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The schematic of the stages was not run on this design. The testmode and mismatch figures come from the `signoff run` of CI on the same commit. The model row compares the composed Verilog-A model with the transistors (extracted stages), and the input P1dB is the model's, a stretch row.
+Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the design of commit e62582c, and simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The schematic of the stages was not run on this design. The testmode, mismatch and model figures come from the `signoff run` of CI on commit c97a02e, which has the same circuits. The model row compares the composed Verilog-A model with the transistors (extracted stages), and the input P1dB is the model's, a stretch row.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -30,24 +30,24 @@ Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, 
 | NF at 122.5 GHz, from .noise (dB) | at most 9, stretch 7 at tt | 6.22 | 8.09 | 6.75 | 5.08 | noise |
 | least mu, 1 to 300 GHz, both modes, amplifier and each stage | above 1 | 1.0204 | 1.0185 | 1.0187 | 1.0227 | stability |
 | least mu where Sdd21 is above 0 dB, amplifier, differential | at least 1.02 (project row amp_mu_gain) | 1.121 at 91.5 GHz | 1.289 at 95 GHz | 1.198 at 92.5 GHz | 1.061 at 90 GHz | stability |
-| least mu over 20 mismatch samples | above 1 | | CI_MISMATCH | | | stability, 20 samples |
+| least mu over 20 mismatch samples | above 1 | | 1.0182 to 1.0188 (at 1 GHz) | | | stability, 20 samples |
 | tone gain in transient, -40 dBm (dB) | at least 10 | 18.11 | 10.64 | 14.11 | 25.66 | tran |
 | stage 1 and stage 2 current (mA) | | 3.22, 5.42 | 3.15, 5.27 | 3.17, 5.29 | 3.27, 5.49 | tran |
 | stage current error against 3.2 and 5.4 mA (%) | | +0.8, +0.3 | -1.6, -2.4 | -0.8, -2.1 | +2.0, +1.7 | tran |
 | least tail Vds (mV) | at least 130 (project row tail_headroom) | 300 | 199 | 145 | 413 | tran |
-| buffered detector step, -30 dBm, 24 ns of tone (mV) | at least 10 | CI_DET | testmode |
-| the same at the detector output (mV) | | CI_RAW | testmode |
-| drift of test_out over the last 2 ns of tone (mV) | | CI_DRIFT | testmode |
+| buffered detector step, -30 dBm, 24 ns of tone (mV) | at least 10 | 160.2 | 21.6 | 72.5 | 509.1 | testmode |
+| the same at the detector output (mV) | | 159.7 | 21.2 | 72.6 | 938.1 | testmode |
+| drift of test_out over the last 2 ns of tone (mV) | | -12.6 | -0.8 | -3.2 | +41.7 | testmode |
 | supply power, normal operation (mW) | at most 24 at tt | 11.11 | | | | power |
-| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0082 | CI_MODEL | model |
-| input P1dB of the model (dBm) | stretch, at least -25 | -22.09 | CI_P1DB | model |
-| buffer phase margin (deg) | at least 45 | 63.7 | 67.7 | | 59.4 | buffer |
+| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0082 | 0.0074 | 0.0076 | 0.0096 | model |
+| input P1dB of the model (dBm) | stretch, at least -25 | -22.09 | -16.68 | -18.93 | -28.18 | model |
+| buffer phase margin (deg) | at least 45 | 63.7 | 67.7 | 68.3 | 59.4 | buffer |
 | sense at zero, half and full current, stage 1 (mV) | -3 to 3, 10 to 15, 20 to 30 | 0.35, 13.59, 26.82 | 0.36, 14.31, 28.25 | 0.36, 14.49, 28.61 | 0.33, 12.81, 25.29 | sense |
 | the same, stage 2 (mV) | the same | 0.21, 13.62, 27.02 | 0.22, 14.34, 28.46 | 0.22, 14.52, 28.82 | 0.20, 12.84, 25.47 | sense |
-| start-up of the stage currents from the supply ramp, to 90% (ns) | at most 1000 | 648, 646 | 801, 798 | | 523, 521 | bias |
-| swing of the stage currents past their settled value after a 2% supply step (%) | at most 20 | 0.29 | 0, 0 | | 2.0, 1.7 | bias |
+| start-up of the stage currents from the supply ramp, to 90% (ns) | at most 1000 | 648, 646 | 801, 798 | 821, 818 | 523, 521 | bias |
+| swing of the stage currents past their settled value after a 2% supply step (%) | at most 20 | 0.29, 0.25 | 0, 0 | 0, 0 | 2.0, 1.7 | bias |
 
-The sequencer and flow rows are unchanged by this design (sequencer failures and unknown outputs 0, flow slack 0.372 and 0.125 ns, no routing violation, from CI). The buffer and bias rows were not run at slow_cold here, and CI gives them.
+The sequencer and flow rows are unchanged by this design (sequencer failures and unknown outputs 0, flow slack 0.372 and 0.125 ns, no routing violation, from CI). The slow_cold buffer and bias figures and every testmode, mismatch and model figure come from the CI run.
 
 The gain spreads by 15.1 dB over the locked corners, from 10.70 dB at slow_hot to 25.79 dB at fast_cold. We aim at under 11 dB with slow_hot at 11.5 dB or more, and the design is not there. With every device on its own short Cn branch, each stack's middle plate adds about 0.6 fF to its base and to its collector, and stage 2's cross coupling rose to 1.04 fF, so Cn had to be picked smaller. The stage currents were raised to 0.8 and 0.9 mA per Nx unit and the collector trap was dropped, which brings slow_hot back to 10.7 dB. Over 20 mismatch samples with iref 5% low, one sample at slow_hot sits at 9.95 dB, so the sampled gain rows stay open (doc/notes.md, Every device on its own branch).
 

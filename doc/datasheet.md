@@ -6,20 +6,20 @@ towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a s
 
 | Row of the specification | Limit | tt | slow_hot | slow_cold | fast_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| differential gain Sdd21 at 122.5 GHz (dB) | at least 10 | 18.21 | 10.78 | 14.33 | 25.48 | extracted | sparam |
-| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -20.35 | -21.94 | -20.67 | -17.63 | extracted | sparam |
-| NF at 122.5 GHz, .noise estimate (dB) | at most 9 | 6.03 | 7.98 | 6.60 | 4.86 | extracted | noise |
-| NF at typical (dB) | stretch, at most 7 | 6.03 | | | | extracted | noise |
+| differential gain Sdd21 at 122.5 GHz (dB) | at least 10 | 18.18 | 10.70 | 14.17 | 25.79 | extracted | sparam |
+| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -17.35 | -21.00 | -19.94 | -12.83 | extracted | sparam |
+| NF at 122.5 GHz, .noise estimate (dB) | at most 9 | 6.22 | 8.09 | 6.75 | 5.08 | extracted | noise |
+| NF at typical (dB) | stretch, at most 7 | 6.22 | | | | extracted | noise |
 | least mu, 1 to 300 GHz, both modes, amplifier and each stage in place | above 1 | 1.0204 | 1.0185 | 1.0187 | 1.0227 | extracted | stability |
 | least mu over 20 fixed-seed mismatch samples at 1.08 V, ss, 70 C | above 1 | | 1.0182 | | | extracted | stability |
-| least mu of lna_stage1 alone, 1 to 300 GHz, both modes | above 1 | 1.0934 | 1.0934 | 1.0934 | 1.0864 | extracted | stage1 (towlna_core) |
-| least mu of lna_stage2 alone, the same | above 1 | 1.0825 | 1.0825 | 1.0825 | 1.0825 | extracted | stage2 (towlna_core) |
-| buffered detector step, -30 dBm against no tone (mV) | at least 10 | 162.4 | 22.0 | 75.3 | 508.9 | extracted | testmode |
-| supply power in normal operation (mW) | at most 24 at tt | 10.38 | | | | extracted | power |
-| tone gain in transient, -40 dBm (dB) | at least 10 | 18.17 | 10.73 | 14.28 | 25.41 | extracted | tran |
+| least mu of lna_stage1 alone, 1 to 300 GHz, both modes | above 1 | 1.0915 | 1.0934 | 1.0934 | 1.0627 | extracted | stage1 (towlna_core) |
+| least mu of lna_stage2 alone, the same | above 1 | 1.0598 | 1.0738 | 1.0677 | 1.0484 | extracted | stage2 (towlna_core) |
+| buffered detector step, -30 dBm against no tone (mV) | at least 10 | 160.2 | 21.6 | 72.5 | 509.1 | extracted | testmode |
+| supply power in normal operation (mW) | at most 24 at tt | 11.11 | | | | extracted | power |
+| tone gain in transient, -40 dBm (dB) | at least 10 | 18.11 | 10.64 | 14.11 | 25.66 | extracted | tran |
 | buffer phase margin with the pin load (deg) | at least 45 | 63.7 | 67.7 | 68.3 | 59.4 | schematic (testbuf) | buffer |
-| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0080 | 0.0070 | 0.0073 | 0.0094 | model against extracted | model |
-| input P1dB (dBm) | stretch, at least -25 | -21.93 | -16.82 | -19.03 | -27.83 | model | model |
+| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0082 | 0.0074 | 0.0076 | 0.0096 | model against extracted | model |
+| input P1dB (dBm) | stretch, at least -25 | -22.09 | -16.68 | -18.93 | -28.18 | model | model |
 | sequencer testbench failures | 0 | 0 | | | | RTL, Icarus | sequencer |
 | sequencer outputs unknown after reset | 0 | 0 | | | | RTL, Icarus | sequencer |
 | worst setup or hold slack, slow library, 5% derate (ns) | at least 0 | 0.372 | | | | routed netlist, OpenROAD | flow |
@@ -30,19 +30,19 @@ towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a s
 
 "Extracted" means both amplifier stages from their extraction and every other block from its schematic. The stage rows and the layout rows come from `signoff run signoff/towlna_core.toml`. The buffer row reads testbuf alone, which is not drawn.
 
-Every figure in this table comes from one `signoff sim signoff/towlna.toml BENCH --corner CORNER` run a bench and corner (the mismatch row with `--samples 20`) on the design of commit 2f3d147, which is what `signoff run` judges at each locked corner. The later commits change no circuit, bench or drawn shape. A stretch row gates nothing.
+Every figure in this table comes from the `signoff run` of CI on commit c97a02e (signoff/towlna.toml and signoff/towlna_core.toml), which is what sign-off judges at each locked corner, with both stages extracted and every other block from its schematic. The same figures came from single `signoff sim` runs a bench and corner on commit e62582c, which has the same circuits.
 
 ## Gain and match
 
 ![Sdd21 and Sdd11 against frequency at each corner](plots/sparam.png)
 
-From `make plots` (the sparam bench at each corner, `signoff sim`, extracted layout, commit 2f3d147). The gain peaks between 117.5 GHz (slow_hot) and 121.5 GHz (fast_cold), a little below the carrier, so slow_hot gives 0.46 dB less at 122.5 GHz than at its peak. Scaling every network inductor by 3% either way moved slow_hot by -0.34 and +0.06 dB at the carrier (sparam bench, a copy of the circuits), so the networks were left as designed.
+From the sparam bench at each corner in the CI run of commit c97a02e (extracted layout), drawn from its raw files by towlna.design.plots. The gain peaks between 117.5 GHz (slow_hot, slow_cold) and 119 GHz (fast_cold), about 4 GHz below the carrier, so every corner gives about 0.5 dB less at 122.5 GHz than at its peak. The matching model tunes the networks at 122.5 GHz, so something it leaves out pulls them low (doc/notes.md). The previous design's peak sat 1 to 5 GHz low in the same way.
 
 ## Noise
 
 ![NF against frequency at each corner](plots/noise.png)
 
-From `make plots` (the noise bench at each corner, `signoff sim`, extracted layout, commit 2f3d147). ngspice's .noise gives the noise figure of the linearised circuit, so this is an estimate. The least noise figure sits between 127 and 135 GHz, above the carrier.
+From the noise bench at each corner in the CI run of commit c97a02e (extracted layout), drawn by towlna.design.plots. ngspice's .noise gives the noise figure of the linearised circuit, so this is an estimate. The least noise figure sits between 127 and 135 GHz, above the carrier.
 
 ## Model
 
@@ -50,17 +50,17 @@ models/towlna.va is one Verilog-A module that joins six blocks, each given by it
 
 ![model against transistors](plots/model.png)
 
-From `make plots-model` (the model bench at each corner, `signoff sim`, extracted stages). Left: Sdd21 at 122.5 GHz of the model and of the transistors. Middle: the model's gain against available input power. Right: each stage's forward current over its linear value against its linear forward current, from the stepped-tone transient (markers, circles for stage 1 and triangles for stage 2) and from the fitted tanh law (lines).
+From the model bench at each corner in the CI run of commit c97a02e (extracted stages), drawn by towlna.design.plots. Left: Sdd21 at 122.5 GHz of the model and of the transistors. Middle: the model's gain against available input power. Right: each stage's forward current over its linear value against its linear forward current, from the stepped-tone transient (markers, circles for stage 1 and triangles for stage 2) and from the fitted tanh law (lines).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Sdd21 at 122.5 GHz, model / transistors (dB) | 18.205 / 18.213 | 10.773 / 10.780 | 14.324 / 14.332 | 25.471 / 25.480 |
-| Sdd11 at 122.5 GHz, model / transistors (dB) | -22.56 / -22.55 | -24.73 / -24.71 | -23.11 / -23.09 | -18.35 / -18.34 |
-| NF at 122.5 GHz, model / transistors (dB) | 6.032 / 6.030 | 7.983 / 7.981 | 6.601 / 6.599 | 4.858 / 4.856 |
-| input P1dB, model (dBm) | -21.93 | -16.82 | -19.03 | -27.83 |
-| saturation current, stage 1 / stage 2 (mA) | 2.27 / 3.93 | 2.31 / 4.00 | 2.38 / 4.15 | 2.24 / 3.81 |
+| Sdd21 at 122.5 GHz, model / transistors (dB) | 18.170 / 18.178 | 10.690 / 10.697 | 14.162 / 14.170 | 25.777 / 25.787 |
+| Sdd11 at 122.5 GHz, model / transistors (dB) | -18.55 / -18.54 | -22.94 / -22.93 | -21.75 / -21.74 | -12.96 / -12.95 |
+| NF at 122.5 GHz, model / transistors (dB) | 6.223 / 6.220 | 8.089 / 8.087 | 6.754 / 6.751 | 5.150 / 5.081 |
+| input P1dB, model (dBm) | -22.09 | -16.68 | -18.93 | -28.18 |
+| saturation current, stage 1 / stage 2 (mA) | 2.48 / 4.21 | 2.48 / 4.24 | 2.58 / 4.40 | 2.48 / 4.19 |
 
-From the model bench of `make plots-model` (one `signoff sim` a corner, extracted stages, on commit 2f3d147). The model's input P1dB misses the stretch row at fast_cold, where the highest gain drives stage 2 into compression first. Each stage's saturation current is fitted between 100 ohm differential loads, not its own, and only the forward current compresses in the model. One stepped-tone transient of the whole amplifier at tt, run by hand outside the bench on an earlier design, compressed at -21.9 dBm, where the model then gave -22.8 dBm; it was not repeated on this design.
+From the model bench at each corner in the CI run of commit c97a02e (extracted stages), drawn by towlna.design.plots. The model's input P1dB misses the stretch row at fast_cold, where the highest gain drives stage 2 into compression first. Each stage's saturation current is fitted between 100 ohm differential loads, not its own, and only the forward current compresses in the model. One stepped-tone transient of the whole amplifier at tt, run by hand outside the bench on an earlier design, compressed at -21.9 dBm, where the model then gave -22.8 dBm; it was not repeated on this design.
 
 ## Test mode
 
@@ -81,7 +81,7 @@ The testmode bench at tt, extracted stages. The bench follows the test program o
 | select codes that did not arrive | 0 | 0 | 0 | 0 |
 | longest step in the tone window (ps) | 0.1966 | 0.1966 | 0.1911 | 0.1966 |
 
-From the testmode bench, one `signoff sim` a corner (`make plots` at tt), extracted stages, commit 2f3d147. The detector step is test_out in DET over the last 2 ns of the tone window minus test_out just before the tone. At fast_cold the detector output passes the 0.40 V top of the test_out range, so test_out is still moving at the end of the window (the drift is the last 2 ns against the 2 ns before). At tt it now stays just under 0.40 V (about 0.38 V with the tone) and still drifts by 13 mV. At slow_hot, where the step is least, it has settled to under 1 mV.
+From the testmode bench at each corner in the CI run of commit c97a02e (the plot at tt), extracted stages. The detector step is test_out in DET over the last 2 ns of the tone window minus test_out just before the tone. At fast_cold the detector output passes the 0.40 V top of the test_out range, so test_out is still moving at the end of the window (the drift is the last 2 ns against the 2 ns before). At tt it now stays just under 0.40 V (about 0.38 V with the tone) and still drifts by 13 mV. At slow_hot, where the step is least, it has settled to under 1 mV.
 
 ## Sequencer
 
