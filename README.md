@@ -62,18 +62,18 @@ The sense rows, their zero-current reading over 20 mismatch samples at tt, and t
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench once at six crossings of design/crossed.toml, outside CI, with both stages extracted. Each crossing moves two device families against each other, or the supply against the temperature, where a block depends on both. The figures below come from `signoff sim design/crossed.toml BENCH --corner CORNER` (sparam, tran) and `signoff sim signoff/towlna_crossed.toml BENCH --corner CORNER` (stability, with every device on its own node and twice the drawn pieces' inductance) on the design of commit e62582c. The sense, buffer and testmode benches were not run at the crossings on this design.
+`make crossed` runs each block's shortest bench once at six crossings of design/crossed.toml, outside CI, with both stages extracted. Each crossing moves two device families against each other, or the supply against the temperature, where a block depends on both. The sparam and stability figures below come from the `signoff run signoff/towlna_crossed.toml` of CI on commit c97a02e, with every device on its own node and twice the drawn pieces' inductance. The tone gain, stage currents and tail Vds come from `signoff sim design/crossed.toml tran --corner CORNER` on commit e62582c (same circuits), and ss_res_bcs's tail Vds from the lna_bias tuning run before the networks were tuned again. The sense, buffer and testmode benches were not run at the crossings on this design, and empty cells were not run.
 
-| Crossing | What it stresses | Sdd21 (dB) | Sdd11 (dB) | least mu | least mu with gain | tone gain (dB) | stage currents (%) | tail Vds (mV) |
-|---|---|---|---|---|---|---|---|---|
-| cap_wcs_hbt_bcs | Cn high against Cbc low, fast_cold conditions | 25.75 | -12.08 | 1.023 | 1.074 | | | |
-| cap_bcs_hbt_wcs | Cn low against Cbc high, slow_hot conditions | 10.42 | -15.19 | 1.019 | 1.246 | 10.37 | -1.6, -2.4 | 199 |
-| ss_high_cold | slow MOS, 1.32 V, 0 C, fast HBT | | | 1.019 | 1.055 | | | |
-| ff_low_hot | fast MOS, 1.08 V, 70 C, slow HBT | 10.45 | -15.24 | 1.023 | 1.247 | 10.39 | -1.0, -1.9 | 202 |
-| ss_res_bcs | slow MOS, low rppd, slow_cold conditions | | | | | | | 150 (lna_bias run) |
-| ff_res_wcs | fast MOS, high rppd, fast_cold conditions | | | | | | | |
+| Crossing | What it stresses | Sdd21 (dB) | Sdd11 (dB) | least mu | least mu with gain | conversion below Sdd21 (dB) | tone gain (dB) | stage currents (%) | tail Vds (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| cap_wcs_hbt_bcs | Cn high against Cbc low, fast_cold conditions | 26.03 | -12.60 | 1.023 | 1.074 | 50.6 | | | |
+| cap_bcs_hbt_wcs | Cn low against Cbc high, slow_hot conditions | 10.25 | -13.11 | 1.018 | 1.246 | 49.1 | 10.37 | -1.6, -2.4 | 199 |
+| ss_high_cold | slow MOS, 1.32 V, 0 C, fast HBT | 25.47 | -13.12 | 1.019 | 1.055 | 49.1 | | | |
+| ff_low_hot | fast MOS, 1.08 V, 70 C, slow HBT | 10.28 | -13.15 | 1.023 | 1.247 | 49.4 | 10.39 | -1.0, -1.9 | 202 |
+| ss_res_bcs | slow MOS, low rppd, slow_cold conditions | 14.02 | -18.17 | 1.023 | 1.181 | 50.4 | | | 150 |
+| ff_res_wcs | fast MOS, high rppd, fast_cold conditions | 25.57 | -13.02 | 1.019 | 1.054 | 49.1 | | | |
 
-Empty cells were not run on this design. The least gain of the crossings is 10.42 dB at cap_bcs_hbt_wcs, where the previous design had 10.28 dB, and the tail Vds at ss_res_bcs is 150 mV from the lna_bias tuning run (tran bench at 0.8 and 0.9 mA per Nx unit, before the networks were tuned again).
+The least gain of the crossings is 10.25 dB at cap_bcs_hbt_wcs with every device on its own node (10.42 dB on the plain extraction, `signoff sim design/crossed.toml sparam`), where the previous design had 10.28 dB on the plain extraction.
 
 ## Branch inductance
 
@@ -97,15 +97,18 @@ A Cn part's own branch, from both plates to its two devices, is 12.3 or 13.6 pH 
 | Figure (stability bench, twice the estimates, every device on its own node) | Limit | Least | Where |
 |---|---|---|---|
 | least mu, 1 to 300 GHz, both modes, amplifier and each stage in place | above 1 | 1.0185 | slow_hot and cap_bcs_hbt_wcs, at 1 GHz |
-| amplifier's least differential mu where Sdd21 is above 0 dB | at least 1.02 | 1.055 | ss_high_cold |
+| amplifier's least differential mu where Sdd21 is above 0 dB | at least 1.02 | 1.054 | ff_res_wcs |
 | stage 1 in place, least differential and common-mode mu | at least 1.05 | 1.083, 1.280 | every corner at 1 GHz, cap_wcs_hbt_bcs |
-| stage 2 in place, the same | at least 1.05 | 1.067, 1.073 | every corner at 1 GHz, cap_wcs_hbt_bcs at 250 GHz |
+| stage 2 in place, the same | at least 1.05 | 1.067, 1.073 | every corner at 1 GHz, cap_wcs_hbt_bcs near 250 GHz |
 | mode conversion at 122.5 GHz below Sdd21 (dB) | at least 30 | 49.1 | ss_high_cold |
 | the same, 20 mismatch samples at the two slow crossings, iref 95 uA | stretch, at least 30 | 31.8 | cap_bcs_hbt_wcs, sample 17 |
 | Sdd21 over the same samples (dB) | at least 10 | 9.40 | cap_bcs_hbt_wcs, sample 14 (missed, 10 of 20 samples under) |
-| CI_CROSSED_MISMATCH |
+| least mu, 20 mismatch samples at cap_wcs_hbt_bcs | above 1 | 1.0224 | sample 16, at 1 GHz |
+| amplifier's least differential mu where it has gain, the same samples | at least 1.02 | 1.065 | sample 20 |
+| stage 1 and stage 2 in place, differential, the same samples | at least 1.05 | 1.083, 1.067 | every sample, at 1 GHz |
+| stage 2 in place, common mode, the same samples (printed, not gated) | | 1.031 | sample 2, under the rule's 1.05 (stage2-cc-mismatch in signoff/pending) |
 
-These come from `signoff sim signoff/towlna_crossed.toml BENCH --corner CORNER` on the design of commit e62582c and from the `signoff run` of CI on the same commit. The planted fault that draws stage 2's axis Cn parts beyond the row's end keeps LVS clean, and is caught by `make layout`, whose branch budget refuses their longer own branches (14.1 pH against 13.6 pH). With the budget raised in a copy, the crossed configuration caught it too, on stage 2 in place in common mode (1.012 at cap_wcs_hbt_bcs).
+These come from the `signoff run signoff/towlna_crossed.toml` of CI on commit c97a02e (SIGNOFF OPEN, only the sampled gain row open). The differential rows of each stage in place read their least at 1 GHz at every corner and sample, where the networks set it, so they do not see the neutralization; the common-mode rows and `make gainplane`, which reads the rule where the chain has gain, do. The planted fault that draws stage 2's axis Cn parts beyond the row's end keeps LVS clean, and is caught by `make layout`, whose branch budget refuses their longer own branches (14.1 pH against 13.6 pH). With the budget raised in a copy, the crossed configuration caught it too, on stage 2 in place in common mode (1.012 at cap_wcs_hbt_bcs).
 
 ## Ports
 
