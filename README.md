@@ -161,4 +161,4 @@ The project needs ngspice 45 (with its d_cosim code model and the Icarus bridge 
 | `make crossed` | each block's shortest bench at the crossings of design/crossed.toml, with the table in build/crossed/table.md |
 | `make branches` | the extracted stages with every npn13G2 on its own nodes, joined through twice the drawn pieces' inductance, into build/branches/ for signoff/towlna_crossed.toml |
 
-The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone beside the project took 54 minutes on 8 cores (commit 595bb1d, exit 0, every configuration SIGNOFF PASS), over the 30 minutes we aim at. Most of it is the spec check of signoff/towlna.toml (45 minutes), set by the four testmode runs in parallel, whose 24 ns tone window at 0.2 ps steps cannot be shorter yet (doc/design_review.rst, T1, T2 and D6). Its faults take 4 minutes, signoff/towlna_crossed.toml 4 minutes, and the layout, its DRC, LVS and extraction under a minute.
+The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone beside the project took 54 minutes on 8 cores (commit c97a02e, exit 0, 179 tests passed; towlna_core.toml SIGNOFF PASS, towlna.toml and towlna_crossed.toml SIGNOFF OPEN with only their sampled gain rows open), over the 30 minutes we aim at. Most of it is the spec check of signoff/towlna.toml (43 minutes), set by the four testmode runs in parallel, whose 24 ns tone window at 0.2 ps steps cannot be shorter yet (doc/design_review.rst, T1, T2 and D6). Its faults take 4 minutes, signoff/towlna_crossed.toml 5 minutes, and the layout, its DRC, LVS and extraction about a minute.
