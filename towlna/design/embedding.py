@@ -201,13 +201,18 @@ def rebuilt_stage(stage, extracted=None):
     return "\n".join(lines)
 
 
-def core_deck(stage, corner, sweep, extracted=None):
-    """Six-port .sp run of the core at its bias, with ideal bias tees on the bench."""
+def port_deck(title, stage, corner, sweep, netlist, instance, ports, raw):
+    """.sp run of a stage netlist at its bias between 50 ohm ports, with ideal bias tees on the bench.
+
+    instance places the netlist's subcircuit on the nodes bp bn cp cn (and any other port)
+    with its ib, isense, vdd and ground, and raw names the file the Y matrix is written to.
+    """
     vdd = corner["vdd"]
+    count = len(ports)
     return "\n".join([
-        f"* {stage} core six-port",
+        f"* {title}",
         kit.header(corner),
-        core_text(stage, extracted),
+        netlist,
         f"Vdd vdd 0 dc {vdd}",
         f"Vbias bias_b 0 dc {vdd - BASE_FEED_DROP}",
         f"Iref vdd ib dc {STAGE_IB[stage]:g}",
@@ -215,22 +220,29 @@ def core_deck(stage, corner, sweep, extracted=None):
         "Lbn bias_b bn 1",
         "Lcp vdd cp 1",
         "Lcn vdd cn 1",
-        *[f"Cport{index + 1} port{index + 1} {node} 1" for index, node in enumerate(PORTS)],
+        *[f"Cport{index + 1} port{index + 1} {node} 1" for index, node in enumerate(ports)],
         *[f"Vport{index + 1} port{index + 1} 0 dc 0 ac 1 portnum {index + 1} z0 50"
-          for index in range(len(PORTS))],
-        f"X1 bp bn cp cn ep en ib isense vdd 0 {stage}_core",
+          for index in range(count)],
+        instance,
         # the sense node only meets two resistors here, which ngspice reports as singular
         "Rsense isense 0 1g",
-        # So do inner nodes of the extracted sense chain at the first operating point. One
-        # Tohm from every node clears that and is invisible at these frequencies.
+        # So do inner nodes of the extracted sense chain at the first operating point, and the
+        # middle plates of stacked Cn parts. One Tohm from every node clears that and is
+        # invisible at these frequencies.
         ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         f"sp {sweep}",
-        "write core.raw " + " ".join(f"y_{i}_{j}" for i in range(1, 7) for j in range(1, 7)),
+        f"write {raw} " + " ".join(f"y_{i}_{j}" for i in range(1, count + 1) for j in range(1, count + 1)),
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def core_deck(stage, corner, sweep, extracted=None):
+    """Six-port .sp run of the core at its bias."""
+    return port_deck(f"{stage} core six-port", stage, corner, sweep, core_text(stage, extracted),
+                     f"X1 bp bn cp cn ep en ib isense vdd 0 {stage}_core", PORTS, "core.raw")
 
 
 def capacitor_admittance(capacitance, omega, inductance=0.0):

@@ -362,33 +362,8 @@ def device_stage_deck(stage, corner, factor):
     every device joined to its parts and ports through factor times the drawn pieces."""
     text, _ = branches.branch_netlist(stage, branches.extracted_path(stage), branches.estimates_path(stage, BRANCHES),
                                       branches.ext_path(stage), factor)
-    vdd = corner["vdd"]
-    return "\n".join([
-        f"* {stage} with every device on its own node, four-port",
-        kit.header(corner),
-        text,
-        f"Vdd vdd 0 dc {vdd}",
-        f"Vbias bias_b 0 dc {vdd - embedding.BASE_FEED_DROP}",
-        f"Iref vdd ib dc {embedding.STAGE_IB[stage]:g}",
-        "Lbp bias_b bp 1",
-        "Lbn bias_b bn 1",
-        "Lcp vdd cp 1",
-        "Lcn vdd cn 1",
-        *[f"Cport{index + 1} port{index + 1} {node} 1" for index, node in enumerate(DEVICE_PORTS)],
-        *[f"Vport{index + 1} port{index + 1} 0 dc 0 ac 1 portnum {index + 1} z0 50"
-          for index in range(len(DEVICE_PORTS))],
-        f"X1 bp bn cp cn ib isense vdd 0 {stage}",
-        "Rsense isense 0 1g",
-        # the middle plates of the Cn stacks and the inner nodes of the sense chain have no DC
-        # path of their own, and one Tohm from every node is invisible at these frequencies
-        ".option rshunt=1e12",
-        ".control",
-        "set num_threads=1",
-        f"sp {SWEEP}",
-        "write stage.raw " + " ".join(f"y_{i}_{j}" for i in range(1, 5) for j in range(1, 5)),
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return embedding.port_deck(f"{stage} with every device on its own node, four-port", stage, corner, SWEEP, text,
+                               f"X1 bp bn cp cn ib isense vdd 0 {stage}", DEVICE_PORTS, "stage.raw")
 
 
 class DeviceChains:
@@ -774,7 +749,7 @@ def main():
     figures = devices.sweep(names, factors)
     for name in names:
         for factor in (0.0, 1.0, COVER):
-            values = devices.figures(name, 0, factor)
+            values = figures[name, 0, factor]
             mus = " ".join(f"{network}.{mode} {values[network, mode][0]:.3f}/{values[network, mode][2]:.3f}"
                            for network in ("amp", "stage1", "stage2") for mode in ("dd", "cc"))
             print(f"  {name:<18} L x{factor:g}: Sdd21 {values['gain']:5.2f} dB, Sdd11 {values['s11']:6.2f} dB, {mus}")
@@ -790,7 +765,7 @@ def main():
     for network in ("amp", "stage1", "stage2"):
         _, active = margins(kept, names, networks_kept=(network,))
         print(f"  least mu where the chain has gain, {network}: {active[0]:.3f} ({active[1]})")
-    gains = [devices.figures(name)["gain"] for name in PRIMARY]
+    gains = [figures[name, 0, 0.0]["gain"] for name in PRIMARY]
     print(f"gain spread over the locked corners: {min(gains):.2f} to {max(gains):.2f} dB, "
           f"{max(gains) - min(gains):.2f} dB (assembled chain, no inductance)")
 

@@ -22,7 +22,7 @@ F_DESIGN = 122.5e9
 INDUCTOR_Q = 15
 COUPLING = 0.5
 OUT = kit.ROOT / "build" / "matching"
-CIRCUITS = kit.ROOT / "circuits"
+INTERSTAGE = kit.ROOT / "circuits" / "match_inter.spice"
 
 
 # corners of the tune
@@ -239,10 +239,10 @@ def stage_modes(all_cases, extracted):
 
 def main():
     parser = argparse.ArgumentParser(prog="python -m towlna.design.matching")
-    parser.add_argument("--no-trap", action="store_true", help="tune without the stage 1 collector trap")
     parser.add_argument("--schematic", action="store_true", help="stages from their schematics")
     args = parser.parse_args()
-    with_trap = not args.no_trap
+    # tune with the collector trap only where match_inter draws one
+    with_trap = any(line.split()[:1] == ["XRTRP"] for line in INTERSTAGE.read_text().splitlines())
 
     all_cases = gainplane.cases()
     extracted = not args.schematic and all(embedding.extracted_path(stage).exists() for stage in gainplane.STAGES)
