@@ -20,7 +20,7 @@ The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Ea
 
 ## Results
 
-Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the design of commit e62582c, and simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The schematic of the stages was not run on this design. The testmode, mismatch and model figures come from the `signoff run` of CI on commit c97a02e, which has the same circuits. The model row compares the composed Verilog-A model with the transistors (extracted stages), and the input P1dB is the model's, a stretch row.
+Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the design of commit e62582c, and simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The matching networks are tuned to the extracted stages. With the stages from their schematics, which lack the drawn parasitics, the amplifier misses the gain row and is not a working view, so simulate the amplifier with the extracted stages; the schematics serve LVS. The testmode, mismatch and model figures come from the `signoff run` of CI on commit c97a02e, which has the same circuits. The model row compares the composed Verilog-A model with the transistors (extracted stages), and the input P1dB is the model's, a stretch row.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The drawn stages are also judged alone in `signoff/towlna_core.toml`, each betwe
 | lna_stage1 least mu, 1 to 300 GHz, both modes | above 1 | 1.0915 | 1.0934 | 1.0934 | 1.0627 | stage1 |
 | lna_stage2 the same | above 1 | 1.0598 | 1.0738 | 1.0677 | 1.0484 | stage2 |
 
-The sense rows, their zero-current reading over 20 mismatch samples at tt, and the bias rows are the project's own rows. The sense and buffer benches simulate blocks that are not drawn. The open items are in signoff/pending: at -30 dBm the detector output passes the 0.40 V top of the test_out range at fast_cold (det-range, after three recorded tries), the gain spread misses its aim, the gain over mismatch misses by up to 0.6 dB, and the planted fault of the crossed configuration is caught by the branch budget before any crossed row runs. One more concerns the sign-off command itself: its report calls every row of signoff/towlna.toml met "on the schematic", although both stages are simulated from their extraction there. The curves of gain, match and noise against frequency, the model against the transistors and a whole test-mode reading are in doc/datasheet.md.
+The sense rows, their zero-current reading over 20 mismatch samples at tt, and the bias rows are the project's own rows. The sense bench runs the sense chain from its schematic, with single-bar averaging resistors, and not the drawn stages, whose averaging resistors are four bars in series, so its figures are not those of a die (doc/test_mode.md, Current senses). The buffer bench simulates testbuf, which is not drawn. The open items are in signoff/pending: at -30 dBm the detector output passes the 0.40 V top of the test_out range at fast_cold (det-range, after three recorded tries), the gain spread misses its aim, the gain over mismatch misses by up to 0.6 dB, and the planted fault of the crossed configuration is caught by the branch budget before any crossed row runs. One more concerns the sign-off command itself: its report calls every row of signoff/towlna.toml met "on the schematic", although both stages are simulated from their extraction there. The curves of gain, match and noise against frequency, the model against the transistors and a whole test-mode reading are in doc/datasheet.md.
 
 ## Crossed corners
 

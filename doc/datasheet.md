@@ -12,8 +12,8 @@ towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a s
 | NF at typical (dB) | stretch, at most 7 | 6.22 | | | | extracted | noise |
 | least mu, 1 to 300 GHz, both modes, amplifier and each stage in place | above 1 | 1.0204 | 1.0185 | 1.0187 | 1.0227 | extracted | stability |
 | least mu over 20 fixed-seed mismatch samples at 1.08 V, ss, 70 C | above 1 | | 1.0182 | | | extracted | stability |
-| least mu of lna_stage1 alone, 1 to 300 GHz, both modes | above 1 | 1.0915 | 1.0934 | 1.0934 | 1.0627 | extracted | stage1 (towlna_core) |
-| least mu of lna_stage2 alone, the same | above 1 | 1.0598 | 1.0738 | 1.0677 | 1.0484 | extracted | stage2 (towlna_core) |
+| least mu of lna_stage1 between its shunt inductors (50 ohm a side), 1 to 300 GHz, both modes | above 1 | 1.0915 | 1.0934 | 1.0934 | 1.0627 | extracted | stage1 (towlna_core) |
+| least mu of lna_stage2 between its shunt inductors (50 ohm a side), the same | above 1 | 1.0598 | 1.0738 | 1.0677 | 1.0484 | extracted | stage2 (towlna_core) |
 | buffered detector step, -30 dBm against no tone (mV) | at least 10 | 160.2 | 21.6 | 72.5 | 509.1 | extracted | testmode |
 | supply power in normal operation (mW) | at most 24 at tt | 11.11 | | | | extracted | power |
 | tone gain in transient, -40 dBm (dB) | at least 10 | 18.11 | 10.64 | 14.11 | 25.66 | extracted | tran |
@@ -28,7 +28,7 @@ towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a s
 | DRC errors of lna_stage1 and lna_stage2 | 0 | 0, 0 | | | | layout, KLayout | towlna_core drc |
 | LVS of lna_stage1 and lna_stage2 | match | match | | | | layout, Netgen | towlna_core lvs |
 
-"Extracted" means both amplifier stages from their extraction and every other block from its schematic. The stage rows and the layout rows come from `signoff run signoff/towlna_core.toml`. The buffer row reads testbuf alone, which is not drawn.
+"Extracted" means both amplifier stages from their extraction and every other block from its schematic. The stage rows and the layout rows come from `signoff run signoff/towlna_core.toml`. A stage's rows are read between its shunt inductors, which also carry its bias. The bare pair with its Cn and Ce is not unconditionally stable, and relies on its networks for that. The buffer row reads testbuf alone, which is not drawn.
 
 Every figure in this table comes from the `signoff run` of CI on commit c97a02e (signoff/towlna.toml and signoff/towlna_core.toml), which is what sign-off judges at each locked corner, with both stages extracted and every other block from its schematic. The same figures came from single `signoff sim` runs a bench and corner on commit e62582c, which has the same circuits.
 

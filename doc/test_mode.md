@@ -30,7 +30,7 @@ The stage currents are computed from SENSE1, SENSE2 and REF as the next sections
 
 ## Current senses
 
-Each stage's sense is the mean drop across its two tail degeneration resistors, about 27 mV at full current (1.6 mA a half in stage 1, 2.7 mA in stage 2), taken through two equal 10 kohm resistors. On its own this sits at the buffer's lower limit (20 mV), so a dead stage at 0 V could read like a good one through a few mV of buffer offset, and half current would fall outside the range. In test mode the mux therefore injects a matched current into each sense node and into a 5 kohm reference resistor of the same kind, which lifts all three by about 0.2 V. The REF state reads the lifted reference, and the tester subtracts it from each sense reading. The shift, its spread with the resistor corner and the buffer offset then cancel, and zero, half and full current read as about 0, 13.5 and 27 mV.
+Each stage's sense is the mean drop across its two tail degeneration resistors, about 27 mV at full current (1.6 mA a half in stage 1, 2.7 mA in stage 2), taken through two equal 10 kohm resistors. On its own this sits at the buffer's lower limit (20 mV), so a dead stage at 0 V could read like a good one through a few mV of buffer offset, and half current would fall outside the range. In test mode the mux therefore injects a matched current into each sense node and into a 5 kohm reference resistor of the same rppd kind, which lifts all three by about 0.2 V. The REF state reads the lifted reference, and the tester subtracts it from each sense reading. On the schematic the shift, its spread with the resistor corner and the buffer offset then cancel, and zero, half and full current read as about 0, 13.5 and 27 mV. On a die the shift cancels only in part: each drawn averaging resistor is four rppd bars in series (layout/stages.py), with eight ends against the two of each reference bar, so the shift through its six further ends stays in the reading, and every sense reading on a die sits higher than on the schematic.
 
 The subtraction cancels only what the two paths share. The mismatch between the sense and reference shift paths leaves 0.2 V times their relative error in each reading, so one shift source is steered by the mux to the node being read, and the resistors are wide. The sense rows run in the fixed-seed mismatch run as well.
 
@@ -66,4 +66,4 @@ The residual error below compares Ihalf from these steps with the current that t
 | stage 2, full current | -0.74% | -0.56% | -1.18% |
 | plain ratio, stage 1 full current | +0.55% | -3.75% | +4.75% |
 
-At slow_cold the same steps give +0.07%. These runs have no mismatch, and the sense row at zero current is judged over 20 samples at tt.
+At slow_cold the same steps give +0.07%. These residuals are those of the schematic sense chain, whose averaging resistors are single bars. The steps leave out the six further ends of each drawn averaging resistor, so on a die they read each stage current high. These runs have no mismatch, and the sense row at zero current is judged over 20 samples at tt.
