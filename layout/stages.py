@@ -80,6 +80,9 @@ CLIMB = (0.55, 0.95)
 LOW, HIGH = (-0.75, 0.75), (2.0, 3.0)
 EMITTER_STUB_TOP = 3.0
 EMITTER_STUB = 0.9
+# On the side that faces its pair's other device the stub runs on to the npn13G2 cell's own Metal2
+# edge beside the emitter, so that the Cn riser there keeps one space to the emitter all along
+EMITTER_STUB_INNER = 0.925
 P_JOG = (-1.3, -0.5)
 N_CLIMB = (-1.95, -1.55)
 N_DROP = (0.9, 1.7)
@@ -101,14 +104,19 @@ CN_BANDS = (-2.0, -5.3)
 CN_FOOT = (-1.78, -0.9)
 CN_FOOT_VIA = (-1.78, -1.16)
 CN_FOOT_PAD = -0.83
-CN_RISER = (-1.75, -0.8)
+# The riser keeps 0.24 um (Mn.e) from its base device's Metal2, which is wider than 0.39 um
+# beside it over 1.55 um
+CN_RISER = (-1.735, -0.8)
 CN_BASE_STACK = (-1.7, -0.93)
 CN_BASE_VIA = (-1.55, -0.93)
 BASE_STACK = (-5.58, -5.02)
 COLLECTOR_TAPS = ((1.25, 1.85), (2.45, 3.05))
 TM1_HALF = 0.82
 MIM_ENCLOSURE = 0.6
-M5_SPACE = 0.22
+# Metal5 of a collector cap's plate beside its foot, a run of 1.2 um (Mn.e), and beside the base
+# stack's island, a run of 0.68 um (Mn.b)
+M5_SPACE = 0.24
+ISLAND_SPACE = 0.22
 
 
 def name_of(kind, *sizes):
@@ -168,6 +176,41 @@ def klayout_picture(gds, png):
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), 800, 560)
+
+
+# Space beside wide lines (M1.e, M1.f, Mn.e and Mn.f of the kit's rules), on the merged metal: the
+# least space between a line and another whose part wider than the rule's width runs beside it
+# for more than the rule's run. The kit's KLayout deck, as signoff drc runs it, checks these rules
+# with a shielded separation check, which reports a narrow line beside a wide one but not two wide
+# lines, whose wide parts' edges lie on their own and shield each other, so make layout checks them
+# here, unshielded. The figures are the kit's own.
+RULE_VALUES = PDK / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+WIDE_SPACE_RULES = [("M1", "M1", METALS[0])] + [(f"M{n}", "Mn", METALS[n - 1]) for n in range(2, 6)]
+
+
+def klayout_wide_space(gds):
+    """Each place where a wide-line space rule is broken, as 'cell rule: count at (x, y) ...'."""
+    import klayout.db as db
+    values = json.loads(RULE_VALUES.read_text())["drc_rules"]
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    um = 1 / layout.dbu
+    found = []
+    for name, key, metal in WIDE_SPACE_RULES:
+        region = db.Region(top.begin_shapes_rec(layout.layer(*metal))).merged()
+        for tail in ("e", "f"):
+            space, width, run = (values[f"{key}_{tail}{end}"] for end in ("", "_w", "_cr"))
+            half = round(width * um / 2)
+            wide = region.sized(-half).sized(half)
+            pairs = region.separation_check(wide, round(space * um), False, db.Region.Projection, None,
+                                            round(run * um) + 1, None, False)
+            places = [p.bbox().center() for p in pairs.polygons().merged().each()]
+            if places:
+                found.append(f"{top.name} {name}.{tail}: {len(places)} under {space:g} um beside a line wider than "
+                             f"{width:g} um over more than {run:g} um, at "
+                             + ", ".join(f"({c.x / um:g}, {c.y / um:g})" for c in places))
+    return found
 
 
 # gdstk side
@@ -266,8 +309,9 @@ def level(half, x):
 
 def draw_pair(d, npn, order):
     xs = [(k - (len(order) - 1) / 2) * NPN_PITCH for k in range(len(order))]
-    for x, half in zip(xs, order):
+    for k, (x, half) in enumerate(zip(xs, order)):
         d.place(npn, x, 0)
+        inner = 1 if k % 2 == 0 else -1
 
         # base stub, on past its bus to the Cn stack under it
         base = bus_y("base", half, x)
@@ -280,8 +324,8 @@ def draw_pair(d, npn, order):
             d.box(M1, x + sign * COLLECTOR_LEG[0], 1.1, x + sign * COLLECTOR_LEG[1], collector[1])
             d.via(0, x + sign * COLLECTOR_LEG[0], collector[0], x + sign * COLLECTOR_LEG[1], collector[1])
 
-        # emitter stub, the same on every device
-        d.box(M2, x - EMITTER_STUB, 0.6, x + EMITTER_STUB, EMITTER_STUB_TOP)
+        # emitter stub, the same on every device but for its inner side; its estimates take 2 EMITTER_STUB
+        d.box(M2, x - inner * EMITTER_STUB, 0.6, x + inner * EMITTER_STUB_INNER, EMITTER_STUB_TOP)
         if level(half, x) == LOW:
             d.via(1, x - 0.85, -0.7, x + 0.85, 0.7)
         else:
@@ -557,7 +601,7 @@ def draw_cn_part(d, devices, sides, xc, flip, tap, part):
     via_mid = sum(via_u) / 2
     box(TM1, via_mid - TM1_HALF, c2 - TM1_HALF, via_mid + TM1_HALF, c2 + TM1_HALF)
 
-    cb_left = stack_u[1] + M5_SPACE + MIM_ENCLOSURE
+    cb_left = stack_u[1] + ISLAND_SPACE + MIM_ENCLOSURE
     cb_mid = cb_left + base_side / 2
     base_where = place(devices[base_side], cb_left, base_side, c2)
     box(TM1, via_mid - TM1_HALF, c2 - TM1_HALF, cb_mid + TM1_HALF, c2 + TM1_HALF)
@@ -996,7 +1040,7 @@ def build(gds_dir, plot_dir):
 
     npn = next(c for c in gdstk.read_gds(str(KIT_GDS)).cells if c.name == "npn13G2")
     devices = {c.name: c for c in gdstk.read_gds(str(devices_gds)).cells}
-    failures = []
+    failures, spacing = [], []
     for name in STAGES:
         cell, lengths, xs, parts, drop_x = draw_stage(name, devices, npn)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -1021,16 +1065,27 @@ def build(gds_dir, plot_dir):
         print("  path in pH from each device to its port and to its parts, base | collector | emitter")
         print("\n".join(device_lines(table)))
         failures += over_budget(name, records, budget)
+        spaced = subprocess.run([python, __file__, "--wide-space", str(gds_dir / f"{name}.gds")],
+                                capture_output=True, text=True)
+        if spaced.returncode not in (0, 1) or (spaced.returncode == 1) != bool(spaced.stdout.strip()):
+            sys.exit(f"{name}: the wide-line space check did not run:\n{spaced.stdout}{spaced.stderr}")
+        spacing += [line for line in spaced.stdout.split("\n") if line.strip()]
         if plot_dir:
             subprocess.run([python, __file__, "--picture", str(gds_dir / f"{name}.gds"),
                             str(Path(plot_dir) / f"{name}.png")], check=True)
-    if failures:
-        sys.exit("branch inductance over budget (" + str(BUDGET) + "):\n" + "\n".join(failures))
+    if failures or spacing:
+        sys.exit("\n".join(
+            (["branch inductance over budget (" + str(BUDGET) + "):"] + failures if failures else [])
+            + (["metal space beside a wide line under the kit's rule:"] + spacing if spacing else [])))
 
 
 if __name__ == "__main__":
     if sys.argv[1] == "--devices":
         klayout_devices(Path(sys.argv[2]))
+    elif sys.argv[1] == "--wide-space":
+        broken = klayout_wide_space(Path(sys.argv[2]))
+        print("\n".join(broken))
+        sys.exit(1 if broken else 0)
     elif sys.argv[1] == "--picture":
         klayout_picture(Path(sys.argv[2]), Path(sys.argv[3]))
     else:

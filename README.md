@@ -16,7 +16,7 @@ towlna is a 122.5 GHz differential low-noise amplifier for the short-range radar
 
 ![lna_stage1, 27.4 um x 43.3 um](doc/plots/lna_stage1.png) ![lna_stage2, 43.4 um x 44.3 um](doc/plots/lna_stage2.png)
 
-The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Each pair sits in one row of the kit's npn13G2 cells, stage 1 as P N P N and stage 2 as P N N P P N, so that the row's mirror maps each half onto the other. Every adjacent P and N pair has its own Ce part and two Cn parts, one from each device's base stub to the other device's collector leg. A Cn part of 1.2 or 1.3 fF is under the least MIM, so each is two cap_cmim in series on one Metal5 plate. Mirrored parts have opposite orientation, and stage 2's Ce part on the axis is split in two. The tails with their mirror device sit below the row. The halves differ from each other's image only within 2 um of the axis in stage 1 and 3.6 um in stage 2, where the bus crossings and stage 2's axis parts meet (an XOR of each layer against its image, which CI does not run). `make layout` describes the drawing as a graph of pieces (drops, bus runs, emitter lines and each part's own branch), each with its estimated inductance, in build/gds/CELL.branches.json, and fails when a part's own branch exceeds design/branch_budget.toml, which `make gainplane` writes.
+The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Each pair sits in one row of the kit's npn13G2 cells, stage 1 as P N P N and stage 2 as P N N P P N, so that the row's mirror maps each half onto the other. Every adjacent P and N pair has its own Ce part and two Cn parts, one from each device's base stub to the other device's collector leg. A Cn part of 1.2 or 1.3 fF is under the least MIM, so each is two cap_cmim in series on one Metal5 plate. Mirrored parts have opposite orientation, and stage 2's Ce part on the axis is split in two. The tails with their mirror device sit below the row. The halves differ from each other's image only within 2 um of the axis in stage 1 and 3.6 um in stage 2, where the bus crossings and stage 2's axis parts meet (an XOR of each layer against its image, which CI does not run). `make layout` describes the drawing as a graph of pieces (drops, bus runs, emitter lines and each part's own branch), each with its estimated inductance, in build/gds/CELL.branches.json, and fails when a part's own branch exceeds design/branch_budget.toml, which `make gainplane` writes. It also fails where metal runs closer to a wide line than the kit's wide-line space rules allow (M1.e, M1.f and Mn.e, Mn.f on Metal2 to Metal5), which the kit's KLayout deck that the sign-off's drc runs does not report between two wide lines (signoff/pending, wide-line-space).
 
 ## Results
 
@@ -83,16 +83,16 @@ Each device's path to its port and to its own parts (pH, the estimate once), fro
 
 | Cell | Device | Base to port, to its Cn | Collector to port, to its Cn | Emitter to tail line, to its Ce |
 |---|---|---|---|---|
-| lna_stage1 | q0 (P), mirror of q3 | 7.02, 5.10 | 8.81, 7.55 | 1.10, 2.29 |
-| lna_stage1 | q1 (N), mirror of q2 | 3.69, 5.10 | 3.33, 6.20 | 8.23, 3.68 |
-| lna_stage2 | q0 (P), mirror of q5 | 14.25, 5.10 | 16.03, 7.55 | 1.20, 2.10 |
-| lna_stage2 | q1 (N), mirror of q4 | 9.26, 5.10 | 8.90, 6.20 | 18.74, 3.89 |
-| lna_stage2 | q2 (N) | 3.69, 5.10 | 3.33, 7.55 | 13.20, 2.97 and 3.55 |
-| lna_stage2 | q3 (P) | 3.69, 5.10 | 3.33, 6.20 | 13.20, 3.34 and 2.97 |
+| lna_stage1 | q0 (P), mirror of q3 | 7.02, 5.10 | 8.81, 7.56 | 1.10, 2.29 |
+| lna_stage1 | q1 (N), mirror of q2 | 3.69, 5.10 | 3.33, 6.21 | 8.23, 3.68 |
+| lna_stage2 | q0 (P), mirror of q5 | 14.25, 5.10 | 16.03, 7.56 | 1.20, 2.10 |
+| lna_stage2 | q1 (N), mirror of q4 | 9.26, 5.10 | 8.90, 6.21 | 18.74, 3.89 |
+| lna_stage2 | q2 (N) | 3.69, 5.10 | 3.33, 7.56 | 13.20, 2.97 and 3.55 |
+| lna_stage2 | q3 (P) | 3.69, 5.10 | 3.33, 6.21 | 13.20, 3.34 and 2.97 |
 
-A Cn part's own branch, from both plates to its two devices, is 12.3 or 13.6 pH (the two collector taps of a pair sit at two heights), and a Ce part's 6.0 to 6.5 pH. `make branches` gives every npn13G2 of the extraction its own base, collector and emitter node, and every capacitor plate on a pair net its own node, joined to the extraction's merged net through twice those pieces, and writes build/branches/CELL.spice with the cell's own name and ports. It first checks that Magic's extraction has every drawn device and capacitor at its drawn place, on the nets the drawing claims, and stops on a missing or unreadable file, a device or capacitor that is not drawn, or a piece graph that leaves a terminal unjoined or joins two nets. `signoff/towlna_crossed.toml` simulates the amplifier with these stages and runs the stability and sparam benches at the four locked corners and the six crossings, 20 fixed-seed mismatch samples of the stability bench at cap_wcs_hbt_bcs, and 20 of the sparam bench at the two slow crossings.
+A Cn part's own branch, from both plates to its two devices, is 12.29 or 13.65 pH (the two collector taps of a pair sit at two heights), and a Ce part's 6.0 to 6.5 pH. `make branches` gives every npn13G2 of the extraction its own base, collector and emitter node, and every capacitor plate on a pair net its own node, joined to the extraction's merged net through twice those pieces, and writes build/branches/CELL.spice with the cell's own name and ports. It first checks that Magic's extraction has every drawn device and capacitor at its drawn place, on the nets the drawing claims, and stops on a missing or unreadable file, a device or capacitor that is not drawn, or a piece graph that leaves a terminal unjoined or joins two nets. `signoff/towlna_crossed.toml` simulates the amplifier with these stages and runs the stability and sparam benches at the four locked corners and the six crossings, 20 fixed-seed mismatch samples of the stability bench at cap_wcs_hbt_bcs, and 20 of the sparam bench at the two slow crossings.
 
-`make gainplane` holds the back-off rule (each stage in place at least 1.05 and the amplifier at least 1.02 where Sdd21 is above 0 dB, mu above 1 everywhere, 1 to 300 GHz, both modes) on the same model, at the six process cases with none, half, once, one and a half and twice the estimates, Cbc moved 15% either way at the locked corners and the drawn cross coupling moved 20% either way at the two crossings. Its scan of Cn and Ce sides runs on a lumped model with each part at the stage ports, which is faster and more pessimistic, and only the drawn design is judged with every device on its own node. On the committed design the rule holds to twice the estimates (build/gainplane_run.log): least 1.051 for a stage in place (stage 1 at cap_wcs_hbt_bcs with the coupling 20% low, 298.5 GHz) and 1.039 for the amplifier where it has gain (fast_cold, Cbc 15% high, 111 GHz). At two and a half it fails (stage 2 in place in common mode, 1.004 at 230 GHz), so design/branch_budget.toml allows each part's own branch exactly its drawn estimate.
+`make gainplane` holds the back-off rule (each stage in place at least 1.05 and the amplifier at least 1.02 where Sdd21 is above 0 dB, mu above 1 everywhere, 1 to 300 GHz, both modes) on the same model, at the six process cases with none, half, once, one and a half and twice the estimates, Cbc moved 15% either way at the locked corners and the drawn cross coupling moved 20% either way at the two crossings. Its scan of Cn and Ce sides runs on a lumped model with each part at the stage ports, which is faster and more pessimistic, and only the drawn design is judged with every device on its own node. On the committed design the rule holds to twice the estimates (build/gainplane_run.log): least 1.051 for a stage in place (stage 1 at cap_wcs_hbt_bcs with the coupling 20% low, 298.5 GHz) and 1.028 for the amplifier where it has gain (fast_cold, Cbc 15% high, 111.5 GHz). At two and a half it fails (stage 2 in place in common mode, 1.004 at 230 GHz), so design/branch_budget.toml allows each part's own branch exactly its drawn estimate.
 
 | Figure (stability bench, twice the estimates, every device on its own node) | Limit | Least | Where |
 |---|---|---|---|
@@ -108,7 +108,7 @@ A Cn part's own branch, from both plates to its two devices, is 12.3 or 13.6 pH 
 | stage 1 and stage 2 in place, differential, the same samples | at least 1.05 | 1.083, 1.067 | every sample, at 1 GHz |
 | stage 2 in place, common mode, the same samples (printed, not gated) | | 1.031 | sample 2, under the rule's 1.05 (stage2-cc-mismatch in signoff/pending) |
 
-These come from the `signoff run signoff/towlna_crossed.toml` of CI on commit c97a02e (SIGNOFF OPEN, only the sampled gain row open). The differential rows of each stage in place read their least at 1 GHz at every corner and sample, where the networks set it, so they do not see the neutralization; the common-mode rows and `make gainplane`, which reads the rule where the chain has gain, do. The planted fault that draws stage 2's axis Cn parts beyond the row's end keeps LVS clean, and is caught by `make layout`, whose branch budget refuses their longer own branches (14.1 pH against 13.6 pH). With the budget raised in a copy, the crossed configuration caught it too, on stage 2 in place in common mode (1.012 at cap_wcs_hbt_bcs).
+These come from the `signoff run signoff/towlna_crossed.toml` of CI on commit c97a02e (SIGNOFF OPEN, only the sampled gain row open). The differential rows of each stage in place read their least at 1 GHz at every corner and sample, where the networks set it, so they do not see the neutralization; the common-mode rows and `make gainplane`, which reads the rule where the chain has gain, do. The planted fault that draws stage 2's axis Cn parts beyond the row's end keeps LVS clean, and is caught by `make layout`, whose branch budget refuses their longer own branches (14.14 pH against 13.65 pH). With the budget raised in a copy, the crossed configuration caught it too, on stage 2 in place in common mode (1.012 at cap_wcs_hbt_bcs).
 
 ## Ports
 
@@ -155,7 +155,7 @@ The project needs ngspice 45 (with its d_cosim code model and the Icarus bridge 
 | `make cosim` | compiles towlna_seq with Icarus into build/towlna_seq.vvp for the testmode bench |
 | `make plots` | the datasheet's curves of gain, match and noise figure at each corner and one test-mode reading at tt, from the sparam, noise and testmode benches (the testmode run takes about half an hour) |
 | `make plots-model` | the model against the transistors at each corner, from the model bench |
-| `make layout` | build/gds/lna_stage1.gds and lna_stage2.gds with each one's branch estimates (CELL.branches.json) and their pictures in doc/plots/; fails on a branch over its budget in design/branch_budget.toml |
+| `make layout` | build/gds/lna_stage1.gds and lna_stage2.gds with each one's branch estimates (CELL.branches.json) and their pictures in doc/plots/; fails on a branch over its budget in design/branch_budget.toml, and on metal closer to a wide line than the kit's wide-line space rules |
 | `make tables` | fT, fmax and NFmin of npn13G2 and gm/ID of sg13_lv against current density, into build/tables/ and doc/plots/tables.png |
 | `make gainplane` | the gain-plane embedding of both pairs on their extraction (build/extracted, from `signoff extract signoff/towlna_core.toml lna_stage1 lna_stage2`) with the branch estimates of `make layout`, the back-off rule with twice each estimate, design/branch_budget.toml and doc/plots/gainplane.png; fails where the rule is not met |
 | `make crossed` | each block's shortest bench at the crossings of design/crossed.toml, with the table in build/crossed/table.md |

@@ -115,7 +115,7 @@ The flow takes towlna_seq through the stock OpenROAD flow for ihp-sg13g2 with a 
 | Cn, cross-coupled, a part at every P and N pair | 2.31 fF a half, 2 parts, each two 1.19 um cap_cmim in series | 3.76 fF a half, 3 parts, each two 1.24 um cap_cmim in series |
 | drawn base to opposite collector coupling, a half | 0.70 fF | 1.04 fF |
 | Ce, cap_cmim between the emitters, a part at every pair | 24.6 fF in 2 parts of 2.81 um | 97 fF in 2 parts of 4.6 um and 2 of 3.24 um on the axis |
-| inductance estimate of a Cn part's and a Ce part's own branch | 12.3 or 13.6 pH, 6.0 pH | 12.3 or 13.6 pH, 6.0 to 6.5 pH |
+| inductance estimate of a Cn part's and a Ce part's own branch | 12.29 or 13.65 pH, 6.0 pH | 12.29 or 13.65 pH, 6.0 to 6.5 pH |
 | drawn size | 27.4 um x 43.3 um | 43.4 um x 44.3 um |
 
 Stage currents from the tran bench at tt with the stages extracted (`signoff sim signoff/towlna.toml tran --corner tt`, commit e62582c). Cn, Ce and the pair Cbc are from `make gainplane` on the extracted stages, which strips Cn and Ce from each extraction and puts them back in Python for its scans, and the branch estimates from `make layout`. Each stack's middle plate adds about 0.6 fF to its own base and to its own collector, on top of the cross coupling in the table.

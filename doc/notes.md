@@ -65,7 +65,7 @@ The drawing above neutralized the far devices over the pair buses. Each stage is
 
 **The gain-plane core decks fed the old mirror current.** The cores took 50 uA at their ib pin while lna_bias gives 53.3 and 54 uA at the new currents, so the rule was judged at the old stage currents. Each stage's mirror current now sits in one table in towlna/design/embedding.py.
 
-**The crossed layout fault is refused by the branch budget first.** The planted fault draws stage 2's axis Cn parts beyond the row's end, so two devices reach them over the pair buses. Their own branches grow from 12.3 to 14.1 pH against a budget of 13.6 pH, so `make layout` refuses the drawing and no crossed row gets to run. With the budget raised in a copy, the crossed configuration caught it on stage2_mu_cc (1.012 at cap_wcs_hbt_bcs).
+**The crossed layout fault is refused by the branch budget first.** The planted fault draws stage 2's axis Cn parts beyond the row's end, so two devices reach them over the pair buses. Their own branches grow from 12.29 to 14.14 pH against a budget of 13.65 pH, so `make layout` refuses the drawing and no crossed row gets to run. With the budget raised in a copy, the crossed configuration caught it on stage2_mu_cc (1.012 at cap_wcs_hbt_bcs).
 
 ## Layout
 
@@ -90,6 +90,8 @@ The drawing above neutralized the far devices over the pair buses. Each stage is
 **The stacked Cn parts met three drawing faults.** A Ce strap left a narrow gap beside its own MIM (MIM and TopMetal1 space), so one TopMetal1 box now runs from the stack to the MIM. Via3 arrays overlapped where the N emitter line climbs on a Ce stack, so the climb moved to -1.95 to -1.55 um. The two collector taps of a pair's Cn parts 0.2 um apart more than tripled the cp to cn coupling (1.46 to 4.95 fF in stage 1), so they sit 0.6 um apart, at about 0.3 pH.
 
 **A mirror-symmetric drawing differs from its image at the axis.** An XOR of each layer against its mirror image finds differences only within 1.95 um of the axis in stage 1 and 3.6 um in stage 2, where the bus and emitter-line crossings, stage 2's two axis Cn collector taps and its two axis Ce bottom plates sit. Any two mirrored paths that cross the axis meet there. This check was run by hand and is not in CI.
+
+**Metal beside a wide line was drawn at the narrow-line space.** Each Cn collector riser on Metal2 ran 0.225 um from its base device's emitter Metal2 (the npn13G2 cell's own, 1.85 um wide) over 1.55 um, and each collector cap's Metal5 plate 0.22 um from its foot over 1.2 um, under the 0.24 um that Mn.e asks beside a line wider than 0.39 um over more than 1 um: 4 places of each in lna_stage1 and 6 in lna_stage2. Both sides of each are wider than 0.39 um, and the kit's KLayout deck, as the sign-off runs it, reports such a space only beside a narrower line (signoff/pending, wide-line-space), so `make layout` checks the wide-line space rules itself. The riser and the plate now keep 0.24 um. The amplifier's least mu where it has gain, at fast_cold with Cbc 15% high, follows the coupling from each collector to the other half's emitter, which the riser sets: with the riser 0.275 um off the device's Metal2, that coupling was 0.25 fF a side under that of the first drawing in stage 1, and the figure 0.879, under the rule's 1.02 (`make gainplane`). So each emitter stub runs on, on the side that faces its pair's other device, to the cell's Metal2 edge, and the riser keeps 0.24 um to the emitter all along. The rule then holds to twice the estimates, with 1.028 there (111.5 GHz, build/gainplane_run.log).
 
 ## Bias
 
