@@ -61,7 +61,7 @@ The drawing above neutralized the far devices over the pair buses. Each stage is
 
 **The gain peaks 4 GHz below the carrier.** In the sparam bench the gain peaks near 118.5 GHz at every locked corner (doc/plots/sparam.png, from the CI run of commit c97a02e), while the matching model of `python -m towlna.design.matching` tunes the networks at 122.5 GHz, and slow_hot sits about 0.5 dB under its peak at the carrier. The model leaves out something that pulls the networks low, and closing that gap is the next lever for the gain over mismatch. It was not traced in this design.
 
-**An operating point failed on one mismatch sample.** Sample 5 at cap_bcs_hbt_wcs with iref at 95 uA never converged, every gmin and source step failed, and the transient fallback stopped on a too-small timestep. rshunt=1e12 in every configuration, which the stacks' middle plates need anyway, makes it converge. Every bench now fails when ngspice falls back to a transient operating point, which it otherwise reports only in a note.
+**An operating point failed on one mismatch sample.** Sample 5 at cap_bcs_hbt_wcs with iref at 95 uA never converged, every gmin and source step failed, and the transient fallback stopped on a too-small timestep. rshunt=1e12 in every configuration, which the stacks' middle plates need anyway, makes it converge. Every bench now fails when ngspice falls back to a transient operating point, which it otherwise reports only in a note. With the stages as now drawn, whose extraction lists its devices in another order, two samples of the crossed configuration (stability bench at cap_wcs_hbt_bcs, sample 3, and sparam bench at cap_bcs_hbt_wcs with iref at 95 uA, sample 4) got NaN in the first Newton solve of the operating point (HICUM's temperature limiting reports it), and the gmin and source steps that followed failed too. noopiter, which begins with gmin stepping, converges both; every configuration sets it.
 
 **The gain-plane core decks fed the old mirror current.** The cores took 50 uA at their ib pin while lna_bias gives 53.3 and 54 uA at the new currents, so the rule was judged at the old stage currents. Each stage's mirror current now sits in one table in towlna/design/embedding.py.
 
