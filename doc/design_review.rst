@@ -376,7 +376,7 @@ The design with the neutralization drawn against its branches was read by a revi
      - Stage 1's halves are not images of each other, so its P half's far device is 17.4 um from its part and the N half's 5.8 um, and the mode conversion rises to -10.6 dB with the bus estimate twice.
      - medium
      - Stage 1 drawn as P N P N and both stages' halves as images under the row's mirror, Ce parts included, with stage 2's middle Ce part split in two of opposite orientation. A row holds the amplifier's conversion at 122.5 GHz at least 30 dB below its Sdd21.
-     - row conversion_margin of signoff/towlna_crossed.toml (every corner and crossing, 49.0 dB or more); ``make branches`` checks every drawn place against the extraction
+     - row conversion_margin of signoff/towlna_crossed.toml (every corner and crossing, 48.9 dB or more in the CI run of commit 60f52fc); ``make branches`` checks every drawn place against the extraction
    * - F3
      - 20 fixed-seed samples give Sdd21 of 9.88 to 10.73 dB at cap_bcs_hbt_wcs and 9.94 to 10.80 dB at ff_low_hot, and no gain row runs samples or states an iref tolerance.
      - high

@@ -20,60 +20,60 @@ The drawn stages (lna_stage1 left, lna_stage2 right) come from `make layout`. Ea
 
 ## Results
 
-Each figure comes from `signoff sim signoff/towlna.toml BENCH --corner CORNER`, one bench at one corner, on the design of commit e62582c, and simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The matching networks are tuned to the extracted stages. With the stages from their schematics, which lack the drawn parasitics, the amplifier misses the gain row and is not a working view, so simulate the amplifier with the extracted stages; the schematics serve LVS. The testmode, mismatch and model figures come from the `signoff run` of CI on commit c97a02e, which has the same circuits. The model row compares the composed Verilog-A model with the transistors (extracted stages), and the input P1dB is the model's, a stretch row.
+Each figure comes from the `signoff run signoff/towlna.toml` of CI on commit 60f52fc, which runs each bench at every locked corner (the figures that are not rows from the same runs' logs), and simulates both stages from their extracted layout (Magic, capacitance only) and every other block from its schematic, which is what `signoff run` judges. The matching networks are tuned to the extracted stages. With the stages from their schematics, which lack the drawn parasitics, the amplifier misses the gain row and is not a working view, so simulate the amplifier with the extracted stages; the schematics serve LVS. The model row compares the composed Verilog-A model with the transistors (extracted stages), and the input P1dB is the model's, a stretch row.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Sdd21 at 122.5 GHz (dB) | at least 10 | 18.18 | 10.70 | 14.17 | 25.79 | sparam |
-| Sdd21 over 20 mismatch samples, iref 95 uA (dB) | at least 10 (project row) | | 9.95 to 10.70, missed | | | sparam, 20 samples |
-| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -17.35 | -21.00 | -19.94 | -12.83 | sparam |
+| Sdd21 at 122.5 GHz (dB) | at least 10 | 18.18 | 10.71 | 14.18 | 25.80 | sparam |
+| Sdd21 over 20 mismatch samples, iref 95 uA (dB) | at least 10 (project row) | | 9.96 to 10.70, missed | | | sparam, 20 samples |
+| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -17.18 | -20.86 | -19.81 | -12.60 | sparam |
 | NF at 122.5 GHz, from .noise (dB) | at most 9, stretch 7 at tt | 6.22 | 8.09 | 6.75 | 5.08 | noise |
 | least mu, 1 to 300 GHz, both modes, amplifier and each stage | above 1 | 1.0204 | 1.0185 | 1.0187 | 1.0227 | stability |
-| least mu where Sdd21 is above 0 dB, amplifier, differential | at least 1.02 (project row amp_mu_gain) | 1.121 at 91.5 GHz | 1.289 at 95 GHz | 1.198 at 92.5 GHz | 1.061 at 90 GHz | stability |
+| least mu where Sdd21 is above 0 dB, amplifier, differential | at least 1.02 (project row amp_mu_gain) | 1.121 at 91.5 GHz | 1.286 at 95 GHz | 1.198 at 92.5 GHz | 1.061 at 90 GHz | stability |
 | least mu over 20 mismatch samples | above 1 | | 1.0182 to 1.0188 (at 1 GHz) | | | stability, 20 samples |
-| tone gain in transient, -40 dBm (dB) | at least 10 | 18.11 | 10.64 | 14.11 | 25.66 | tran |
+| tone gain in transient, -40 dBm (dB) | at least 10 | 18.12 | 10.65 | 14.12 | 25.68 | tran |
 | stage 1 and stage 2 current (mA) | | 3.22, 5.42 | 3.15, 5.27 | 3.17, 5.29 | 3.27, 5.49 | tran |
 | stage current error against 3.2 and 5.4 mA (%) | | +0.8, +0.3 | -1.6, -2.4 | -0.8, -2.1 | +2.0, +1.7 | tran |
 | least tail Vds (mV) | at least 130 (project row tail_headroom) | 300 | 199 | 145 | 413 | tran |
-| buffered detector step, -30 dBm, 24 ns of tone (mV) | at least 10 | 160.2 | 21.6 | 72.5 | 509.1 | testmode |
-| the same at the detector output (mV) | | 159.7 | 21.2 | 72.6 | 938.1 | testmode |
-| drift of test_out over the last 2 ns of tone (mV) | | -12.6 | -0.8 | -3.2 | +41.7 | testmode |
+| buffered detector step, -30 dBm, 24 ns of tone (mV) | at least 10 | 160.6 | 21.6 | 72.6 | 509.1 | testmode |
+| the same at the detector output (mV) | | 159.9 | 21.3 | 72.7 | 938.6 | testmode |
+| drift of test_out over the last 2 ns of tone (mV) | | -12.7 | -0.8 | -3.2 | +41.7 | testmode |
 | supply power, normal operation (mW) | at most 24 at tt | 11.11 | | | | power |
-| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0082 | 0.0074 | 0.0076 | 0.0096 | model |
-| input P1dB of the model (dBm) | stretch, at least -25 | -22.09 | -16.68 | -18.93 | -28.18 | model |
+| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0083 | 0.0074 | 0.0076 | 0.0096 | model |
+| input P1dB of the model (dBm) | stretch, at least -25 | -22.07 | -16.66 | -18.90 | -28.18 | model |
 | buffer phase margin (deg) | at least 45 | 63.7 | 67.7 | 68.3 | 59.4 | buffer |
-| sense at zero, half and full current, stage 1 (mV) | -3 to 3, 10 to 15, 20 to 30 | 0.35, 13.59, 26.82 | 0.36, 14.31, 28.25 | 0.36, 14.49, 28.61 | 0.33, 12.81, 25.29 | sense |
+| sense at zero, half and full current, stage 1 (mV) | -3 to 3, 10 to 15, 20 to 30 | 0.35, 13.58, 26.82 | 0.36, 14.31, 28.25 | 0.36, 14.49, 28.61 | 0.33, 12.81, 25.29 | sense |
 | the same, stage 2 (mV) | the same | 0.21, 13.62, 27.02 | 0.22, 14.34, 28.46 | 0.22, 14.52, 28.82 | 0.20, 12.84, 25.47 | sense |
 | start-up of the stage currents from the supply ramp, to 90% (ns) | at most 1000 | 648, 646 | 801, 798 | 821, 818 | 523, 521 | bias |
 | swing of the stage currents past their settled value after a 2% supply step (%) | at most 20 | 0.29, 0.25 | 0, 0 | 0, 0 | 2.0, 1.7 | bias |
 
-The sequencer and flow rows are unchanged by this design (sequencer failures and unknown outputs 0, flow slack 0.372 and 0.125 ns, no routing violation, from CI). The slow_cold buffer and bias figures and every testmode, mismatch and model figure come from the CI run.
+The sequencer and flow rows of the same run give no sequencer failure and no unknown output, flow slack of 0.372 and 0.125 ns and no routing violation.
 
-The gain spreads by 15.1 dB over the locked corners, from 10.70 dB at slow_hot to 25.79 dB at fast_cold. We aim at under 11 dB with slow_hot at 11.5 dB or more, and the design is not there. With every device on its own short Cn branch, each stack's middle plate adds about 0.6 fF to its base and to its collector, and stage 2's cross coupling rose to 1.04 fF, so Cn had to be picked smaller. The stage currents were raised to 0.8 and 0.9 mA per Nx unit and the collector trap was dropped, which brings slow_hot back to 10.7 dB. Over 20 mismatch samples with iref 5% low, one sample at slow_hot sits at 9.95 dB, so the sampled gain rows stay open (doc/notes.md, Every device on its own branch).
+The gain spreads by 15.1 dB over the locked corners, from 10.71 dB at slow_hot to 25.80 dB at fast_cold. We aim at under 11 dB with slow_hot at 11.5 dB or more, and the design is not there. With every device on its own short Cn branch, each stack's middle plate adds about 0.6 fF to its base and to its collector, and stage 2's cross coupling rose to 1.04 fF, so Cn had to be picked smaller. The stage currents were raised to 0.8 and 0.9 mA per Nx unit and the collector trap was dropped, which brings slow_hot back to 10.7 dB. Over 20 mismatch samples with iref 5% low, one sample at slow_hot sits at 9.96 dB, so the sampled gain rows stay open (doc/notes.md, Every device on its own branch).
 
-The drawn stages are also judged alone in `signoff/towlna_core.toml`, each between its shunt inductors with 50 ohm a side. Both pass DRC and LVS, and the planted layout fault (a neutralization capacitor wired to its own half) fails LVS. These figures come from `signoff run signoff/towlna_core.toml` on the same design.
+The drawn stages are also judged alone in `signoff/towlna_core.toml`, each between its shunt inductors with 50 ohm a side. Both pass DRC and LVS, and the planted layout fault (a neutralization capacitor wired to its own half) fails LVS. These figures come from the `signoff run signoff/towlna_core.toml` of the same CI run.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| lna_stage1 least mu, 1 to 300 GHz, both modes | above 1 | 1.0915 | 1.0934 | 1.0934 | 1.0627 | stage1 |
-| lna_stage2 the same | above 1 | 1.0598 | 1.0738 | 1.0677 | 1.0484 | stage2 |
+| lna_stage1 least mu, 1 to 300 GHz, both modes | above 1 | 1.0926 | 1.0934 | 1.0934 | 1.0616 | stage1 |
+| lna_stage2 the same | above 1 | 1.0607 | 1.0747 | 1.0686 | 1.0492 | stage2 |
 
 The sense rows, their zero-current reading over 20 mismatch samples at tt, and the bias rows are the project's own rows. The sense bench runs the sense chain from its schematic, with single-bar averaging resistors, and not the drawn stages, whose averaging resistors are four bars in series, so its figures are not those of a die (doc/test_mode.md, Current senses). The buffer bench simulates testbuf, which is not drawn. The open items are in signoff/pending: at -30 dBm the detector output passes the 0.40 V top of the test_out range at fast_cold (det-range, after three recorded tries), the gain spread misses its aim, the gain over mismatch misses by up to 0.6 dB, and the planted fault of the crossed configuration is caught by the branch budget before any crossed row runs. One more concerns the sign-off command itself: its report calls every row of signoff/towlna.toml met "on the schematic", although both stages are simulated from their extraction there. The curves of gain, match and noise against frequency, the model against the transistors and a whole test-mode reading are in doc/datasheet.md.
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench once at six crossings of design/crossed.toml, outside CI, with both stages extracted. Each crossing moves two device families against each other, or the supply against the temperature, where a block depends on both. The sparam and stability figures below come from the `signoff run signoff/towlna_crossed.toml` of CI on commit c97a02e, with every device on its own node and twice the drawn pieces' inductance. The tone gain, stage currents and tail Vds come from `signoff sim design/crossed.toml tran --corner CORNER` on commit e62582c (same circuits), and ss_res_bcs's tail Vds from the lna_bias tuning run before the networks were tuned again. The sense, buffer and testmode benches were not run at the crossings on this design, and empty cells were not run.
+`make crossed` runs each block's shortest bench once at six crossings of design/crossed.toml, outside CI, with both stages extracted. Each crossing moves two device families against each other, or the supply against the temperature, where a block depends on both. The sparam and stability figures below come from the `signoff run signoff/towlna_crossed.toml` of CI on commit 60f52fc, with every device on its own node and twice the drawn pieces' inductance. The tone gain, stage currents and tail Vds come from `signoff sim design/crossed.toml tran --corner CORNER` on commit e62582c (same circuits), and ss_res_bcs's tail Vds from the lna_bias tuning run before the networks were tuned again. The sense, buffer and testmode benches were not run at the crossings on this design, and empty cells were not run.
 
 | Crossing | What it stresses | Sdd21 (dB) | Sdd11 (dB) | least mu | least mu with gain | conversion below Sdd21 (dB) | tone gain (dB) | stage currents (%) | tail Vds (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| cap_wcs_hbt_bcs | Cn high against Cbc low, fast_cold conditions | 26.03 | -12.60 | 1.023 | 1.074 | 50.6 | | | |
-| cap_bcs_hbt_wcs | Cn low against Cbc high, slow_hot conditions | 10.25 | -13.11 | 1.018 | 1.246 | 49.1 | 10.37 | -1.6, -2.4 | 199 |
-| ss_high_cold | slow MOS, 1.32 V, 0 C, fast HBT | 25.47 | -13.12 | 1.019 | 1.055 | 49.1 | | | |
-| ff_low_hot | fast MOS, 1.08 V, 70 C, slow HBT | 10.28 | -13.15 | 1.023 | 1.247 | 49.4 | 10.39 | -1.0, -1.9 | 202 |
-| ss_res_bcs | slow MOS, low rppd, slow_cold conditions | 14.02 | -18.17 | 1.023 | 1.181 | 50.4 | | | 150 |
-| ff_res_wcs | fast MOS, high rppd, fast_cold conditions | 25.57 | -13.02 | 1.019 | 1.054 | 49.1 | | | |
+| cap_wcs_hbt_bcs | Cn high against Cbc low, fast_cold conditions | 26.02 | -12.56 | 1.023 | 1.073 | 50.5 | | | |
+| cap_bcs_hbt_wcs | Cn low against Cbc high, slow_hot conditions | 10.26 | -13.06 | 1.018 | 1.245 | 48.9 | 10.37 | -1.6, -2.4 | 199 |
+| ss_high_cold | slow MOS, 1.32 V, 0 C, fast HBT | 25.48 | -12.95 | 1.019 | 1.054 | 48.9 | | | |
+| ff_low_hot | fast MOS, 1.08 V, 70 C, slow HBT | 10.29 | -13.09 | 1.023 | 1.246 | 49.3 | 10.39 | -1.0, -1.9 | 202 |
+| ss_res_bcs | slow MOS, low rppd, slow_cold conditions | 14.03 | -18.07 | 1.023 | 1.190 | 50.2 | | | 150 |
+| ff_res_wcs | fast MOS, high rppd, fast_cold conditions | 25.58 | -12.85 | 1.019 | 1.054 | 49.0 | | | |
 
-The least gain of the crossings is 10.25 dB at cap_bcs_hbt_wcs with every device on its own node (10.42 dB on the plain extraction, `signoff sim design/crossed.toml sparam`), where the previous design had 10.28 dB on the plain extraction.
+The least gain of the crossings is 10.26 dB at cap_bcs_hbt_wcs with every device on its own node (10.42 dB on the plain extraction, `signoff sim design/crossed.toml sparam`), where the previous design had 10.28 dB on the plain extraction.
 
 ## Branch inductance
 
@@ -100,15 +100,15 @@ A Cn part's own branch, from both plates to its two devices, is 12.29 or 13.65 p
 | amplifier's least differential mu where Sdd21 is above 0 dB | at least 1.02 | 1.054 | ff_res_wcs |
 | stage 1 in place, least differential and common-mode mu | at least 1.05 | 1.083, 1.280 | every corner at 1 GHz, cap_wcs_hbt_bcs |
 | stage 2 in place, the same | at least 1.05 | 1.067, 1.073 | every corner at 1 GHz, cap_wcs_hbt_bcs near 250 GHz |
-| mode conversion at 122.5 GHz below Sdd21 (dB) | at least 30 | 49.1 | ss_high_cold |
+| mode conversion at 122.5 GHz below Sdd21 (dB) | at least 30 | 48.9 | ss_high_cold |
 | the same, 20 mismatch samples at the two slow crossings, iref 95 uA | stretch, at least 30 | 31.8 | cap_bcs_hbt_wcs, sample 17 |
 | Sdd21 over the same samples (dB) | at least 10 | 9.40 | cap_bcs_hbt_wcs, sample 14 (missed, 10 of 20 samples under) |
 | least mu, 20 mismatch samples at cap_wcs_hbt_bcs | above 1 | 1.0224 | sample 16, at 1 GHz |
-| amplifier's least differential mu where it has gain, the same samples | at least 1.02 | 1.065 | sample 20 |
+| amplifier's least differential mu where it has gain, the same samples | at least 1.02 | 1.066 | sample 16 |
 | stage 1 and stage 2 in place, differential, the same samples | at least 1.05 | 1.083, 1.067 | every sample, at 1 GHz |
 | stage 2 in place, common mode, the same samples (printed, not gated) | | 1.031 | sample 2, under the rule's 1.05 (stage2-cc-mismatch in signoff/pending) |
 
-These come from the `signoff run signoff/towlna_crossed.toml` of CI on commit c97a02e (SIGNOFF OPEN, only the sampled gain row open). The differential rows of each stage in place read their least at 1 GHz at every corner and sample, where the networks set it, so they do not see the neutralization; the common-mode rows and `make gainplane`, which reads the rule where the chain has gain, do. The planted fault that draws stage 2's axis Cn parts beyond the row's end keeps LVS clean, and is caught by `make layout`, whose branch budget refuses their longer own branches (14.14 pH against 13.65 pH). With the budget raised in a copy, the crossed configuration caught it too, on stage 2 in place in common mode (1.012 at cap_wcs_hbt_bcs).
+These come from the `signoff run signoff/towlna_crossed.toml` of CI on commit 60f52fc (SIGNOFF OPEN, only the sampled gain row open). The differential rows of each stage in place read their least at 1 GHz at every corner and sample, where the networks set it, so they do not see the neutralization; the common-mode rows and `make gainplane`, which reads the rule where the chain has gain, do. The planted fault that draws stage 2's axis Cn parts beyond the row's end keeps LVS clean, and is caught by `make layout`, whose branch budget refuses their longer own branches (14.14 pH against 13.65 pH). With the budget raised in a copy, the crossed configuration caught it too, on stage 2 in place in common mode (1.012 at cap_wcs_hbt_bcs).
 
 ## Ports
 
@@ -161,4 +161,4 @@ The project needs ngspice 45 (with its d_cosim code model and the Icarus bridge 
 | `make crossed` | each block's shortest bench at the crossings of design/crossed.toml, with the table in build/crossed/table.md |
 | `make branches` | the extracted stages with every npn13G2 on its own nodes, joined through twice the drawn pieces' inductance, into build/branches/ for signoff/towlna_crossed.toml |
 
-The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone beside the project took 54 minutes on 8 cores (commit c97a02e, exit 0, 179 tests passed; towlna_core.toml SIGNOFF PASS, towlna.toml and towlna_crossed.toml SIGNOFF OPEN with only their sampled gain rows open), over the 30 minutes we aim at. Most of it is the spec check of signoff/towlna.toml (43 minutes), set by the four testmode runs in parallel, whose 24 ns tone window at 0.2 ps steps cannot be shorter yet (doc/design_review.rst, T1, T2 and D6). Its faults take 4 minutes, signoff/towlna_crossed.toml 5 minutes, and the layout, its DRC, LVS and extraction about a minute.
+The Makefile builds a venv in build/venv with numpy, scipy, scikit-rf, matplotlib, gdstk and pytest from the package registry. A whole `.ci/run` on a fresh clone beside the project took 22 minutes on 8 cores (commit 60f52fc, exit 0, 185 tests passed; towlna_core.toml SIGNOFF PASS, towlna.toml and towlna_crossed.toml SIGNOFF OPEN with only their sampled gain rows open). Most of it is the spec check of signoff/towlna.toml (18 minutes), set by the four testmode runs in parallel, whose 24 ns tone window at 0.2 ps steps cannot be shorter yet (doc/design_review.rst, T1, T2 and D6). Its faults take 2 minutes and signoff/towlna_crossed.toml 2 minutes; the run on commit c97a02e took 54 minutes.

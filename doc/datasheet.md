@@ -6,20 +6,20 @@ towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a s
 
 | Row of the specification | Limit | tt | slow_hot | slow_cold | fast_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| differential gain Sdd21 at 122.5 GHz (dB) | at least 10 | 18.18 | 10.70 | 14.17 | 25.79 | extracted | sparam |
-| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -17.35 | -21.00 | -19.94 | -12.83 | extracted | sparam |
+| differential gain Sdd21 at 122.5 GHz (dB) | at least 10 | 18.18 | 10.71 | 14.18 | 25.80 | extracted | sparam |
+| worst Sdd11, 121.5 to 123.5 GHz (dB) | at most -7 | -17.18 | -20.86 | -19.81 | -12.60 | extracted | sparam |
 | NF at 122.5 GHz, .noise estimate (dB) | at most 9 | 6.22 | 8.09 | 6.75 | 5.08 | extracted | noise |
 | NF at typical (dB) | stretch, at most 7 | 6.22 | | | | extracted | noise |
 | least mu, 1 to 300 GHz, both modes, amplifier and each stage in place | above 1 | 1.0204 | 1.0185 | 1.0187 | 1.0227 | extracted | stability |
 | least mu over 20 fixed-seed mismatch samples at 1.08 V, ss, 70 C | above 1 | | 1.0182 | | | extracted | stability |
-| least mu of lna_stage1 between its shunt inductors (50 ohm a side), 1 to 300 GHz, both modes | above 1 | 1.0915 | 1.0934 | 1.0934 | 1.0627 | extracted | stage1 (towlna_core) |
-| least mu of lna_stage2 between its shunt inductors (50 ohm a side), the same | above 1 | 1.0598 | 1.0738 | 1.0677 | 1.0484 | extracted | stage2 (towlna_core) |
-| buffered detector step, -30 dBm against no tone (mV) | at least 10 | 160.2 | 21.6 | 72.5 | 509.1 | extracted | testmode |
+| least mu of lna_stage1 between its shunt inductors (50 ohm a side), 1 to 300 GHz, both modes | above 1 | 1.0926 | 1.0934 | 1.0934 | 1.0616 | extracted | stage1 (towlna_core) |
+| least mu of lna_stage2 between its shunt inductors (50 ohm a side), the same | above 1 | 1.0607 | 1.0747 | 1.0686 | 1.0492 | extracted | stage2 (towlna_core) |
+| buffered detector step, -30 dBm against no tone (mV) | at least 10 | 160.6 | 21.6 | 72.6 | 509.1 | extracted | testmode |
 | supply power in normal operation (mW) | at most 24 at tt | 11.11 | | | | extracted | power |
-| tone gain in transient, -40 dBm (dB) | at least 10 | 18.11 | 10.64 | 14.11 | 25.66 | extracted | tran |
+| tone gain in transient, -40 dBm (dB) | at least 10 | 18.12 | 10.65 | 14.12 | 25.68 | extracted | tran |
 | buffer phase margin with the pin load (deg) | at least 45 | 63.7 | 67.7 | 68.3 | 59.4 | schematic (testbuf) | buffer |
-| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0082 | 0.0074 | 0.0076 | 0.0096 | model against extracted | model |
-| input P1dB (dBm) | stretch, at least -25 | -22.09 | -16.68 | -18.93 | -28.18 | model | model |
+| model's Sdd21 against the transistors' at 122.5 GHz (dB) | at most 1 | 0.0083 | 0.0074 | 0.0076 | 0.0096 | model against extracted | model |
+| input P1dB (dBm) | stretch, at least -25 | -22.07 | -16.66 | -18.90 | -28.18 | model | model |
 | sequencer testbench failures | 0 | 0 | | | | RTL, Icarus | sequencer |
 | sequencer outputs unknown after reset | 0 | 0 | | | | RTL, Icarus | sequencer |
 | worst setup or hold slack, slow library, 5% derate (ns) | at least 0 | 0.372 | | | | routed netlist, OpenROAD | flow |
@@ -30,19 +30,19 @@ towlna amplifies a 122.5 GHz differential signal between 100 ohm ports, with a s
 
 "Extracted" means both amplifier stages from their extraction and every other block from its schematic. The stage rows and the layout rows come from `signoff run signoff/towlna_core.toml`. A stage's rows are read between its shunt inductors, which also carry its bias. The bare pair with its Cn and Ce is not unconditionally stable, and relies on its networks for that. The buffer row reads testbuf alone, which is not drawn.
 
-Every figure in this table comes from the `signoff run` of CI on commit c97a02e (signoff/towlna.toml and signoff/towlna_core.toml), which is what sign-off judges at each locked corner, with both stages extracted and every other block from its schematic. The same figures came from single `signoff sim` runs a bench and corner on commit e62582c, which has the same circuits.
+Every figure in this table comes from the `signoff run` of CI on commit 60f52fc (signoff/towlna.toml and signoff/towlna_core.toml), which is what sign-off judges at each locked corner, with both stages extracted and every other block from its schematic.
 
 ## Gain and match
 
 ![Sdd21 and Sdd11 against frequency at each corner](plots/sparam.png)
 
-From the sparam bench at each corner in the CI run of commit c97a02e (extracted layout), drawn from its raw files by towlna.design.plots. The gain peaks between 117.5 GHz (slow_hot, slow_cold) and 119 GHz (fast_cold), about 4 GHz below the carrier, so every corner gives about 0.5 dB less at 122.5 GHz than at its peak. The matching model tunes the networks at 122.5 GHz, so something it leaves out pulls them low (doc/notes.md). The previous design's peak sat 1 to 5 GHz low in the same way.
+From the sparam bench at each corner in the CI run of commit 60f52fc (extracted layout), drawn from its raw files by towlna.design.plots. The gain peaks between 117.5 GHz (slow_hot, slow_cold) and 119 GHz (fast_cold), about 4 GHz below the carrier, so every corner gives about 0.5 dB less at 122.5 GHz than at its peak. The matching model tunes the networks at 122.5 GHz, so something it leaves out pulls them low (doc/notes.md). The previous design's peak sat 1 to 5 GHz low in the same way.
 
 ## Noise
 
 ![NF against frequency at each corner](plots/noise.png)
 
-From the noise bench at each corner in the CI run of commit c97a02e (extracted layout), drawn by towlna.design.plots. ngspice's .noise gives the noise figure of the linearised circuit, so this is an estimate. The least noise figure sits between 127 and 135 GHz, above the carrier.
+From the noise bench at each corner in the CI run of commit 60f52fc (extracted layout), drawn by towlna.design.plots. ngspice's .noise gives the noise figure of the linearised circuit, so this is an estimate. The least noise figure sits between 127 and 135 GHz, above the carrier.
 
 ## Model
 
@@ -50,38 +50,38 @@ models/towlna.va is one Verilog-A module that joins six blocks, each given by it
 
 ![model against transistors](plots/model.png)
 
-From the model bench at each corner in the CI run of commit c97a02e (extracted stages), drawn by towlna.design.plots. Left: Sdd21 at 122.5 GHz of the model and of the transistors. Middle: the model's gain against available input power. Right: each stage's forward current over its linear value against its linear forward current, from the stepped-tone transient (markers, circles for stage 1 and triangles for stage 2) and from the fitted tanh law (lines).
+From the model bench at each corner in the CI run of commit 60f52fc (extracted stages), drawn by towlna.design.plots. Left: Sdd21 at 122.5 GHz of the model and of the transistors. Middle: the model's gain against available input power. Right: each stage's forward current over its linear value against its linear forward current, from the stepped-tone transient (markers, circles for stage 1 and triangles for stage 2) and from the fitted tanh law (lines).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Sdd21 at 122.5 GHz, model / transistors (dB) | 18.170 / 18.178 | 10.690 / 10.697 | 14.162 / 14.170 | 25.777 / 25.787 |
-| Sdd11 at 122.5 GHz, model / transistors (dB) | -18.55 / -18.54 | -22.94 / -22.93 | -21.75 / -21.74 | -12.96 / -12.95 |
-| NF at 122.5 GHz, model / transistors (dB) | 6.223 / 6.220 | 8.089 / 8.087 | 6.754 / 6.751 | 5.150 / 5.081 |
-| input P1dB, model (dBm) | -22.09 | -16.68 | -18.93 | -28.18 |
+| Sdd21 at 122.5 GHz, model / transistors (dB) | 18.176 / 18.184 | 10.698 / 10.705 | 14.170 / 14.177 | 25.790 / 25.799 |
+| Sdd11 at 122.5 GHz, model / transistors (dB) | -18.35 / -18.34 | -22.75 / -22.74 | -21.58 / -21.57 | -12.73 / -12.72 |
+| NF at 122.5 GHz, model / transistors (dB) | 6.224 / 6.222 | 8.091 / 8.089 | 6.756 / 6.753 | 5.056 / 5.082 |
+| input P1dB, model (dBm) | -22.07 | -16.66 | -18.90 | -28.18 |
 | saturation current, stage 1 / stage 2 (mA) | 2.48 / 4.21 | 2.48 / 4.24 | 2.58 / 4.40 | 2.48 / 4.19 |
 
-From the model bench at each corner in the CI run of commit c97a02e (extracted stages), drawn by towlna.design.plots. The model's input P1dB misses the stretch row at fast_cold, where the highest gain drives stage 2 into compression first. Each stage's saturation current is fitted between 100 ohm differential loads, not its own, and only the forward current compresses in the model. One stepped-tone transient of the whole amplifier at tt, run by hand outside the bench on an earlier design, compressed at -21.9 dBm, where the model then gave -22.8 dBm; it was not repeated on this design.
+From the model bench at each corner in the CI run of commit 60f52fc (extracted stages), drawn by towlna.design.plots. The model's input P1dB misses the stretch row at fast_cold, where the highest gain drives stage 2 into compression first. Each stage's saturation current is fitted between 100 ohm differential loads, not its own, and only the forward current compresses in the model. One stepped-tone transient of the whole amplifier at tt, run by hand outside the bench on an earlier design, compressed at -21.9 dBm, where the model then gave -22.8 dBm; it was not repeated on this design.
 
 ## Test mode
 
 ![one wafer-test reading at tt](plots/testmode.png)
 
-The testmode bench at tt, extracted stages. The bench follows the test program of doc/test_mode.md: run and rst_n rise, the first tclk pulse steps to DET, the buffer comes up from OFF, the -30 dBm tone is on for 24 ns, and three more pulses step REF, SENSE1 and SENSE2. tclk, rst_n and run are driven through 1 kohm with 5 ns edges, and towlna_seq runs in Icarus through d_cosim. The picture is drawn by `towlna.design.plots` from the testmode run at tt of `make plots`. When test_sel1 and test_sel0 switch at the edge into REF, test_en dips by 75 mV and overshoots by 32 mV for a few ns, far from its switching threshold (read from the waveform of the run on the previous design, not read again; the coupling path was not traced).
+The testmode bench at tt, extracted stages. The bench follows the test program of doc/test_mode.md: run and rst_n rise, the first tclk pulse steps to DET, the buffer comes up from OFF, the -30 dBm tone is on for 24 ns, and three more pulses step REF, SENSE1 and SENSE2. tclk, rst_n and run are driven through 1 kohm with 5 ns edges, and towlna_seq runs in Icarus through d_cosim. The picture is drawn by `towlna.design.plots` from the testmode run at tt, here that of the CI run named under the table (`make plots` runs the same bench). When test_sel1 and test_sel0 switch at the edge into REF, test_en dips by 75 mV and overshoots by 32 mV for a few ns, far from its switching threshold (read from the waveform of the run on the previous design, not read again; the coupling path was not traced).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | test_out in OFF (mV) | 0.001 | 0.004 | 0.000 | 0.002 |
 | DET without a tone (mV) | 216.4 | 228.3 | 229.3 | 202.6 |
 | REF (mV) | 208.4 | 229.3 | 224.2 | 188.6 |
-| SENSE1 and SENSE2 minus REF (mV) | 27.5, 27.3 | 28.2, 27.9 | 28.8, 28.4 | 26.4, 26.3 |
-| buffered detector step, -30 dBm (mV) | 162.4 | 22.0 | 75.3 | 508.9 |
-| the same at the detector output (mV) | 161.5 | 21.6 | 75.3 | 925.5 |
-| drift over the last 2 ns of tone (mV) | -13.1 | -0.9 | -3.5 | +41.8 |
+| SENSE1 and SENSE2 minus REF (mV) | 29.1, 29.2 | 29.9, 29.8 | 30.5, 30.4 | 28.0, 28.1 |
+| buffered detector step, -30 dBm (mV) | 160.6 | 21.6 | 72.6 | 509.1 |
+| the same at the detector output (mV) | 159.9 | 21.3 | 72.7 | 938.6 |
+| drift over the last 2 ns of tone (mV) | -12.7 | -0.8 | -3.2 | +41.7 |
 | buffer error, DET and REF (mV) | 0.46 | 0.63 | 0.19 | 0.48 |
 | select codes that did not arrive | 0 | 0 | 0 | 0 |
-| longest step in the tone window (ps) | 0.1966 | 0.1966 | 0.1911 | 0.1966 |
+| longest step in the tone window (ps) | 0.1911 | 0.1966 | 0.1966 | 0.1966 |
 
-From the testmode bench at each corner in the CI run of commit c97a02e (the plot at tt), extracted stages. The detector step is test_out in DET over the last 2 ns of the tone window minus test_out just before the tone. At fast_cold the detector output passes the 0.40 V top of the test_out range, so test_out is still moving at the end of the window (the drift is the last 2 ns against the 2 ns before). At tt it now stays just under 0.40 V (about 0.38 V with the tone) and still drifts by 13 mV. At slow_hot, where the step is least, it has settled to under 1 mV.
+From the testmode bench at each corner in the CI run of commit 60f52fc (the plot at tt, drawn from its raw file), extracted stages. The detector step is test_out in DET over the last 2 ns of the tone window minus test_out just before the tone. At fast_cold the detector output passes the 0.40 V top of the test_out range, so test_out is still moving at the end of the window (the drift is the last 2 ns against the 2 ns before). At tt it now stays just under 0.40 V (about 0.38 V with the tone) and still drifts by 13 mV. At slow_hot, where the step is least, it has settled to under 1 mV. SENSE1 and SENSE2 read 28.0 to 30.5 mV here, above the sense bench's 25.3 to 28.8 mV, because each drawn averaging resistor is four rppd bars in series (doc/test_mode.md, Current senses); at slow_cold they pass the 30 mV top of the window of the sense rows, which judge the sense chain from its schematic only.
 
 ## Sequencer
 
